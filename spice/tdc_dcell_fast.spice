@@ -1,13 +1,21 @@
 * tdc_dcell_fast: the Vernier fast cell, tdc_dcell with a larger starving current
 .subckt tdc_dcell_fast VDDA VSSA IN OUT VCTRL
 
-* starved discharge of x on the rising input edge, when armed
+* starving device 11% wider than the slow cell: about 65 ps of the delay is not starved,
+* so the step was set from simulated delay against current, not by the 16/15 ratio
+XMNS n2 VCTRL VSSA VSSA sky130_fd_pr__nfet_01v8 W=13.3 L=3 nf=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
+
+* the starving current is steered, never switched, so its drain stays at the operating point
+* and x shares no charge with it when the edge arrives
 XMNI x IN n1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNA n1 arm n2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* starving device: 36 um2 of gate for delay matching
-XMNS n2 VCTRL VSSA VSSA sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* timing capacitor, large against the starving drain so that little charge is shared
-XCX x VSSA sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1
+XMNQ n5 inb n2 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR VDDA VDDA n5 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNV inb IN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPV inb IN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* timing capacitor
+XCX x VSSA sky130_fd_pr__cap_mim_m3_1 W=2 L=2 mult=1
 
 * x held high while the input is low, and restored by the reset pulse
 XMPI x IN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,7 +32,7 @@ XMNG n4 arm VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * width timer: y is starved low while OUT is high, so the pulse width tracks Td
 XMPY y OUT VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNY y OUT n3 VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNW n3 VCTRL VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNW n3 VCTRL VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=2.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT rst y VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPT rst y VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB rstb rst VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,42 @@
+# Banvern build and logic targets
+
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+
+BUILD := build
+RTL := rtl/tdc_ctrl.sv rtl/tdc_ctrl_cosim.sv
+TB := tb/tdc_ctrl_tb.sv
+COSIM_LIB := $(BUILD)/rtl/tdc_ctrl_cosim.so
+TB_DIR := $(BUILD)/tb
+
+# Compiler flags from the environment are dropped, because gcc 12 miscompiles under -march=native
+TOOL_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS
+
+.PHONY: rtl logic-cases clean
+
+rtl: $(COSIM_LIB)
+
+# vlnggen names its library after the first .v source, so with .sv sources it writes ".so"
+$(COSIM_LIB): $(RTL)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	verilator --lint-only -Wall --top-module tdc_ctrl_cosim $(RTL)
+	cd $(@D) && $(TOOL_ENV) ngspice vlnggen -- --top-module tdc_ctrl_cosim -Wall \
+		$(abspath $(RTL)) < /dev/null > vlnggen.log 2>&1
+	test -f $(@D)/.so || { tail -n 30 $(@D)/vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
+# The same testbench runs in Icarus, which also catches unknown outputs, and in Verilator
+logic-cases: $(RTL) $(TB)
+	mkdir -p $(TB_DIR)
+	iverilog -g2012 -o $(TB_DIR)/tdc_ctrl_tb.vvp $(TB) $(RTL)
+	vvp -n $(TB_DIR)/tdc_ctrl_tb.vvp | tee $(TB_DIR)/icarus.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' $(TB_DIR)/icarus.log
+	rm -rf $(TB_DIR)/verilator
+	$(TOOL_ENV) verilator --binary --timing --no-sched-zero-delay --top-module tdc_ctrl_tb \
+		-Mdir $(TB_DIR)/verilator -o tdc_ctrl_tb $(TB) $(RTL) > $(TB_DIR)/verilator_build.log
+	$(TB_DIR)/verilator/tdc_ctrl_tb +verilator+quiet | tee $(TB_DIR)/verilator.log
+	grep -Eq '^[0-9]+ passed, 0 failed$$' $(TB_DIR)/verilator.log
+
+clean:
+	rm -rf $(BUILD)
