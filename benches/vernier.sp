@@ -13,9 +13,9 @@ xl1 vdda 0 l0 l1 vctrl tdc_dcell
 xl2 vdda 0 l1 l2 vctrl tdc_dcell
 xl3 vdda 0 l2 l3 vctrl tdc_dcell
 xl4 vdda 0 l3 l4 vctrl tdc_dcell
-xla1 vdda 0 l1 l1 0 la1 tdc_arbiter
-xla2 vdda 0 l2 l2 0 la2 tdc_arbiter
-xla3 vdda 0 l3 l3 0 la3 tdc_arbiter
+xra1 vdda 0 l1 l1 0 rq1 tdc_arbiter
+xra2 vdda 0 l2 l2 0 rq2 tdc_arbiter
+xra3 vdda 0 l3 l3 0 rq3 tdc_arbiter
 
 * STOP's period is one step longer than START's, so Delta grows by one step per conversion
 vstart sa 0 pulse(0 {vdd} 2n 50p 50p 1n {tper})

@@ -23,11 +23,9 @@ xa2 VDDA VSSA s2 f2 ens ARB1 tdc_arbiter
 xa3 VDDA VSSA s3 f3 ens ARB2 tdc_arbiter
 xa4 VDDA VSSA s4 f4 ens ARB3 tdc_arbiter
 
-* lap counters on slow cells 4 and 2, so a stage-4 or stage-2 decision can read the copy that is not changing
-xla VDDA VSSA s4 ens LAPA0 LAPA1 CARRY tdc_lapreg
-xlb VDDA VSSA s2 ens LAPB0 LAPB1 carryb tdc_lapreg
+* lap counters on slow cells 4 and 2, so a stage-4 or stage-2 decision can read the copy that is not changing;
+* each also loads fast cell 4 or 2 with an equal dummy gate
+xla VDDA VSSA s4 f4 ens LAPA0 LAPA1 CARRY tdc_lapreg
+xlb VDDA VSSA s2 f2 ens LAPB0 LAPB1 carryb tdc_lapreg
 
-* matching loads on fast cells 4 and 2: an arbiter input is the same gate area as a lap counter clock
-xda VDDA VSSA VSSA f4 VSSA dq4 tdc_arbiter
-xdb VDDA VSSA VSSA f2 VSSA dq2 tdc_arbiter
 .ends
