@@ -12,7 +12,7 @@ TB_DIR := $(BUILD)/tb
 # Compiler flags from the environment are dropped, because gcc 12 miscompiles under -march=native
 TOOL_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS
 
-.PHONY: rtl logic-cases clean
+.PHONY: rtl logic-cases clean test demo
 
 rtl: $(COSIM_LIB)
 
@@ -37,6 +37,17 @@ logic-cases: $(RTL) $(TB)
 		-Mdir $(TB_DIR)/verilator -o tdc_ctrl_tb $(TB) $(RTL) > $(TB_DIR)/verilator_build.log
 	$(TB_DIR)/verilator/tdc_ctrl_tb +verilator+quiet | tee $(TB_DIR)/verilator.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(TB_DIR)/verilator.log
+
+# what CI runs: unit tests of the measurement code, then the whole sign-off and the open items
+test: rtl
+	python3 -m pytest -q tests
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# one 10.37 ns interval through the whole converter at typical
+demo: rtl
+	signoff sim signoff/banvern.toml demo --corner tt_1v80_27C
 
 clean:
 	rm -rf $(BUILD)

@@ -5,7 +5,7 @@ vdd vdda 0 {vdd}
 vctl vctrl 0 1.02
 vrst rstb 0 pwl(0 0 0.5n 0 0.55n {vdd})
 
-* replica line for the VCTRL servo, loaded like the Vernier slow cells
+* replica line for the VCTRL servo, each phase loaded as in the converter's line
 vclk ck 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ck lin 50
 xl0 vdda 0 lin l0 vctrl tdc_dcell
@@ -13,9 +13,12 @@ xl1 vdda 0 l0 l1 vctrl tdc_dcell
 xl2 vdda 0 l1 l2 vctrl tdc_dcell
 xl3 vdda 0 l2 l3 vctrl tdc_dcell
 xl4 vdda 0 l3 l4 vctrl tdc_dcell
-xra1 vdda 0 l1 l1 0 rq1 tdc_arbiter
-xra2 vdda 0 l2 l2 0 rq2 tdc_arbiter
-xra3 vdda 0 l3 l3 0 rq3 tdc_arbiter
+xb1 vdda 0 l1 b1 tdc_pbuf
+xb2 vdda 0 l2 b2 tdc_pbuf
+xb3 vdda 0 l3 b3 tdc_pbuf
+cr1 l1 0 10f
+cr2 l2 0 10f
+cr3 l3 0 10f
 
 * STOP's period is one step longer than START's, so Delta grows by one step per conversion
 vstart sa 0 pulse(0 {vdd} 2n 50p 50p 1n {tper})
@@ -34,11 +37,11 @@ save v(l1) v(l3)
 
 * VCTRL servo: secant steps on the replica line, 3 ns of clock each
 let vtry = vector(2)
-let vtry[0] = 1.0
-let vtry[1] = 1.04
+let vtry[0] = 1.10
+let vtry[1] = 1.18
 let dtry = vector(2)
 let k = 0
-while k < 4
+while k < 5
   if k < 2
     let vnow = vtry[k]
   else
@@ -48,11 +51,11 @@ while k < 4
     let vtry[1] = vnow
   end
   alter vctl dc = vnow
-  tran 5p 3.8n 0 20p
+  tran 5p 4.8n 0 20p
   let ta = -1
   let tb = -1
-  meas tran ta when v(l1)=0.9 rise=2
-  meas tran tb when v(l3)=0.9 rise=2
+  meas tran ta when v(l1)=0.9 rise=3
+  meas tran tb when v(l3)=0.9 rise=3
   if ta < 0
     quit 1
   end

@@ -37,30 +37,15 @@ alogic [ carry_d lapb1_d lapb0_d lapa1_d lapa0_d arb3_d arb2_d arb1_d arb0_d sel
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d ] tdc_ctrl_cosim
 .model tdc_ctrl_cosim d_cosim simulation="$ROOT/build/rtl/tdc_ctrl_cosim.so" delay=2p
 
-* out of the logic
+* out of the logic; the code and status pins feed the chip's digital side, not an analog
+* block, so only DLL_EN and GATE_CLRB, which drive transistors, pass a kit buffer
 aout [ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d code10_d
 + code11_d valid_d ovf_d miss_d ready_d dll_en_d gate_clrb_d ]
-+ [ code0_a code1_a code2_a code3_a code4_a code5_a code6_a code7_a code8_a code9_a code10_a
-+ code11_a valid_a ovf_a miss_a ready_a dll_en_a gate_clrb_a ] tdc_logic_out
++ [ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10
++ CODE11 VALID OVF MISS READY dll_en_a gate_clrb_a ] tdc_logic_out
 .model tdc_logic_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2} t_rise=5p t_fall=5p
 
 * output buffers
-xbo_code0 code0_a VSSD VSSD VDDD VDDD CODE0 sky130_fd_sc_hd__buf_2
-xbo_code1 code1_a VSSD VSSD VDDD VDDD CODE1 sky130_fd_sc_hd__buf_2
-xbo_code2 code2_a VSSD VSSD VDDD VDDD CODE2 sky130_fd_sc_hd__buf_2
-xbo_code3 code3_a VSSD VSSD VDDD VDDD CODE3 sky130_fd_sc_hd__buf_2
-xbo_code4 code4_a VSSD VSSD VDDD VDDD CODE4 sky130_fd_sc_hd__buf_2
-xbo_code5 code5_a VSSD VSSD VDDD VDDD CODE5 sky130_fd_sc_hd__buf_2
-xbo_code6 code6_a VSSD VSSD VDDD VDDD CODE6 sky130_fd_sc_hd__buf_2
-xbo_code7 code7_a VSSD VSSD VDDD VDDD CODE7 sky130_fd_sc_hd__buf_2
-xbo_code8 code8_a VSSD VSSD VDDD VDDD CODE8 sky130_fd_sc_hd__buf_2
-xbo_code9 code9_a VSSD VSSD VDDD VDDD CODE9 sky130_fd_sc_hd__buf_2
-xbo_code10 code10_a VSSD VSSD VDDD VDDD CODE10 sky130_fd_sc_hd__buf_2
-xbo_code11 code11_a VSSD VSSD VDDD VDDD CODE11 sky130_fd_sc_hd__buf_2
-xbo_valid valid_a VSSD VSSD VDDD VDDD VALID sky130_fd_sc_hd__buf_2
-xbo_ovf ovf_a VSSD VSSD VDDD VDDD OVF sky130_fd_sc_hd__buf_2
-xbo_miss miss_a VSSD VSSD VDDD VDDD MISS sky130_fd_sc_hd__buf_2
-xbo_ready ready_a VSSD VSSD VDDD VDDD READY sky130_fd_sc_hd__buf_2
 xbo_dll_en dll_en_a VSSD VSSD VDDD VDDD DLL_EN sky130_fd_sc_hd__buf_2
 xbo_gate_clrb gate_clrb_a VSSD VSSD VDDD VDDD GATE_CLRB sky130_fd_sc_hd__buf_2
 .ends

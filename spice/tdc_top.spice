@@ -13,14 +13,17 @@ xs3 VDDA VSSA p3 stopg armb s3 tdc_sampler
 xst VDDA VSSA START p1 VDDA startq tdc_sampler
 
 * P1 clocks the START sampler, so the other phases get the same clock load
-xd0 VDDA VSSA VSSA p0 VSSA dq0 tdc_sampler
-xd2 VDDA VSSA VSSA p2 VSSA dq2 tdc_sampler
-xd3 VDDA VSSA VSSA p3 VSSA dq3 tdc_sampler
+xd0 VDDA VSSA p0 tdc_load
+xd2 VDDA VSSA p2 tdc_load
+xd3 VDDA VSSA p3 tdc_load
 
 * selector, replica cells and launch cells
 xsel VDDA VSSA stopg p0 p1 p2 p3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
 xr1 VDDA VSSA repq rep1 VCTRL tdc_dcell
 xr2 VDDA VSSA rep1 repin VCTRL tdc_dcell
+* replica cells carry a line cell's load (a phase buffer input and wire), so they match its Td
+xrb1 VDDA VSSA rep1 rb1 tdc_pbuf
+xrb2 VDDA VSSA repin rb2 tdc_pbuf
 xls VDDA VSSA mrep startf VCTRL tdc_dcell
 xlf VDDA VSSA msel stopf VCTRL tdc_dcell
 
@@ -30,9 +33,12 @@ xv VDDA VSSA RSTB VCTRL startf stopf arb0 arb1 arb2 arb3 lapa0 lapa1 lapb0 lapb1
 * conversion logic
 xlogic VDDD VSSD RSTB div divq startq stopg sel0 sel1 sel2 sel3 arb0 arb1 arb2 arb3 lapa0 lapa1 lapb0 lapb1 carry
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 VALID OVF MISS READY dllen gclrb tdc_logic
++ vlogic={vdd}
 
 * estimated wire loads
 cw1 stopg VSSA 30f
 cw2 startf VSSA 10f
 cw3 stopf VSSA 10f
+cw4 rep1 VSSA 10f
+cw5 repin VSSA 10f
 .ends

@@ -28,4 +28,15 @@ xa4 VDDA VSSA s4 f4 ens ARB3 tdc_arbiter
 xla VDDA VSSA s4 f4 ens LAPA0 LAPA1 CARRY tdc_lapreg
 xlb VDDA VSSA s2 f2 ens LAPB0 LAPB1 carryb tdc_lapreg
 
+
+* estimated wire loads; each cell otherwise drives the next cell and one small gate (arbiter or
+* lap counter input), as a line cell drives the next cell and its phase buffer
+cws1 s1 VSSA 10f
+cws2 s2 VSSA 10f
+cws3 s3 VSSA 10f
+cws4 s4 VSSA 10f
+cwf1 f1 VSSA 10f
+cwf2 f2 VSSA 10f
+cwf3 f3 VSSA 10f
+cwf4 f4 VSSA 10f
 .ends

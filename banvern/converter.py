@@ -1,0 +1,240 @@
+"""Whole-converter runs: a deck around tdc_top, ngspice, and the codes read at VALID."""
+
+import math
+import os
+import subprocess
+
+LSB_PS = 15.625
+CLOCK_NS = 1.0
+CLOCK_PHASE_NS = 0.5
+EDGE_NS = 0.05
+CODE_BITS = 12
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
+LEVELS = ["spice/tdc_dll.spice", "spice/tdc_vernier.spice", "spice/tdc_top.spice"]
+
+
+class RunError(RuntimeError):
+    """A simulation that did not run, or gave no usable result."""
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": os.environ["SIGNOFF_DIR"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def clock_edge_ns(index):
+    """Time of clock rising edge number index at the pins."""
+    return CLOCK_PHASE_NS + index * CLOCK_NS
+
+
+def pulse_train(times_ns, width_ns, vdd):
+    """PWL text for rising edges at times_ns, each high for width_ns, 50 ps edges."""
+    points = ["0 0"]
+    last = 0.0
+    for start in times_ns:
+        if start <= last + EDGE_NS:
+            raise ValueError(f"pulse at {start} ns overlaps the one before")
+        points += [f"{start:.6f}n 0", f"{start + EDGE_NS:.6f}n {vdd}",
+                   f"{start + width_ns:.6f}n {vdd}", f"{start + width_ns + EDGE_NS:.6f}n 0"]
+        last = start + width_ns + EDGE_NS
+    return "pwl(" + " ".join(points) + ")"
+
+
+def logic_level(folder):
+    """The logic level with $ROOT resolved, since a command bench is not preprocessed."""
+    with open(os.path.join(ROOT, "spice/tdc_logic.spice")) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    path = os.path.join(folder, "tdc_logic.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+LOCK_RUN_NS = 200
+RESET_NS = 0.05
+
+
+def dll_deck(env):
+    """A DLL-only run from power-up with the converter's phase loads, printing VC at the end."""
+    vdd = env["vdd"]
+    lines = ["* Banvern DLL settling, for the converter's starting VC", f".param vdd={vdd}"]
+    lines += [f'.include "{path}"' for path in (env["header"], env["netlist"],
+                                                os.path.join(ROOT, "spice/tdc_dll.spice"))]
+    lines += [
+        f"vdda vdda 0 pwl(0 0 5n {vdd})",
+        "xbias vdda 0 nbias pbias tdc_bias",
+        f"vclk csrc 0 pulse(0 {vdd} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
+        f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)",
+        "rclk csrc clk 50",
+        f"vrst rsrc 0 pwl(0 0 20n 0 20.05n {vdd})",
+        "rrst rsrc rstb 50",
+        f"vreq qsrc 0 pwl(0 0 25n 0 25.05n {vdd})",
+        "rreq qsrc enreq 50",
+        "xen vdda 0 enreq div rstb en tdc_sampler",
+        "xdll vdda 0 clk rstb en nbias p0 p1 p2 p3 div divq vctrl tdc_dll",
+    ]
+    for phase in range(4):
+        lines += [f"xs{phase} vdda 0 p{phase} stopg rstb sq{phase} tdc_sampler",
+                  f"xk{phase} vdda 0 p{phase} tdc_load", f"xm{phase} vdda 0 p{phase} tdc_load"]
+    lines += [
+        "vstop stopg 0 0",
+        ".control",
+        "set num_threads=1",
+        "save v(xdll.vc)",
+        f"tran 5p {LOCK_RUN_NS}n 0 20p",
+        "let vc = -1",
+        f"meas tran vc avg v(xdll.vc) from={LOCK_RUN_NS - 10}n to={LOCK_RUN_NS}n",
+        'echo "settled_vc $&vc"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settled_vc(env):
+    """VC after the DLL has locked from power-up at this corner."""
+    output = run(env, dll_deck(env), "dll_settle")
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "settled_vc":
+            value = float(fields[1])
+            if not 0.2 < value < env["vdd"]:
+                raise RunError(f"the DLL settled at an implausible VC of {value} V")
+            return value
+    raise RunError("the DLL run printed no settled VC")
+
+
+def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=20,
+         extra_save="", extra_control="", vc=None):
+    """Text of a whole-converter deck with START and STOP edges and code readout.
+
+    With vc given, the loop capacitor starts there and reset is a short pulse, so the DLL
+    starts locked (its acquisition from power-up is bench lock's subject).
+    """
+    vdd = env["vdd"]
+    reset_ns = RESET_NS if vc is not None else 4.0
+    includes = [env["header"], env["netlist"], logic_level(env["folder"])]
+    includes += [os.path.join(ROOT, level) for level in LEVELS]
+    lines = [f"* {title}", f".param vdd={vdd}"]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += [
+        supply or f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        f"vclk csrc 0 pulse(0 {vdd} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
+        f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)",
+        "rclk csrc clk 50",
+        f"vstart asrc 0 {pulse_train(starts_ns, 2.0, vdd)}",
+        "rstart asrc start 50",
+        f"vstop bsrc 0 {pulse_train(stops_ns, 1.0, vdd)}",
+        "rstop bsrc stop 50",
+        f"vrst rsrc 0 pwl(0 0 {reset_ns}n 0 {reset_ns + EDGE_NS}n {vdd})",
+        "rrst rsrc rstb 50",
+        "xdut vdda 0 vddd 0 clk start stop rstb " + " ".join(f"code{k}" for k in range(CODE_BITS))
+        + " valid ovf miss ready vctrl tdc_top",
+        f".ic v(xdut.xdll.vc)={vc}" if vc is not None else "",
+        ".control",
+        "set num_threads=1",
+        "save v(valid) v(ovf) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)) + " " + extra_save,
+        f"tran 5p {stop_time_ns}n 0 {max_step_ps}p",
+        "let k = 1",
+        f"while k <= {len(starts_ns)}",
+        "  let tv = -1",
+        "  meas tran tv when v(valid)=0.9 rise=$&k",
+        "  if tv < 0",
+        "    echo \"conversion $&k: no VALID\"",
+        "    break",
+        "  end",
+        "  let ts = tv + 0.5e-9",
+        "  let o = -1",
+        "  meas tran o find v(ovf) at=$&ts",
+    ]
+    for bit in range(CODE_BITS):
+        lines += [f"  let b{bit} = -1", f"  meas tran b{bit} find v(code{bit}) at=$&ts"]
+    lines += [
+        "  echo \"conversion $&k $&tv $&o " + " ".join(f"$&b{bit}" for bit in range(CODE_BITS)) + "\"",
+        "  let k = k + 1",
+        "end",
+        extra_control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_conversions(log_text, vdd):
+    """(time_ns, code, ovf) of every conversion that the control loop echoed."""
+    results = []
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != "conversion":
+            continue
+        if len(fields) != 4 + CODE_BITS:
+            raise RunError(f"garbled conversion line: {line.strip()}")
+        levels = [float(x) for x in fields[3:]]
+        if any(v < -0.2 * vdd or v > 1.2 * vdd for v in levels):
+            raise RunError(f"a code bit was not measured: {line.strip()}")
+        bits = [v > vdd / 2 for v in levels]
+        code = sum(1 << k for k, b in enumerate(bits[1:]) if b)
+        results.append((float(fields[2]) * 1e9, code, int(bits[0])))
+    return results
+
+
+def run(env, text, name, allow_missing=False):
+    """Run ngspice on a deck in the run folder; return its output.
+
+    A lost conversion is an error unless the bench expects some (allow_missing).
+    """
+    path = os.path.join(env["folder"], f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    done = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    with open(os.path.join(env["folder"], f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if done.returncode != 0:
+        raise RunError(f"ngspice exited with {done.returncode}; see {name}.log")
+    if "no VALID" in output and not allow_missing:
+        raise RunError(f"a conversion gave no VALID; see {name}.log")
+    return output
+
+
+def ideal_lsb(interval_ns):
+    """Interval in LSB."""
+    return interval_ns * 1000.0 / LSB_PS
+
+
+def schedule(intervals_ns, first_edge, gap_ns=12.0, parities=None):
+    """START on clock edges and STOP after each interval, conversions apart by gap_ns.
+
+    parities, if given, forces START on an even (0) or odd (1) clock edge for each conversion.
+    """
+    starts, stops = [], []
+    edge = first_edge
+    for number, interval in enumerate(intervals_ns):
+        if parities is not None and edge % 2 != parities[number]:
+            edge += 1
+        start = clock_edge_ns(edge)
+        starts.append(start)
+        stops.append(start + interval)
+        edge = math.ceil((start + interval + gap_ns - CLOCK_PHASE_NS) / CLOCK_NS)
+    return starts, stops
+
+
+def assign(results, stops_ns):
+    """Map each conversion to the last STOP before its VALID; returns {stop index: (code, ovf)}."""
+    assigned = {}
+    for time_ns, code, ovf in results:
+        earlier = [k for k, stop in enumerate(stops_ns) if stop < time_ns]
+        if not earlier:
+            raise RunError(f"VALID at {time_ns:.2f} ns comes before any STOP")
+        assigned[earlier[-1]] = (code, ovf)
+    return assigned

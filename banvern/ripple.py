@@ -1,0 +1,63 @@
+"""Code shift of a 5 ns interval under 20 mV pp, 100 MHz supply ripple, at eight phases."""
+
+import sys
+
+from banvern import converter
+
+INTERVAL_NS = 5.0
+RIPPLE_PERIOD_NS = 10.0
+RIPPLE_PP_V = 0.020
+RIPPLE_EDGE_NS = 1.0
+PHASES = 8
+SPACING_NS = 21.0
+FIRST_START_EDGE = 40
+
+
+def ripple_supply(vdd, on_ns, stop_ns):
+    """PWL of the supply: steady until on_ns, then a 100 MHz trapezoid of 20 mV pp with 1 ns edges."""
+    high, low = vdd + RIPPLE_PP_V / 2, vdd - RIPPLE_PP_V / 2
+    half = RIPPLE_PERIOD_NS / 2
+    points = [(0.0, vdd), (on_ns, vdd)]
+    t = on_ns
+    while t < stop_ns:
+        points += [(t + RIPPLE_EDGE_NS / 2, high), (t + half - RIPPLE_EDGE_NS / 2, high),
+                   (t + half + RIPPLE_EDGE_NS / 2, low), (t + RIPPLE_PERIOD_NS - RIPPLE_EDGE_NS / 2, low),
+                   (t + RIPPLE_PERIOD_NS, vdd)]
+        t += RIPPLE_PERIOD_NS
+    return "vdda vdda 0 pwl(" + " ".join(f"{time:.4f}n {level:.5f}" for time, level in points) + ")"
+
+
+def shifts(quiet_code, ripple_codes):
+    """Code shift of each rippled conversion from the quiet one."""
+    if not ripple_codes:
+        raise ValueError("no rippled conversions")
+    return [code - quiet_code for code in ripple_codes]
+
+
+def main():
+    env = converter.environment()
+    vc = converter.settled_vc(env)
+    quiet_start = converter.clock_edge_ns(FIRST_START_EDGE)
+    ripple_on = quiet_start + SPACING_NS
+    # 21 ns apart on a 10 ns ripple: each START lands 1 ns later in the ripple period
+    starts = [quiet_start] + [ripple_on + 1.0 + k * SPACING_NS for k in range(PHASES)]
+    stops = [s + INTERVAL_NS for s in starts]
+    stop_time = stops[-1] + 15
+    supply = ripple_supply(env["vdd"], ripple_on - converter.CLOCK_PHASE_NS, stop_time + 1)
+    text = converter.deck(env, "Banvern supply ripple", starts, stops, stop_time, supply=supply, vc=vc)
+    output = converter.run(env, text, "ripple")
+    results = converter.parse_conversions(output, env["vdd"])
+    if len(results) != len(starts):
+        raise converter.RunError(f"{len(results)} conversions for {len(starts)} STOPs")
+    codes = [code for _, code, _ in results]
+    values = shifts(codes[0], codes[1:])
+    print(f"quiet code {codes[0]}, rippled codes {' '.join(str(c) for c in codes[1:])}")
+    print(f"shift_max_lsb = {max(abs(v) for v in values)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (converter.RunError, ValueError, OSError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,57 @@
+"""Selector and replica paths: STOP_F - START_F against the time from STOP to the next phase edge."""
+
+import os
+import sys
+
+SLOT_PS = 250.0
+WINDOW_PS = 2500.0
+EDGE_GUARD_PS = 10.0
+
+
+def read_steps(path):
+    """Rows of edge times in ps: stop, first and second STOP_F, START_F, and the next edge of P0..P3."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 8:
+                raise ValueError(f"{path}:{number}: expected 8 fields, got {len(fields)}")
+            values = [float(x) * 1e12 for x in fields]
+            stop = values[0]
+            if stop <= 0 or values[3] <= 0 or min(values[4:]) <= 0:
+                raise ValueError(f"{path}:{number}: an edge was not measured")
+            rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no STOPs")
+    return rows
+
+
+def judge(rows):
+    """(worst path error in ps away from phase edges, STOPs without exactly one STOP_F edge)."""
+    worst = 0.0
+    bad_edges = 0
+    for stop, first, second, start, *phases in rows:
+        count = sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS)
+        if count != 1:
+            bad_edges += 1
+            continue
+        ideal = min(phases) - stop
+        if ideal < EDGE_GUARD_PS or ideal > SLOT_PS - EDGE_GUARD_PS:
+            continue
+        worst = max(worst, abs((first - start) - ideal))
+    return worst, bad_edges
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    worst, bad = judge(read_steps(os.path.join(folder, "select_steps.txt")))
+    print(f"path_error_ps = {worst:.2f}")
+    print(f"stopf_edge_faults = {bad}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"select: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,59 @@
+"""STOP swept across every slot of one DIV period (both DIV phases) on the whole converter."""
+
+import sys
+
+from banvern import converter, intervals
+
+REFERENCE_NS = 2.0
+BASE_NS = 3.0
+STEP_NS = 0.125
+POINTS = 16
+FIRST_START_EDGE = 40
+
+
+def sweep_intervals():
+    """Sixteen intervals 125 ps apart: two in every slot of a 2 ns DIV period."""
+    return [BASE_NS + 0.04 + k * STEP_NS for k in range(POINTS)]
+
+
+def nonmonotonic_steps(codes):
+    """Steps at which the code falls as the interval grows."""
+    return sum(1 for a, b in zip(codes, codes[1:]) if b < a)
+
+
+def missing_coarse_codes(codes):
+    """Coarse codes (code // 16) between the first and last one that no conversion produced."""
+    if not codes:
+        raise ValueError("no codes")
+    coarse = {code // 16 for code in codes}
+    low, high = min(coarse), max(coarse)
+    return sum(1 for c in range(low, high + 1) if c not in coarse)
+
+
+def main():
+    env = converter.environment()
+    vc = converter.settled_vc(env)
+    sweep = sweep_intervals()
+    all_intervals = [REFERENCE_NS] + sweep
+    parities = [k % 2 for k in range(len(all_intervals))]
+    starts, stops = converter.schedule(all_intervals, FIRST_START_EDGE, parities=parities)
+    text = converter.deck(env, "Banvern transfer sweep", starts, stops, stops[-1] + 15, vc=vc)
+    output = converter.run(env, text, "transfer")
+    results = converter.parse_conversions(output, env["vdd"])
+    if len(results) != len(all_intervals):
+        raise converter.RunError(f"{len(results)} conversions for {len(all_intervals)} intervals")
+    codes = [code for _, code, _ in results]
+    errs = intervals.errors(codes[0], codes[1:], sweep, REFERENCE_NS)
+    for interval, code, err in zip(sweep, codes[1:], errs):
+        print(f"interval {interval:.3f} ns code {code} error {err:+.2f} LSB")
+    print(f"err_max_lsb = {intervals.worst(errs):.3f}")
+    print(f"nonmonotonic_steps = {nonmonotonic_steps(codes[1:])}")
+    print(f"missing_coarse_codes = {missing_coarse_codes(codes[1:])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (converter.RunError, ValueError, OSError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        sys.exit(1)

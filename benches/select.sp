@@ -1,0 +1,125 @@
+* Phase selector and replica: STOP stepped by 10 ps across a nanosecond
+.param tstep=10p tper=3n
+vdd vdda 0 {vdd}
+vctl vctrl 0 1.1
+
+* the line with its phase buffers, servoed to 250 ps a cell
+vclk ck 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+rck ck lin 50
+xl0 vdda 0 lin l0 vctrl tdc_dcell
+xl1 vdda 0 l0 l1 vctrl tdc_dcell
+xl2 vdda 0 l1 l2 vctrl tdc_dcell
+xl3 vdda 0 l2 l3 vctrl tdc_dcell
+xl4 vdda 0 l3 l4 vctrl tdc_dcell
+xb0 vdda 0 l0 b0 tdc_pbuf
+xb1 vdda 0 l1 b1 tdc_pbuf
+xb2 vdda 0 l2 b2 tdc_pbuf
+xb3 vdda 0 l3 b3 tdc_pbuf
+xb4 vdda 0 l4 b4 tdc_pbuf
+cl0 l0 0 10f
+cl1 l1 0 10f
+cl2 l2 0 10f
+cl3 l3 0 10f
+cl4 l4 0 10f
+
+* STOP's period is one step longer than three clock periods, so it walks across the phases
+vstop ssrc 0 pulse(0 {vdd} 5n 50p 50p 300p {tper+tstep})
+rstop ssrc stop 50
+varm asrc 0 pulse({vdd} 0 7n 50p 50p 100p {tper+tstep})
+rarm asrc armb 50
+
+* samplers, selector, replica and launch cells as in the converter
+xs0 vdda 0 b0 stop armb s0 tdc_sampler
+xs1 vdda 0 b1 stop armb s1 tdc_sampler
+xs2 vdda 0 b2 stop armb s2 tdc_sampler
+xs3 vdda 0 b3 stop armb s3 tdc_sampler
+xk0 vdda 0 b0 tdc_load
+xk1 vdda 0 b1 tdc_load
+xk2 vdda 0 b2 tdc_load
+xk3 vdda 0 b3 tdc_load
+xsel vdda 0 stop b0 b1 b2 b3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
+xr1 vdda 0 repq rep1 vctrl tdc_dcell
+xr2 vdda 0 rep1 repin vctrl tdc_dcell
+xrb1 vdda 0 rep1 rb1 tdc_pbuf
+xrb2 vdda 0 repin rb2 tdc_pbuf
+cr1 rep1 0 10f
+cr2 repin 0 10f
+xls vdda 0 mrep startf vctrl tdc_dcell
+xlf vdda 0 msel stopf vctrl tdc_dcell
+cw2 startf 0 10f
+cw3 stopf 0 10f
+
+.control
+set num_threads=1
+save v(l1) v(l3)
+
+* VCTRL servo: secant steps until the line's cell delay is 250 ps
+let vtry = vector(2)
+let vtry[0] = 1.10
+let vtry[1] = 1.18
+let dtry = vector(2)
+let k = 0
+while k < 5
+  if k < 2
+    let vnow = vtry[k]
+  else
+    let vnow = vtry[1] + (250e-12 - dtry[1]) * (vtry[1] - vtry[0]) / (dtry[1] - dtry[0])
+    let vtry[0] = vtry[1]
+    let dtry[0] = dtry[1]
+    let vtry[1] = vnow
+  end
+  alter vctl dc = vnow
+  tran 5p 4.8n 0 20p
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(l1)=0.9 rise=3
+  meas tran tb when v(l3)=0.9 rise=3
+  if ta < 0
+    quit 1
+  end
+  if tb < 0
+    quit 1
+  end
+  if k < 2
+    let dtry[k] = (tb - ta) / 2
+  else
+    let dtry[1] = (tb - ta) / 2
+  end
+  let k = k + 1
+end
+let td_ps = dtry[1] * 1e12
+alter vctl dc = vtry[1]
+echo "td_ps = $&td_ps"
+
+* the sweep, one transient: 100 STOPs 10 ps apart against the phases
+save v(stop) v(stopf) v(startf) v(b0) v(b1) v(b2) v(b3) v(b4)
+let pstop = @vstop[pulse]
+let tend = 5e-9 + 101 * pstop[6]
+tran 5p $&tend 0 20p
+let pstop = @vstop[pulse]
+let tper = pstop[6]
+shell rm -f select_steps.txt
+let i = 0
+while i < 100
+  let t0 = 4.9e-9 + i * tper
+  let ts = -1
+  meas tran ts when v(stop)=0.9 rise=1 td=$&t0
+  let tf1 = -1
+  let tf2 = -1
+  let tr = -1
+  meas tran tf1 when v(stopf)=0.9 rise=1 td=$&ts
+  meas tran tf2 when v(stopf)=0.9 rise=2 td=$&ts
+  meas tran tr when v(startf)=0.9 rise=1 td=$&ts
+  let e0 = -1
+  let e1 = -1
+  let e2 = -1
+  let e3 = -1
+  meas tran e0 when v(b0)=0.9 rise=1 td=$&ts
+  meas tran e1 when v(b1)=0.9 rise=1 td=$&ts
+  meas tran e2 when v(b2)=0.9 rise=1 td=$&ts
+  meas tran e3 when v(b3)=0.9 rise=1 td=$&ts
+  echo "$&ts $&tf1 $&tf2 $&tr $&e0 $&e1 $&e2 $&e3" >> select_steps.txt
+  let i = i + 1
+end
+.endc
+.end

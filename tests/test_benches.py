@@ -1,0 +1,69 @@
+import pytest
+
+from banvern import converter, deadtime, power, ripple, transfer
+
+
+def test_monotonic_steps_both_orders():
+    assert transfer.nonmonotonic_steps([10, 12, 11, 13]) == 1
+    assert transfer.nonmonotonic_steps([13, 11, 12, 10]) == 2
+    assert transfer.nonmonotonic_steps([1, 1, 2]) == 0
+
+
+def test_missing_coarse_codes():
+    assert transfer.missing_coarse_codes([16, 20, 48, 50]) == 1
+    assert transfer.missing_coarse_codes([50, 48, 20, 16]) == 1
+    assert transfer.missing_coarse_codes([0, 15, 16, 31, 32]) == 0
+    with pytest.raises(ValueError):
+        transfer.missing_coarse_codes([])
+
+
+def test_sweep_has_two_points_per_slot():
+    points = transfer.sweep_intervals()
+    slots = [int((t - transfer.BASE_NS) / 0.25) for t in points]
+    assert all(slots.count(s) == 2 for s in range(8))
+
+
+def test_ripple_shifts_signed_from_quiet_code():
+    assert ripple.shifts(100, [101, 99, 103]) == [1, -1, 3]
+    with pytest.raises(ValueError):
+        ripple.shifts(100, [])
+
+
+def test_ripple_supply_swings_20mv():
+    text = ripple.ripple_supply(1.8, 10.0, 40.0)
+    levels = [float(tok) for tok in text[text.index("(") + 1:-1].split()[1::2]]
+    assert max(levels) - min(levels) == pytest.approx(0.020)
+    assert levels[0] == pytest.approx(1.8)
+
+
+def test_power_from_charge():
+    # 1 mA for 100 ns is 100 pC; at 1.8 V that is 1.8 mW
+    assert power.average_power_mw(100e-12, 1.8, 100.0) == pytest.approx(1.8)
+    assert power.average_power_mw(100e-12, 1.8, 50.0) == pytest.approx(3.6)
+    with pytest.raises(ValueError):
+        power.average_power_mw(-1e-12, 1.8, 100.0)
+    with pytest.raises(ValueError):
+        power.average_power_mw(1e-12, 1.8, 0.0)
+
+
+def test_dead_time_is_the_gap_from_which_all_pass():
+    assert deadtime.dead_time([4, 6, 8, 10], [False, True, False, True]) == 10
+    assert deadtime.dead_time([10, 8, 6, 4], [True, False, True, False]) == 10
+    assert deadtime.dead_time([4, 6, 8], [True, True, True]) == 4
+    with pytest.raises(ValueError):
+        deadtime.dead_time([4, 6], [True, False])
+    with pytest.raises(ValueError):
+        deadtime.dead_time([4], [True, False])
+
+
+def test_assign_conversions_to_stops():
+    found = converter.assign([(20.0, 5, 0), (60.0, 7, 0)], [10.0, 30.0, 50.0])
+    assert found == {0: (5, 0), 2: (7, 0)}
+    with pytest.raises(converter.RunError):
+        converter.assign([(5.0, 1, 0)], [10.0])
+
+
+def test_environment_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(converter.RunError):
+        converter.environment()

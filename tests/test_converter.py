@@ -1,0 +1,60 @@
+import pytest
+
+from banvern import converter, intervals
+
+VDD = 1.8
+
+
+def conversion_line(number, time_s, code, ovf):
+    bits = [VDD if code >> k & 1 else 0.0 for k in range(converter.CODE_BITS)]
+    levels = [VDD if ovf else 0.0] + bits
+    return f"conversion {number} {time_s} " + " ".join(f"{v:.4f}" for v in levels)
+
+
+def test_code_bits_decode_in_order():
+    text = "\n".join([conversion_line(1, 2e-7, 1, 0), conversion_line(2, 3e-7, 2048, 1)])
+    assert converter.parse_conversions(text, VDD) == [(200.0, 1, 0), (300.0, 2048, 1)]
+
+
+def test_garbled_line_fails():
+    with pytest.raises(converter.RunError):
+        converter.parse_conversions("conversion 1 2e-7 1.8 0", VDD)
+
+
+def test_unmeasured_bit_fails():
+    line = conversion_line(1, 2e-7, 5, 0).rsplit(" ", 1)[0] + " -1"
+    with pytest.raises(converter.RunError):
+        converter.parse_conversions(line, VDD)
+
+
+def test_interval_errors_after_reference():
+    # 64 LSB per ns: a code 64 above the reference for 3 ns is exact, 66 is 2 LSB high
+    errs = intervals.errors(100, [164, 166], [3.0, 3.0])
+    assert errs == pytest.approx([0.0, 2.0])
+    errs = intervals.errors(100, [36], [1.0])
+    assert errs == pytest.approx([0.0])
+
+
+def test_worst_keeps_magnitude_in_both_orders():
+    assert intervals.worst([0.5, -2.5, 1.0]) == 2.5
+    assert intervals.worst([-2.5, 0.5]) == intervals.worst([0.5, -2.5])
+
+
+def test_count_mismatch_fails():
+    with pytest.raises(ValueError):
+        intervals.errors(0, [1, 2], [1.0])
+    with pytest.raises(ValueError):
+        intervals.worst([])
+
+
+def test_schedule_alternates_parity_and_keeps_gap():
+    starts, stops = converter.schedule([2.0, 5.0, 3.0], 10, gap_ns=12.0, parities=[0, 1, 0])
+    edges = [round(s - converter.CLOCK_PHASE_NS) for s in starts]
+    assert [e % 2 for e in edges] == [0, 1, 0]
+    assert all(b - a >= 12.0 for a, b in zip(stops, starts[1:]))
+    assert stops == pytest.approx([s + t for s, t in zip(starts, [2.0, 5.0, 3.0])])
+
+
+def test_overlapping_pulses_refused():
+    with pytest.raises(ValueError):
+        converter.pulse_train([1.0, 1.5], 2.0, VDD)

@@ -1,0 +1,74 @@
+import math
+
+import pytest
+
+from banvern import vernier
+
+HIGH, LOW = 1.8, 0.0
+
+
+def record(path, rows):
+    path.write_text("".join(" ".join(str(x) for x in row) + "\n" for row in rows))
+    return path
+
+
+def ideal_rows(tres, offset=0.0, step=6.0, top=270.0):
+    """Records of an ideal Vernier: f = ceil((delta + offset) / tres), clipped to 1..16."""
+    rows = []
+    delta = 0.0
+    while delta <= top:
+        f = min(16, max(1, math.ceil((delta + offset) / tres)))
+        lap, stage = divmod(f - 1, 4)
+        stage += 1
+        lapb = (lap + 1) % 4 if stage >= 2 else lap
+        bits = lambda n: (HIGH if n & 1 else LOW, HIGH if n & 2 else LOW)
+        carry = HIGH if f == 16 and delta + offset > 16 * tres else LOW
+        rows.append((delta, stage, *bits(lap), *bits(lapb), carry))
+        delta += step
+    return rows
+
+
+def test_fine_code_reads_the_stable_lap_copy():
+    assert vernier.fine_code(1, 2, 2, 0) == 9
+    assert vernier.fine_code(4, 2, 3, 0) == 12
+    assert vernier.fine_code(4, 3, 0, 0) == 16
+    assert vernier.fine_code(2, 0, 1, 1) == 16
+
+
+def test_known_resolution(tmp_path):
+    rows = vernier.read_steps(record(tmp_path / "steps.txt", ideal_rows(16.0)))
+    assert vernier.fit_resolution(rows) == pytest.approx(16.0, abs=0.5)
+    assert vernier.largest_decided(rows) == pytest.approx(240.0)
+    assert vernier.backsteps(rows) == 0
+
+
+def test_resolution_not_halved(tmp_path):
+    rows = vernier.read_steps(record(tmp_path / "steps.txt", ideal_rows(8.0)))
+    assert vernier.fit_resolution(rows) == pytest.approx(8.0, abs=0.4)
+
+
+def test_backsteps_counted_in_either_order():
+    assert vernier.backsteps([(0, 1), (6, 3), (12, 2)]) == 1
+    assert vernier.backsteps([(12, 2), (6, 3), (0, 1)]) == 1
+
+
+def test_garbled_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        vernier.read_steps(record(tmp_path / "steps.txt", [(0, 1, 0, 0)] * 5))
+
+
+def test_unmeasured_lap_fails(tmp_path):
+    rows = ideal_rows(16.0)
+    rows[3] = rows[3][:2] + (-1,) + rows[3][3:]
+    with pytest.raises(ValueError):
+        vernier.read_steps(record(tmp_path / "steps.txt", rows))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        vernier.read_steps(tmp_path / "absent.txt")
+
+
+def test_all_saturated_fails():
+    with pytest.raises(ValueError):
+        vernier.fit_resolution([(d, 16) for d in range(0, 60, 6)])
