@@ -188,6 +188,36 @@ def parse_conversions(log_text, vdd):
     return results
 
 
+def run_many(env, jobs, allow_missing=False):
+    """Run several decks side by side, one ngspice process (one thread) each.
+
+    jobs is a list of (text, name); returns their outputs in the same order.
+    """
+    processes = []
+    for text, name in jobs:
+        path = os.path.join(env["folder"], f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        log = open(os.path.join(env["folder"], f"{name}.log"), "w")
+        processes.append((name, log, subprocess.Popen(["ngspice", "-b", path], cwd=env["folder"],
+                                                      stdout=log, stderr=subprocess.STDOUT)))
+    outputs = []
+    failures = []
+    for name, log, process in processes:
+        code = process.wait()
+        log.close()
+        with open(os.path.join(env["folder"], f"{name}.log")) as handle:
+            output = handle.read()
+        if code != 0:
+            failures.append(f"{name}: ngspice exited with {code}")
+        elif "no VALID" in output and not allow_missing:
+            failures.append(f"{name}: a conversion gave no VALID")
+        outputs.append(output)
+    if failures:
+        raise RunError("; ".join(failures) + "; see the .log files in the run folder")
+    return outputs
+
+
 def run(env, text, name, allow_missing=False):
     """Run ngspice on a deck in the run folder; return its output.
 
@@ -212,7 +242,7 @@ def ideal_lsb(interval_ns):
     return interval_ns * 1000.0 / LSB_PS
 
 
-def schedule(intervals_ns, first_edge, gap_ns=12.0, parities=None):
+def schedule(intervals_ns, first_edge, gap_ns=14.0, parities=None):
     """START on clock edges and STOP after each interval, conversions apart by gap_ns.
 
     parities, if given, forces START on an even (0) or odd (1) clock edge for each conversion.
@@ -238,3 +268,27 @@ def assign(results, stops_ns):
             raise RunError(f"VALID at {time_ns:.2f} ns comes before any STOP")
         assigned[earlier[-1]] = (code, ovf)
     return assigned
+
+
+def split_runs(env, title, name, groups, vc, first_edge, reference_ns=2.0, allow_missing=False):
+    """One run per group of intervals, each opened by its own reference interval.
+
+    Returns, for each group, the list of (time_ns, code, ovf) of its conversions, reference first.
+    Runs alternate the parity of their first START, so both DIV phases are visited.
+    """
+    jobs, expected = [], []
+    for number, group in enumerate(groups):
+        intervals = [reference_ns] + list(group)
+        parities = [(number + k) % 2 for k in range(len(intervals))]
+        starts, stops = schedule(intervals, first_edge, parities=parities)
+        jobs.append((deck(env, f"{title}, run {number + 1}", starts, stops, stops[-1] + 15, vc=vc),
+                     f"{name}{number + 1}"))
+        expected.append(len(intervals))
+    outputs = run_many(env, jobs, allow_missing=allow_missing)
+    results = []
+    for output, count, (_, run_name) in zip(outputs, expected, jobs):
+        found = parse_conversions(output, env["vdd"])
+        if len(found) != count and not allow_missing:
+            raise RunError(f"{run_name}: {len(found)} conversions for {count} STOPs")
+        results.append(found)
+    return results

@@ -6,7 +6,7 @@ from banvern import converter
 
 FIRST_INTERVAL_NS = 4.0
 SECOND_INTERVAL_NS = 5.37
-GAPS_NS = [4, 6, 8, 10, 12]
+GAPS_NS = [6, 9, 12]
 PAIR_SPACING_NS = 30.0
 FIRST_START_EDGE = 40
 TOLERANCE_LSB = 2

@@ -5,7 +5,9 @@ import sys
 from banvern import converter
 
 REFERENCE_NS = 2.0
-INTERVALS_NS = [5.37, 12.61, 19.84, 27.13, 34.92, 42.28, 50.45, 63.42]
+INTERVALS_NS = [3.73, 11.27, 18.94, 26.62, 35.18, 43.85, 52.46, 63.42]
+# four runs of two intervals, long with short, so that each run stays under ten minutes
+GROUPS = [(63.42, 3.73), (52.46, 11.27), (43.85, 18.94), (35.18, 26.62)]
 FIRST_START_EDGE = 40
 
 
@@ -27,22 +29,17 @@ def worst(values):
 def main():
     env = converter.environment()
     vc = converter.settled_vc(env)
-    intervals = [REFERENCE_NS] + INTERVALS_NS
-    parities = [k % 2 for k in range(len(intervals))]
-    starts, stops = converter.schedule(intervals, FIRST_START_EDGE, parities=parities)
-    text = converter.deck(env, "Banvern intervals", starts, stops, stops[-1] + 15, vc=vc)
-    output = converter.run(env, text, "intervals")
-    results = converter.parse_conversions(output, env["vdd"])
-    if len(results) != len(intervals):
-        raise converter.RunError(f"{len(results)} conversions for {len(intervals)} intervals")
-    codes = [code for _, code, _ in results]
-    if any(ovf for _, _, ovf in results):
-        raise converter.RunError("an interval inside the range overflowed")
-    errs = errors(codes[0], codes[1:], INTERVALS_NS)
-    print(f"reference {REFERENCE_NS:.2f} ns code {codes[0]}")
-    for interval, code, err, start in zip(INTERVALS_NS, codes[1:], errs, starts[1:]):
-        edge = round((start - converter.CLOCK_PHASE_NS) / converter.CLOCK_NS)
-        print(f"interval {interval:.2f} ns code {code} error {err:+.2f} LSB start edge {edge}")
+    runs = converter.split_runs(env, "Banvern intervals", "intervals", GROUPS, vc, FIRST_START_EDGE)
+    errs = []
+    for group, found in zip(GROUPS, runs):
+        codes = [code for _, code, _ in found]
+        if any(ovf for _, _, ovf in found):
+            raise converter.RunError("an interval inside the range overflowed")
+        group_errs = errors(codes[0], codes[1:], list(group))
+        print(f"reference {REFERENCE_NS:.2f} ns code {codes[0]}")
+        for interval, code, err in zip(group, codes[1:], group_errs):
+            print(f"interval {interval:.2f} ns code {code} error {err:+.2f} LSB")
+        errs += group_errs
     print(f"err_max_lsb = {worst(errs):.3f}")
 
 

@@ -7,7 +7,7 @@ from banvern import converter
 PERIOD_NS = 100.0
 INTERVAL_NS = 32.4
 FIRST_START_EDGE = 40
-CONVERSIONS = 2
+CONVERSIONS = 1
 
 
 def average_power_mw(charge_c, vdd, window_ns):

@@ -34,24 +34,34 @@ def shifts(quiet_code, ripple_codes):
     return [code - quiet_code for code in ripple_codes]
 
 
-def main():
-    env = converter.environment()
-    vc = converter.settled_vc(env)
+def one_run(env, vc, phases, name):
+    """A deck with a quiet 5 ns conversion, then one conversion at each given ripple phase (ns)."""
     quiet_start = converter.clock_edge_ns(FIRST_START_EDGE)
     ripple_on = quiet_start + SPACING_NS
     # 21 ns apart on a 10 ns ripple: each START lands 1 ns later in the ripple period
-    starts = [quiet_start] + [ripple_on + 1.0 + k * SPACING_NS for k in range(PHASES)]
+    starts = [quiet_start] + [ripple_on + (phase - k) % RIPPLE_PERIOD_NS + k * SPACING_NS
+                              for k, phase in enumerate(phases)]
     stops = [s + INTERVAL_NS for s in starts]
     stop_time = stops[-1] + 15
     supply = ripple_supply(env["vdd"], ripple_on - converter.CLOCK_PHASE_NS, stop_time + 1)
-    text = converter.deck(env, "Banvern supply ripple", starts, stops, stop_time, supply=supply, vc=vc)
-    output = converter.run(env, text, "ripple")
-    results = converter.parse_conversions(output, env["vdd"])
-    if len(results) != len(starts):
-        raise converter.RunError(f"{len(results)} conversions for {len(starts)} STOPs")
-    codes = [code for _, code, _ in results]
-    values = shifts(codes[0], codes[1:])
-    print(f"quiet code {codes[0]}, rippled codes {' '.join(str(c) for c in codes[1:])}")
+    return converter.deck(env, f"Banvern supply ripple, {name}", starts, stops, stop_time,
+                          supply=supply, vc=vc), len(starts)
+
+
+def main():
+    env = converter.environment()
+    vc = converter.settled_vc(env)
+    halves = [list(range(0, PHASES // 2)), list(range(PHASES // 2, PHASES))]
+    jobs = [one_run(env, vc, phases, f"ripple{k + 1}") for k, phases in enumerate(halves)]
+    outputs = converter.run_many(env, [(text, f"ripple{k + 1}") for k, (text, _) in enumerate(jobs)])
+    values = []
+    for output, (_, count) in zip(outputs, jobs):
+        found = converter.parse_conversions(output, env["vdd"])
+        if len(found) != count:
+            raise converter.RunError(f"{len(found)} conversions for {count} STOPs")
+        codes = [code for _, code, _ in found]
+        print(f"quiet code {codes[0]}, rippled codes {' '.join(str(c) for c in codes[1:])}")
+        values += shifts(codes[0], codes[1:])
     print(f"shift_max_lsb = {max(abs(v) for v in values)}")
 
 

@@ -34,21 +34,21 @@ def main():
     env = converter.environment()
     vc = converter.settled_vc(env)
     sweep = sweep_intervals()
-    all_intervals = [REFERENCE_NS] + sweep
-    parities = [k % 2 for k in range(len(all_intervals))]
-    starts, stops = converter.schedule(all_intervals, FIRST_START_EDGE, parities=parities)
-    text = converter.deck(env, "Banvern transfer sweep", starts, stops, stops[-1] + 15, vc=vc)
-    output = converter.run(env, text, "transfer")
-    results = converter.parse_conversions(output, env["vdd"])
-    if len(results) != len(all_intervals):
-        raise converter.RunError(f"{len(results)} conversions for {len(all_intervals)} intervals")
-    codes = [code for _, code, _ in results]
-    errs = intervals.errors(codes[0], codes[1:], sweep, REFERENCE_NS)
-    for interval, code, err in zip(sweep, codes[1:], errs):
-        print(f"interval {interval:.3f} ns code {code} error {err:+.2f} LSB")
+    # four runs of four points, each point two slots from its neighbour in the run
+    groups = [sweep[k::4] for k in range(4)]
+    runs = converter.split_runs(env, "Banvern transfer sweep", "transfer", groups, vc, FIRST_START_EDGE)
+    points, errs = [], []
+    for group, found in zip(groups, runs):
+        codes = [code for _, code, _ in found]
+        errs += intervals.errors(codes[0], codes[1:], list(group), REFERENCE_NS)
+        points += list(zip(group, codes[1:]))
+    points.sort()
+    codes = [code for _, code in points]
+    for interval, code in points:
+        print(f"interval {interval:.3f} ns code {code}")
     print(f"err_max_lsb = {intervals.worst(errs):.3f}")
-    print(f"nonmonotonic_steps = {nonmonotonic_steps(codes[1:])}")
-    print(f"missing_coarse_codes = {missing_coarse_codes(codes[1:])}")
+    print(f"nonmonotonic_steps = {nonmonotonic_steps(codes)}")
+    print(f"missing_coarse_codes = {missing_coarse_codes(codes)}")
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ cl4 l4 0 10f
 * STOP's period is one step longer than three clock periods, so it walks across the phases
 vstop ssrc 0 pulse(0 {vdd} 5n 50p 50p 300p {tper+tstep})
 rstop ssrc stop 50
-varm asrc 0 pulse({vdd} 0 7n 50p 50p 100p {tper+tstep})
+varm asrc 0 pulse({vdd} 0 4n 50p 50p 100p {tper+tstep})
 rarm asrc armb 50
 
 * samplers, selector, replica and launch cells as in the converter

@@ -1,0 +1,46 @@
+"""STOP stepped by 10 ps through the 200 ps around the DIV edge, in cycles of both DIV phases."""
+
+import sys
+
+from banvern import converter, intervals, transfer
+
+REFERENCE_NS = 2.0
+# DIV toggles about 400 ps after a clock edge at the pins (P0 about 300 ps, then the divider)
+WINDOW_NS = [0.30 + 0.01 * k for k in range(21)]
+CYCLES = [3, 4]
+FIRST_START_EDGE = 40
+POINTS_PER_RUN = 7
+
+
+def points():
+    """Intervals of the sweep, cycle by cycle."""
+    return [cycle + offset for cycle in CYCLES for offset in WINDOW_NS]
+
+
+def main():
+    env = converter.environment()
+    vc = converter.settled_vc(env)
+    sweep = points()
+    groups = [sweep[k:k + POINTS_PER_RUN] for k in range(0, len(sweep), POINTS_PER_RUN)]
+    runs = converter.split_runs(env, "Banvern DIV edge sweep", "divedge", groups, vc, FIRST_START_EDGE)
+    found, errs = [], []
+    for group, conversions in zip(groups, runs):
+        codes = [code for _, code, _ in conversions]
+        errs += intervals.errors(codes[0], codes[1:], list(group), REFERENCE_NS)
+        found += list(zip(group, codes[1:]))
+    found.sort()
+    for interval, code in found:
+        print(f"interval {interval:.3f} ns code {code}")
+    for cycle in CYCLES:
+        codes = [code for interval, code in found if cycle <= interval < cycle + 1]
+        print(f"cycle {cycle}: nonmonotonic steps {transfer.nonmonotonic_steps(codes)}")
+    print(f"divedge_err_max_lsb = {intervals.worst(errs):.3f}")
+    print(f"divedge_nonmonotonic = {transfer.nonmonotonic_steps([code for _, code in found])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (converter.RunError, ValueError, OSError) as error:
+        print(f"divedge: {error}", file=sys.stderr)
+        sys.exit(1)
