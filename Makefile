@@ -12,7 +12,7 @@ TB_DIR := $(BUILD)/tb
 # Compiler flags from the environment are dropped, because gcc 12 miscompiles under -march=native
 TOOL_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS
 
-.PHONY: rtl logic-cases clean test demo
+.PHONY: rtl logic-cases logic-bench clean test demo
 
 rtl: $(COSIM_LIB)
 
@@ -37,6 +37,20 @@ logic-cases: $(RTL) $(TB)
 		-Mdir $(TB_DIR)/verilator -o tdc_ctrl_tb $(TB) $(RTL) > $(TB_DIR)/verilator_build.log
 	$(TB_DIR)/verilator/tdc_ctrl_tb +verilator+quiet | tee $(TB_DIR)/verilator.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' $(TB_DIR)/verilator.log
+
+# Sign-off figures: failed cases from Verilator, unknown bits after reset from Icarus. Failed cases
+# are figures for the rows, so a failing run still exits 0; a simulator that stops without its
+# summary line is an error.
+logic-bench: $(RTL) $(TB)
+	mkdir -p $(TB_DIR)
+	iverilog -g2012 -o $(TB_DIR)/tdc_ctrl_bench.vvp $(TB) $(RTL)
+	vvp -n $(TB_DIR)/tdc_ctrl_bench.vvp > $(TB_DIR)/bench_icarus.log 2>&1 || true
+	rm -rf $(TB_DIR)/bench_verilator
+	$(TOOL_ENV) verilator --binary --timing --no-sched-zero-delay --top-module tdc_ctrl_tb \
+		-Mdir $(TB_DIR)/bench_verilator -o tdc_ctrl_tb $(TB) $(RTL) > $(TB_DIR)/bench_verilator_build.log
+	$(TB_DIR)/bench_verilator/tdc_ctrl_tb +verilator+quiet > $(TB_DIR)/bench_verilator.log 2>&1 || true
+	grep -E '^failures = [0-9]+$$' $(TB_DIR)/bench_verilator.log
+	grep -E '^reset_unknowns = [0-9]+$$' $(TB_DIR)/bench_icarus.log
 
 # what CI runs: unit tests of the measurement code, then the whole sign-off and the open items
 test: rtl

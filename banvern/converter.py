@@ -177,6 +177,8 @@ def parse_conversions(log_text, vdd):
         fields = line.split()
         if len(fields) < 2 or fields[0] != "conversion":
             continue
+        if line.rstrip().endswith("no VALID"):
+            continue
         if len(fields) != 4 + CODE_BITS:
             raise RunError(f"garbled conversion line: {line.strip()}")
         levels = [float(x) for x in fields[3:]]

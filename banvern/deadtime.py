@@ -27,35 +27,39 @@ def dead_time(gaps_ns, correct):
     return dead
 
 
+def pair_run(env, vc, gap):
+    """Deck of a reference conversion, then a conversion whose STOP is followed by START on the
+    first clock edge at least gap later, and that second conversion; returns (text, stops, offset)."""
+    first_edge = FIRST_START_EDGE
+    reference = converter.clock_edge_ns(first_edge)
+    starts, stops = [reference], [reference + SECOND_INTERVAL_NS]
+    edge = round(stops[-1] + PAIR_SPACING_NS - converter.CLOCK_PHASE_NS)
+    first = converter.clock_edge_ns(edge)
+    starts.append(first)
+    stops.append(first + FIRST_INTERVAL_NS)
+    second = converter.clock_edge_ns(round(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS + 0.5))
+    starts.append(second)
+    stops.append(second + SECOND_INTERVAL_NS)
+    text = converter.deck(env, f"Banvern dead time, gap {gap} ns", starts, stops, stops[-1] + 15, vc=vc)
+    return text, stops, second - (first + FIRST_INTERVAL_NS)
+
+
 def main():
     env = converter.environment()
     vc = converter.settled_vc(env)
-    edge = FIRST_START_EDGE
-    starts, stops = [converter.clock_edge_ns(edge)], [converter.clock_edge_ns(edge) + SECOND_INTERVAL_NS]
-    second_starts = []
-    for gap in GAPS_NS:
-        edge = round(stops[-1] + PAIR_SPACING_NS - converter.CLOCK_PHASE_NS)
-        first = converter.clock_edge_ns(edge)
-        starts.append(first)
-        stops.append(first + FIRST_INTERVAL_NS)
-        # the earliest clock edge at least gap after that STOP
-        second = converter.clock_edge_ns(round(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS + 0.5))
-        second_starts.append(second - (first + FIRST_INTERVAL_NS))
-        starts.append(second)
-        stops.append(second + SECOND_INTERVAL_NS)
-    text = converter.deck(env, "Banvern dead time", starts, stops, stops[-1] + 15, vc=vc)
-    output = converter.run(env, text, "deadtime", allow_missing=True)
-    found = converter.assign(converter.parse_conversions(output, env["vdd"]), stops)
-    if 0 not in found:
-        raise converter.RunError("the reference conversion was lost")
-    reference = found[0][0]
-    correct = []
-    for pair in range(len(GAPS_NS)):
-        second = 2 + 2 * pair
-        correct.append(second in found and abs(found[second][0] - reference) <= TOLERANCE_LSB)
-    for gap, ok in zip(second_starts, correct):
+    runs = [pair_run(env, vc, gap) for gap in GAPS_NS]
+    outputs = converter.run_many(env, [(text, f"deadtime{k + 1}") for k, (text, _, _) in enumerate(runs)],
+                                 allow_missing=True)
+    offsets, correct = [], []
+    for output, (_, stops, offset) in zip(outputs, runs):
+        found = converter.assign(converter.parse_conversions(output, env["vdd"]), stops)
+        if 0 not in found:
+            raise converter.RunError("a reference conversion was lost")
+        offsets.append(offset)
+        correct.append(2 in found and abs(found[2][0] - found[0][0]) <= TOLERANCE_LSB)
+    for gap, ok in zip(offsets, correct):
         print(f"START {gap:.2f} ns after STOP: {'correct' if ok else 'wrong or lost'}")
-    print(f"dead_ns = {dead_time(second_starts, correct):.2f}")
+    print(f"dead_ns = {dead_time(offsets, correct):.2f}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,11 @@ def judge(rows):
         ideal = min(phases) - stop
         if ideal < EDGE_GUARD_PS or ideal > SLOT_PS - EDGE_GUARD_PS:
             continue
-        worst = max(worst, abs((first - start) - ideal))
+        # a STOP judged into the neighbouring slot is one slot off, which f absorbs; what is left
+        # is the offset between the sampler's decision point and the paths
+        error = (first - start) - ideal
+        error -= SLOT_PS * round(error / SLOT_PS)
+        worst = max(worst, abs(error))
     return worst, bad_edges
 
 

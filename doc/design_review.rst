@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the
-plan. Each finding below has the failing case, its severity, the fix in the design (or the reason
-for none) and the test or run that covers it. A second review of the plan added the cases R1 to R5.
+The plan was reviewed before design work, from the specification and the plan alone, by working
+concrete failing cases through it. Each finding below has the failing case, its severity, the fix in
+the design (or the reason for none) and the test or run that covers it. A second review of the plan,
+also by reading only, added the cases R1 to R5.
 "Planned" means the covering run belongs to later work and has not been run yet.
 
 .. list-table::
@@ -21,22 +22,25 @@ for none) and the test or run that covers it. A second review of the plan added 
      - Breaks intervals and transfer
      - One selector flop per phase, clocked by that phase with the slot enable on D; the replica
        is the same flop clocked by STOP (tdc_select).
-     - Bench ``select`` at typical, STOP stepped by 10 ps across a nanosecond. Slow corner planned
-       with the corners work.
+     - Bench ``select`` at typical, STOP stepped by 10 ps across a nanosecond: one STOP_F edge per
+       STOP; STOP_F - START_F within 15 ps of Δ, over the 8 ps budget (listed in
+       signoff/pending). Slow corner planned with the corners work.
    * - DR2
      - The count depended on where STOP fell against the DIV edge and on the logic's read latency.
      - Breaks transfer and intervals
      - DIV divided from P0, DIVQ retimed by P2, two counter copies captured by STOP and picked by
        slot; START sampled by P1.
      - Bench ``transfer`` sweeps STOP across every slot of a DIV period, both phases, at every
-       corner; the 10 ps sweep around each DIV edge is planned with the corners work.
+       corner (1.56 LSB, monotonic, no missing coarse code at typical). Bench ``divedge`` steps
+       STOP by 10 ps through 200 ps around the DIV edge in cycles of both DIV phases; it is written
+       but was not run in this round (listed in signoff/pending).
    * - DR3
      - T_RES is not Td/16 when part of the cell delay is not starved (12.5 ps at typical).
      - Breaks intervals, transfer, model DNL
      - Fast cell step set from simulated delay against current; band of 15.6 to 16.4 ps at every
        corner. About 65 ps of Td is still unstarved, so the band over corners is at risk.
-     - Bench ``vernier`` (Δ stepped, fitted T_RES, largest Δ decided) at typical with a 6 ps step;
-       the 2 ps step and the corners are planned.
+     - Bench ``vernier`` (Δ stepped, fitted T_RES, largest Δ decided) at typical with a 6 ps step:
+       T_RES 16.18 ps. The 2 ps step and the corners are planned with the corners work.
    * - DR4
      - Vernier mismatch adds up lap after lap (4 e1 + 4 e2 + 4 e3 + 3 e4 at stage 15).
      - Breaks model DNL and INL
@@ -46,8 +50,9 @@ for none) and the test or run that covers it. A second review of the plan added 
      - 63.9 ns coded into overflow with the first code formula.
      - Breaks intervals at the top of the range
      - Code = 16 (N - 2) - f with N from START's own P0 edge, clipped at 0 and 4095 with OVF.
-     - Logic cases at 0.1, 63.9 and 64.5 ns in ``make logic-cases``; an interval of 63.42 ns in
-       bench ``intervals``.
+     - Logic cases at 0.1, 63.9 and 64.5 ns in ``make logic-cases`` (codes 0, 4070 without OVF,
+       4095 with OVF); an interval of 63.42 ns in bench ``intervals`` (code 4038, no OVF, at
+       typical).
    * - DR6
      - The dead-time budget summed to 9.5 to 12 ns.
      - Misses the dead-time stretch row
@@ -58,7 +63,7 @@ for none) and the test or run that covers it. A second review of the plan added 
      - A 5% pump mismatch over a 200 ps reset pulse leaves 10 ps of static phase error in one slot.
      - 0.6 LSB of DNL in one slot
      - UP/DN mismatch under 2% and a PFD reset pulse under 100 ps.
-     - Bench ``lock`` prints phase_error_ps at every corner.
+     - Bench ``lock`` prints phase_error_ps at every corner (0.27 ps at typical).
    * - DR8
      - The CPU budget did not close.
      - CI over its time

@@ -58,3 +58,8 @@ def test_schedule_alternates_parity_and_keeps_gap():
 def test_overlapping_pulses_refused():
     with pytest.raises(ValueError):
         converter.pulse_train([1.0, 1.5], 2.0, VDD)
+
+
+def test_lost_conversion_line_is_not_a_code():
+    text = "\n".join([conversion_line(1, 2e-7, 9, 0), "conversion 2: no VALID"])
+    assert converter.parse_conversions(text, VDD) == [(200.0, 9, 0)]

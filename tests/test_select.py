@@ -45,3 +45,9 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "a.txt").write_text("1 2 3\n")
     with pytest.raises(ValueError):
         select.read_steps(tmp_path / "a.txt")
+
+
+def test_neighbouring_slot_folds_back(tmp_path):
+    # STOP 12 ps before an edge but judged after it: 248 measured against 12 is 14 ps off by a slot
+    rows = [row(2, 12, 236.0), row(5, 100, 1.0)]
+    assert select.judge(select.read_steps(write(tmp_path / "a.txt", rows)))[0] == pytest.approx(14.0)

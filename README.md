@@ -30,7 +30,70 @@ its blocks and their timing are described in doc/design.md.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with estimated wire loads; no
+layout is drawn yet), at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise. The
+bench that made it is named in the last column. The slow and fast corner figures come from the
+whole `signoff run` and are listed in signoff/pending where a row is not met yet.
+
+| Row of the specification | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
+|---|---|---|---|---|---|
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB | no value | 1.60 LSB | intervals |
+| Transfer sweep, worst error | 3 LSB | 1.56 LSB | no value | 1.56 LSB | transfer |
+| Transfer sweep, backward steps | 0 | 0 | no value | 0 | transfer |
+| Transfer sweep, missing coarse codes | 0 | 0 | no value | 0 | transfer |
+| DLL lock from power-up | 200 cycles | 139 | no value | 152 | lock |
+| DLL overshoot | 1 cell delay | 0 | no value | 0.065 | lock |
+| DLL static phase error (not a row) | | 0.27 ps | no value | 11.96 ps | lock |
+| Follower phase margin | 60 deg | 91.2 | 91.6 | 91.4 | follower |
+| Bias start-up | 200 ns | 49.4 ns | 90.3 ns | 33.6 ns | bias |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | no value | | ripple |
+| Analog power at 10 MS/s | 6 mW at tt | 9.21 mW (not met) | | | power |
+| Dead time (stretch) | 10 ns | DEAD_TT | | | deadtime |
+| Logic bench failures | 0 | 0 | | | logic |
+| Unknown output bits after reset | 0 | 0 | | | logic |
+
+At the slow corner the delay cell cannot fit its pulse, reset and re-arm into one clock period,
+so the DLL does not lock and every converter bench stops there; the corners work must re-size the
+cell. The analog power is over its limit. Both stand in signoff/pending with their figures.
+
+The model rows (DNL, INL, single-shot precision and the model's agreement with the transistors)
+and the logic's flow rows are not built yet and stand in signoff/pending.
+
+## Design runs at typical
+
+These benches feed no row of the specification, so `signoff run` does not run them; they are run
+with `signoff sim signoff/banvern.toml BENCH --corner tt_1v80_27C`.
+
+| Run | Result | Bench |
+|---|---|---|
+| Vernier, Δ stepped by 6 ps from 0 to 264 ps | T_RES 16.18 ps (fit), largest Δ decided 216 ps, no backward step | vernier |
+| Selector and replica, STOP stepped by 10 ps across a nanosecond | one STOP_F edge per STOP; STOP_F - START_F within 15 ps of Δ (8 ps is the budget) | select |
+| One 10.37 ns interval (`make demo`) | code 643 | demo |
+| Charge pump and PFD | reset pulse 95 ps, UP/DN mismatch 1.8% over VC 0.85 to 1.25 V | pump |
+
+## CPU time
+
+CPU minutes of each bench at typical on one core (one ngspice thread a run), measured on the
+development machine. Whole-converter benches first run the DLL alone for 200 ns (about 1.4
+minutes) and then split their conversions into runs of about 150 ns, each under 15 minutes.
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| intervals | 55.5 | DLL run, then 4 converter runs of about 13.5 minutes |
+| transfer | 48.5 | DLL run, then 4 converter runs of about 11.8 minutes |
+| ripple | RIPPLE_CPU | DLL run, then 2 converter runs |
+| power | POWER_CPU | DLL run, then 1 converter run |
+| deadtime | DEADTIME_CPU | DLL run, then 1 converter run |
+| lock | 2.2 | 1 |
+| bias, follower | under 0.1 each | 1 |
+| logic | about 1 | Icarus and Verilator |
+| vernier (design) | 6.9 | 1 |
+| select (design) | about 7 | 1 |
+| demo (design) | 6.4 | DLL run, then 1 converter run |
+
+The whole `signoff run` takes about WHOLE_CPU CPU minutes, WHOLE_WALL minutes on eight cores. That is
+over the 160 CPU-minute budget of the plan, because the converter has about 1200 transistors
+against the planned 700; this stands in signoff/pending.
 
 ## Use
 
