@@ -1,8 +1,11 @@
 """Whole-converter runs: a deck around tdc_top, ngspice, and the codes read at VALID."""
 
+import fcntl
 import math
 import os
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 LSB_PS = 15.625
 CLOCK_NS = 1.0
@@ -12,6 +15,10 @@ CODE_BITS = 12
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
 LEVELS = ["spice/tdc_dll.spice", "spice/tdc_vernier.spice", "spice/tdc_top.spice"]
+
+
+SLOT_FOLDER = "/tmp/banvern-ngspice-slots"
+GB_PER_RUN = 1.5
 
 
 class RunError(RuntimeError):
@@ -190,26 +197,58 @@ def parse_conversions(log_text, vdd):
     return results
 
 
+def slot_count():
+    """How many converter runs may share the machine: one per core, about 1 GB of memory each."""
+    with open("/proc/meminfo") as handle:
+        total_kb = next(int(line.split()[1]) for line in handle if line.startswith("MemTotal:"))
+    by_memory = int(total_kb / 1024 / 1024 / GB_PER_RUN)
+    return max(1, min(os.cpu_count() or 1, by_memory))
+
+
+def acquire_slot():
+    """Block until one of the machine-wide run slots is free; returns its locked file.
+
+    Every bench of a signoff run starts at once, at every corner, and each converter run holds
+    about 1 GB, so runs wait for a slot rather than overload memory and cores.
+    """
+    os.makedirs(SLOT_FOLDER, exist_ok=True)
+    count = slot_count()
+    while True:
+        for number in range(count):
+            handle = open(os.path.join(SLOT_FOLDER, f"slot{number}"), "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except OSError:
+                handle.close()
+        time.sleep(2)
+
+
 def run_many(env, jobs, allow_missing=False):
     """Run several decks side by side, one ngspice process (one thread) each.
 
-    jobs is a list of (text, name); returns their outputs in the same order.
+    jobs is a list of (text, name); returns their outputs in the same order. Each job takes a
+    machine-wide slot only while its own simulation runs, so no bench holds slots while it waits.
     """
-    processes = []
-    for text, name in jobs:
+    def one(job):
+        text, name = job
         path = os.path.join(env["folder"], f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
-        log = open(os.path.join(env["folder"], f"{name}.log"), "w")
-        processes.append((name, log, subprocess.Popen(["ngspice", "-b", path], cwd=env["folder"],
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    outputs = []
-    failures = []
-    for name, log, process in processes:
-        code = process.wait()
-        log.close()
+        slot = acquire_slot()
+        try:
+            with open(os.path.join(env["folder"], f"{name}.log"), "w") as log:
+                code = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], stdout=log,
+                                      stderr=subprocess.STDOUT).returncode
+        finally:
+            slot.close()
         with open(os.path.join(env["folder"], f"{name}.log")) as handle:
-            output = handle.read()
+            return code, handle.read()
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        done = list(pool.map(one, jobs))
+    outputs, failures = [], []
+    for (_, name), (code, output) in zip(jobs, done):
         if code != 0:
             failures.append(f"{name}: ngspice exited with {code}")
         elif "no VALID" in output and not allow_missing:
@@ -228,7 +267,11 @@ def run(env, text, name, allow_missing=False):
     path = os.path.join(env["folder"], f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    done = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], capture_output=True, text=True)
+    slot = acquire_slot()
+    try:
+        done = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], capture_output=True, text=True)
+    finally:
+        slot.close()
     output = done.stdout + done.stderr
     with open(os.path.join(env["folder"], f"{name}.log"), "w") as handle:
         handle.write(output)

@@ -1,7 +1,8 @@
 * tdc_lapreg: two-bit lap counter with sticky carry, all bits clocked by CLK
 .subckt tdc_lapreg VDDA VSSA CLK DUM RSTB L0 L1 CARRY
 
-* clock buffer, so the slow cell sees one small gate; DUM is the same gate for the fast cell
+* clock buffer, so the slow cell sees one small gate; DUM is the same gate for the fast cell;
+* the 1/2 um second inverter drives the three flop clocks
 XMNk0 ckb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPk0 ckb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNk1 ck ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,8 @@
 * tdc_vctl: Vernier loop heads, loop enables, decision OR and local re-arm
 .subckt tdc_vctl VDDA VSSA RSTB INJS INJF FBS FBF ARB0 ARB1 ARB2 ARB3 CARRY HEADS HEADF VDONE ARMB ENS
 
-* loop enables, set by the injected edge and cleared by the decision
+* loop enables, set by the injected edge and cleared by the decision; sampler-sized flops, whose
+* clock-to-Q (about 75 ps) is far inside the lap before the fed-back edge returns
 XMP1s pas VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2s n1s INJS pas VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN1s n1s VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -35,7 +36,8 @@ XMP5f qbf clrb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as
 XMN7f enf qbf VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP7f enf qbf VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow loop head: the injected edge, or the fed-back edge while enabled
+* slow loop head: the injected edge, or the fed-back edge while enabled; the output NAND is 2 um
+* so the head cell sees the same sharp edge as any other cell input
 XMNis injsb INJS VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPis injsb INJS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNAgs fbsb FBS xgs VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from banvern import converter, intervals
@@ -63,3 +65,21 @@ def test_overlapping_pulses_refused():
 def test_lost_conversion_line_is_not_a_code():
     text = "\n".join([conversion_line(1, 2e-7, 9, 0), "conversion 2: no VALID"])
     assert converter.parse_conversions(text, VDD) == [(200.0, 9, 0)]
+
+
+def test_slots_are_exclusive_and_freed(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter, "SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setattr(converter, "slot_count", lambda: 2)
+    first = converter.acquire_slot()
+    second = converter.acquire_slot()
+    assert first.name != second.name
+    first.close()
+    third = converter.acquire_slot()
+    assert third.name == first.name
+    second.close()
+    third.close()
+
+
+def test_slot_count_is_bounded_by_cores_and_memory():
+    count = converter.slot_count()
+    assert 1 <= count <= (os.cpu_count() or 1)
