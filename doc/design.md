@@ -113,4 +113,7 @@ usable here, because the starving devices' drains jump to several volts at t = 0
 Whole-converter benches first run the DLL alone from power-up for 200 ns at the same corner and
 then start the converter with its loop capacitor at that settled VC and a 50 ps reset, so the DLL
 starts locked. Acquisition from power-up is the subject of bench lock. The converter, at about
-1200 transistors, costs about 4 s of CPU per simulated nanosecond at typical.
+1200 transistors, costs about 4 s of CPU per simulated nanosecond at typical, and each of its runs
+holds about 1 GB of memory. A signoff run starts every bench at every corner at once, so the
+converter runs take machine-wide slots (one per core, and no more than the memory holds at 1.5 GB
+a run) and wait for a free one; the first whole run without them exhausted the memory.

@@ -103,3 +103,10 @@ locking. The loop capacitor is now 0.33 pF; a first-order DLL stays stable at an
 In the Vernier bench, a dummy arbiter of the VCTRL servo drove a node that was also the Vernier's
 lap output, so the lap bit stopped at 0.39 V. The dummies were renamed. This was a bench fault, not
 a design fault.
+
+## Signoff run out of memory
+
+Each whole-converter ngspice run holds about 1 GB. With every bench split into parallel runs and
+signoff starting all benches at all corners at once, about 25 runs shared 24 GB and the kernel
+killed some of them. Converter runs now take one of a fixed number of machine-wide slots (one per
+core, bounded by memory) for as long as their simulation runs.
