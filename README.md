@@ -86,14 +86,14 @@ minutes) and then split their conversions into runs of about 150 ns, each under 
 |---|---|---|
 | intervals | 55.5 | DLL run, then 4 converter runs of about 13.5 minutes |
 | transfer | 48.5 | DLL run, then 4 converter runs of about 11.8 minutes |
-| ripple | RIPPLE_CPU | DLL run, then 2 converter runs |
-| power | POWER_CPU | DLL run, then 1 converter run |
+| ripple | 28.0 | DLL run, then 2 converter runs of about 13 minutes |
+| power | 13.4 | DLL run, then 1 converter run of about 12 minutes |
 | deadtime | 26.1 | DLL run, then 3 converter runs of about 8 minutes |
 | lock | 2.2 | 1 |
 | bias, follower | under 0.1 each | 1 |
 | logic | about 1 | Icarus and Verilator |
 | vernier (design) | 6.9 | 1 |
-| select (design) | about 7 | 1 |
+| select (design) | 5.4 | 1 |
 | demo (design) | 6.4 | DLL run, then 1 converter run |
 
 The whole `signoff run` before the dead-time bench was split took 329 CPU minutes and 50 minutes on
