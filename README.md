@@ -48,14 +48,12 @@ whole `signoff run` and are listed in signoff/pending where a row is not met yet
 | Bias start-up | 200 ns | 49.4 ns | 90.3 ns | 33.6 ns | bias |
 | Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | no value | | ripple |
 | Analog power at 10 MS/s | 6 mW at tt | 9.21 mW (not met) | | | power |
-| Dead time (stretch) | 10 ns | 9 ns (see below) | | | deadtime |
+| Dead time (stretch) | 10 ns | 9 ns | no value | 9 ns | deadtime |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
 
-The dead-time figure at tt comes from the three runs of bench deadtime (START 7, 9 and 13 ns after
-STOP: the first conversion was lost, the other two read the reference code 323), decoded from their
-logs after a fix to the parsing of a lost conversion. The whole run before that fix gave no dead-time
-value.
+Bench deadtime starts a conversion 7, 9 and 13 ns after a STOP; at tt and ff the first is lost and
+the other two read the reference code, so the dead time is 9 ns (whole run of CI).
 
 At the slow corner the delay cell cannot fit its pulse, reset and re-arm into one clock period,
 so the DLL does not lock and every converter bench stops there; the corners work must re-size the
@@ -96,8 +94,7 @@ minutes) and then split their conversions into runs of about 150 ns, each under 
 | select (design) | 5.4 | 1 |
 | demo (design) | 6.4 | DLL run, then 1 converter run |
 
-The whole `signoff run` before the dead-time bench was split took 329 CPU minutes and 50 minutes on
-eight cores. That is over the 160 CPU-minute budget of the plan, because the converter has about 1200 transistors
+The whole `signoff run` in CI took 348 CPU minutes and 53 minutes on eight cores. That is over the 160 CPU-minute budget of the plan, because the converter has about 1200 transistors
 against the planned 700; this stands in signoff/pending.
 
 ## Use
