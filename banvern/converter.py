@@ -264,22 +264,7 @@ def run(env, text, name, allow_missing=False):
 
     A lost conversion is an error unless the bench expects some (allow_missing).
     """
-    path = os.path.join(env["folder"], f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    slot = acquire_slot()
-    try:
-        done = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], capture_output=True, text=True)
-    finally:
-        slot.close()
-    output = done.stdout + done.stderr
-    with open(os.path.join(env["folder"], f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if done.returncode != 0:
-        raise RunError(f"ngspice exited with {done.returncode}; see {name}.log")
-    if "no VALID" in output and not allow_missing:
-        raise RunError(f"a conversion gave no VALID; see {name}.log")
-    return output
+    return run_many(env, [(text, name)], allow_missing=allow_missing)[0]
 
 
 def ideal_lsb(interval_ns):

@@ -23,12 +23,7 @@ def main():
     sweep = points()
     groups = [sweep[k:k + POINTS_PER_RUN] for k in range(0, len(sweep), POINTS_PER_RUN)]
     runs = converter.split_runs(env, "Banvern DIV edge sweep", "divedge", groups, vc, FIRST_START_EDGE)
-    found, errs = [], []
-    for group, conversions in zip(groups, runs):
-        codes = [code for _, code, _ in conversions]
-        errs += intervals.errors(codes[0], codes[1:], list(group), REFERENCE_NS)
-        found += list(zip(group, codes[1:]))
-    found.sort()
+    found, errs = intervals.fold(groups, runs, REFERENCE_NS)
     for interval, code in found:
         print(f"interval {interval:.3f} ns code {code}")
     for cycle in CYCLES:

@@ -19,6 +19,19 @@ def errors(reference_code, codes, intervals_ns, reference_ns=REFERENCE_NS):
             for code, t in zip(codes, intervals_ns)]
 
 
+def fold(groups, runs, reference_ns=REFERENCE_NS):
+    """Codes of split runs, each against its own reference conversion.
+
+    Returns the (interval, code) points sorted by interval, and the error of each in LSB.
+    """
+    points, errs = [], []
+    for group, found in zip(groups, runs):
+        codes = [code for _, code, _ in found]
+        errs += errors(codes[0], codes[1:], list(group), reference_ns)
+        points += list(zip(group, codes[1:]))
+    return sorted(points), errs
+
+
 def worst(values):
     """Largest magnitude, sign kept out."""
     if not values:

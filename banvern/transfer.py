@@ -37,12 +37,7 @@ def main():
     # four runs of four points, each point two slots from its neighbour in the run
     groups = [sweep[k::4] for k in range(4)]
     runs = converter.split_runs(env, "Banvern transfer sweep", "transfer", groups, vc, FIRST_START_EDGE)
-    points, errs = [], []
-    for group, found in zip(groups, runs):
-        codes = [code for _, code, _ in found]
-        errs += intervals.errors(codes[0], codes[1:], list(group), REFERENCE_NS)
-        points += list(zip(group, codes[1:]))
-    points.sort()
+    points, errs = intervals.fold(groups, runs, REFERENCE_NS)
     codes = [code for _, code in points]
     for interval, code in points:
         print(f"interval {interval:.3f} ns code {code}")

@@ -83,3 +83,11 @@ def test_slots_are_exclusive_and_freed(tmp_path, monkeypatch):
 def test_slot_count_is_bounded_by_cores_and_memory():
     count = converter.slot_count()
     assert 1 <= count <= (os.cpu_count() or 1)
+
+
+def test_fold_takes_each_run_against_its_own_reference():
+    # 64 LSB a ns after the 2 ns reference: run one exact at 5 ns, run two 1 LSB high at 4 ns
+    runs = [[(0.0, 100, 0), (1.0, 292, 0)], [(0.0, 101, 0), (1.0, 230, 0)]]
+    points, errs = intervals.fold([(5.0,), (4.0,)], runs, 2.0)
+    assert points == [(4.0, 230), (5.0, 292)]
+    assert errs == pytest.approx([0.0, 1.0])
