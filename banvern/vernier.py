@@ -12,13 +12,13 @@ def fine_code(stage, lapa, lapb, carry):
     """Fine code f (1..16) the way the conversion logic forms it.
 
     A carry that is already set when the first arbiter fires came first, so f = 16.
-    Stage 4 reads the lap copy clocked by slow cell 2, one lap ahead there.
+    Stages 3 and 4 read the lap copy clocked by slow cell 2, one lap ahead there.
     """
     if carry or stage == 0:
         return 16
     if stage not in (1, 2, 3, 4):
         raise ValueError(f"stage {stage} is not 0..4")
-    lap = (lapb - 1) % 4 if stage == 4 else lapa
+    lap = (lapb - 1) % 4 if stage >= 3 else lapa
     return 4 * lap + stage
 
 

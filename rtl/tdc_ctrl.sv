@@ -1,5 +1,5 @@
-// Conversion control of the Banvern TDC. START_Q, STOPG, the selector flops and the first Vernier
-// arbiter (or the lap carry) each capture their part of a conversion on their own edge, with the
+// Conversion control of the Banvern TDC. START_Q, STOPG, the selector flops and the Vernier
+// arbiters (or the lap carry) each capture their part of a conversion on their own edge, with the
 // DIV and DIVQ counter copies or the lap beside it. When all four parts are in, we bring their
 // flags into the DIV domain, form code = 16 (N - 2) - f with clipping, assert VALID for one cycle
 // and clear the flags. MISS, the range timeout and the drop of a STOP without START run in the
@@ -115,36 +115,46 @@ module tdc_ctrl (
   end
 
   // Vernier arbiters and lap
-  // Every arbiter keeps the lap copy that is stable at its own decision: LAPA for stages 1 to 3,
-  // and LAPB for stage 4, because LAPA steps at the same instant as stage 4 decides. Later
-  // arbiters see the first one still high (they fire at least 230 ps apart), so only the first
-  // decision is marked.
-  logic [3:0] arb_seen, arb_first;
-  logic [7:0] arb_lap;
+  // Every arbiter keeps the lap copy that is stable at its own decision: LAPA (slow cell 4) for
+  // stages 1 and 2, and LAPB (slow cell 2) for stages 3 and 4. LAPA steps on the slow edge of
+  // stage 4, only one slot after stage 3's, and an arbiter can take most of a slot to resolve. Arbiters may
+  // resolve late and close together, so none is ranked by when it fired: an arbiter counts if it
+  // is the first, or fires while another that counts is still high from its first edge (the loop
+  // clears them all soon after a decision, so a later edge belongs to a stray STOP), and the fine
+  // stage is taken from all that count below. An arbiter that fires after the lap carry belongs
+  // to a lap beyond the range and does not count.
+  logic [3:0] arb_seen, arb_counts, arb_open;
+  logic [4:0] arb_value[4];
   logic       carry_seen, fine_taken;
 
   assign fine_taken = |arb_seen | carry_seen;
 
   for (genvar k = 0; k < 4; k++) begin : g_arb
-    logic       seen, first;
+    logic       seen, counts, fell;
     logic [1:0] lap;
 
     always_ff @(posedge arb[k] or negedge stop_rstb)
       if (!stop_rstb) begin
-        seen  <= 1'b0;
-        first <= 1'b0;
+        seen   <= 1'b0;
+        counts <= 1'b0;
       end else if (!seen) begin
-        seen  <= 1'b1;
-        first <= ~(|(arb & ~(4'b0001 << k)) | carry | fine_taken);
+        seen   <= 1'b1;
+        counts <= ~(carry | carry_seen) & (~|arb_seen | |(arb & arb_open & ~(4'b0001 << k)));
       end
+
+    always_ff @(negedge arb[k] or negedge stop_rstb)
+      if (!stop_rstb) fell <= 1'b0;
+      else if (seen)  fell <= 1'b1;
 
     always_ff @(posedge arb[k] or negedge rstb)
       if (!rstb)      lap <= '0;
-      else if (!seen) lap <= (k == 3) ? lapb : lapa;
+      else if (!seen) lap <= (k >= 2) ? lapb : lapa;
 
-    assign arb_seen[k]  = seen;
-    assign arb_first[k] = first;
-    assign arb_lap[2*k +: 2] = lap;
+    assign arb_seen[k]   = seen;
+    assign arb_counts[k] = counts;
+    assign arb_open[k]   = counts & ~fell;
+    // 4 L + n with n = k + 1; LAPB is one lap ahead at stages 3 and 4
+    assign arb_value[k]  = {1'b0, (k >= 2) ? lap - 2'd1 : lap, 2'(k)} + 5'd1;
   end
 
   always_ff @(posedge carry or negedge stop_rstb)
@@ -183,7 +193,6 @@ module tdc_ctrl (
   // The captures are stable for the two synchroniser cycles before they are read here.
   logic [1:0] sel_index, slot;
   logic [6:0] start_p0, stop_p0, p0_diff;
-  logic [1:0] stage, lap;
   logic [4:0] fine;
 
   always_comb begin
@@ -204,17 +213,13 @@ module tdc_ctrl (
                             : {stop_count_b, 1'b0} - {6'd0, stop_divq} + 7'd1;
   assign p0_diff  = stop_p0 - start_p0;
 
+  // f is the lowest 4 L + n over the arbiters that count, each with its own captured lap; 16 when
+  // none counts (the carry alone)
   always_comb begin
-    casez (arb_first)
-      4'b???1: stage = 2'd0;
-      4'b??10: stage = 2'd1;
-      4'b?100: stage = 2'd2;
-      default: stage = 2'd3;
-    endcase
+    fine = 5'd16;
+    for (int k = 0; k < 4; k++)
+      if (arb_counts[k] && arb_value[k] < fine) fine = arb_value[k];
   end
-
-  assign lap  = (stage == 2'd3) ? arb_lap[7:6] - 2'd1 : arb_lap[2*stage +: 2];
-  assign fine = (|arb_first) ? {1'b0, lap, stage} + 5'd1 : 5'd16;
 
   // Result pipeline
   // Counts more than 120 apart read as negative, because STOPG may beat START_Q by up to

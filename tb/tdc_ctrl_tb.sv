@@ -299,6 +299,30 @@ module tdc_ctrl_tb;
     convert(name, next_edge(20_000), interval, 1'b1, raw);
   endtask
 
+  // Two arbiters that fire 10 ps apart: the arbiter of stage f (the lowest 4 L + n) at t_low
+  // and the arbiter of stage f + 1 at t_high, both after the slow edge of stage f, as when a late
+  // decision meets the next stage's. The code must follow f, whichever of the two fires first.
+  task automatic pair_case(input string name, input int want_fine, input longint t_low,
+                           input longint t_high);
+    int     raw, valids, slot, fine;
+    longint stop_p0, edge_time, stage_time, delta;
+    valids    = valid_count;
+    edge_time = next_edge(20_000);
+    delta     = (longint'(want_fine) * 15625 - 7812) / 1000;
+    ev_clear();
+    add_start(edge_time);
+    add_stop(edge_time + 7 * Period + P0Delay + 2 * Slot - delta, 1'b0, slot, fine, stop_p0);
+    if (fine != want_fine) $fatal(1, "pair_case: stage %0d instead of %0d", fine, want_fine);
+    stage_time = P0Delay + stop_p0 * Period + (longint'(slot) + 3) * Slot + FlopDelay + FirstStage
+                 + (longint'(fine) - 1) * Slot;
+    ev_add(stage_time + t_low, EvArb, (fine - 1) % 4);
+    ev_add(stage_time + t_high, EvArb, fine % 4);
+    ev_play();
+    wait_quiet(10 * DivPeriod);
+    raw = expected_raw(edge_time, stop_p0, slot, fine);
+    check_one(name, raw, 1'b0, valids);
+  endtask
+
   // Start edge whose P0 edge is the odd (div rises) or even P0 edge since reset
   function automatic longint edge_of_parity(input bit odd);
     longint edge_time;
@@ -390,6 +414,16 @@ module tdc_ctrl_tb;
     // No arbiter decides, so the carry alone gives f = 16
     edge_time = next_edge(20_000);
     convert("carry without a decision", edge_time, 5 * Period + P0Delay + 2, 1'b0, raw);
+
+    // Late decisions 10 ps apart, in both orders: inside lap 3 (stages 1 and 2, f = 13), across
+    // the lap boundary (stage 4 of lap 2 reading LAPB, then stage 1 of lap 3, f = 12), and at the
+    // end of the range, where both fire after the carry and f stays 16
+    pair_case("late stage 1 of lap 3 10 ps before stage 2", 13, Slot - 10, Slot);
+    pair_case("stage 2 of lap 3 10 ps before late stage 1", 13, Slot + 10, Slot);
+    pair_case("late stage 4 of lap 2 10 ps before stage 1 of lap 3", 12, Slot - 10, Slot);
+    pair_case("stage 1 of lap 3 10 ps before late stage 4 of lap 2", 12, Slot + 10, Slot);
+    pair_case("late stage 16 10 ps before stage 1 after the carry", 16, Slot - 10, Slot);
+    pair_case("stage 1 after the carry 10 ps before late stage 16", 16, Slot + 10, Slot);
 
     // A second STOP 3.25 ns later, in another slot, that leaks through the gate with its own
     // selector and arbiter events

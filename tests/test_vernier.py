@@ -33,6 +33,8 @@ def test_fine_code_reads_the_stable_lap_copy():
     assert vernier.fine_code(4, 2, 3, 0) == 12
     assert vernier.fine_code(4, 3, 0, 0) == 16
     assert vernier.fine_code(2, 0, 1, 1) == 16
+    # a late stage-3 decision after LAPA has stepped (3 to 0) still reads lap 2 from LAPB
+    assert vernier.fine_code(3, 0, 3, 0) == 11
 
 
 def test_known_resolution(tmp_path):
