@@ -12,7 +12,7 @@ TB_DIR := $(BUILD)/tb
 # Compiler flags from the environment are dropped, because gcc 12 miscompiles under -march=native
 TOOL_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS
 
-.PHONY: rtl logic-cases logic-bench clean test demo
+.PHONY: rtl logic-cases logic-bench clean test demo crossings
 
 rtl: $(COSIM_LIB)
 
@@ -62,6 +62,23 @@ test: rtl
 # one 10.37 ns interval through the whole converter at typical
 demo: rtl
 	signoff sim signoff/banvern.toml demo --corner tt_1v80_27C
+
+# Short block benches at the crossings that the locked corners leave out. Each run's printout
+# goes to build/crossings/; a block that misses a row there is a result, so the loop goes on.
+CROSS_BENCHES := cell bias follower pump arbiter lock
+CROSSINGS := "ss_1v62_m20C --at temp=85" "ss_1v62_m20C --at vdd=1.98" \
+	"ff_1v98_85C --at vdd=1.62" "ff_1v98_85C --at temp=-20" \
+	"tt_1v80_27C --at vdd=1.62,1.98 --at temp=-20,85" \
+	"ss_1v62_m20C_rclow" "ff_1v98_85C_rchigh"
+
+crossings:
+	mkdir -p $(BUILD)/crossings
+	number=0; for crossing in $(CROSSINGS); do \
+	  number=$$((number + 1)); \
+	  echo "== crossing $$number: --corner $$crossing"; \
+	  signoff sim crossings/banvern.toml $(CROSS_BENCHES) -j 3 --corner $$crossing \
+	    --out $(BUILD)/crossings/run$$number 2>&1 | tee $(BUILD)/crossings/run$$number.txt || true; \
+	done
 
 clean:
 	rm -rf $(BUILD)

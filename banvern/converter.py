@@ -14,7 +14,7 @@ EDGE_NS = 0.05
 CODE_BITS = 12
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), os.pardir))
-LEVELS = ["spice/tdc_dll.spice", "spice/tdc_vernier.spice", "spice/tdc_top.spice"]
+LEVELS = ["spice/tdc_line.spice", "spice/tdc_dll.spice", "spice/tdc_vernier.spice", "spice/tdc_top.spice"]
 
 
 SLOT_FOLDER = "/tmp/banvern-ngspice-slots"
@@ -67,15 +67,21 @@ def logic_level(folder):
 
 
 LOCK_RUN_NS = 200
-RESET_NS = 0.05
+
+# A settled start runs with the PFD shut, because tdc_dllen waits for VCTRL at its fast end, so
+# the loop capacitor keeps whatever the reset leaves on it. While RSTB is low the pump pulls VC to
+# VDDA: a 50 ps reset with 50 ps edges raised VC by 43 mV at tt and 78 mV at ff, and 5 ps with
+# 5 ps edges raises it by 6 and 12 mV.
+RESET_NS = 0.005
+RESET_EDGE_NS = 0.005
 
 
 def dll_deck(env):
     """A DLL-only run from power-up with the converter's phase loads, printing VC at the end."""
     vdd = env["vdd"]
     lines = ["* Banvern DLL settling, for the converter's starting VC", f".param vdd={vdd}"]
-    lines += [f'.include "{path}"' for path in (env["header"], env["netlist"],
-                                                os.path.join(ROOT, "spice/tdc_dll.spice"))]
+    lines += [f'.include "{path}"' for path in [env["header"], env["netlist"]]
+              + [os.path.join(ROOT, level) for level in LEVELS[:2]]]
     lines += [
         f"vdda vdda 0 pwl(0 0 5n {vdd})",
         "xbias vdda 0 nbias pbias tdc_bias",
@@ -84,9 +90,9 @@ def dll_deck(env):
         "rclk csrc clk 50",
         f"vrst rsrc 0 pwl(0 0 20n 0 20.05n {vdd})",
         "rrst rsrc rstb 50",
-        f"vreq qsrc 0 pwl(0 0 25n 0 25.05n {vdd})",
-        "rreq qsrc enreq 50",
-        "xen vdda 0 enreq div rstb en tdc_sampler",
+        f"vreq qsrc 0 pwl(0 0 36n 0 36.05n {vdd})",
+        "rreq qsrc req 50",
+        "xen vdda 0 req nbias vctrl div rstb en tdc_dllen",
         "xdll vdda 0 clk rstb en nbias p0 p1 p2 p3 div divq vctrl tdc_dll",
     ]
     for phase in range(4):
@@ -125,10 +131,12 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
     """Text of a whole-converter deck with START and STOP edges and code readout.
 
     With vc given, the loop capacitor starts there and reset is a short pulse, so the DLL
-    starts locked (its acquisition from power-up is bench lock's subject).
+    starts at its locked delay and holds it with the PFD shut (its acquisition from power-up is
+    bench lock's subject).
     """
     vdd = env["vdd"]
     reset_ns = RESET_NS if vc is not None else 4.0
+    reset_edge_ns = RESET_EDGE_NS if vc is not None else EDGE_NS
     includes = [env["header"], env["netlist"], logic_level(env["folder"])]
     includes += [os.path.join(ROOT, level) for level in LEVELS]
     lines = [f"* {title}", f".param vdd={vdd}"]
@@ -143,7 +151,7 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
         "rstart asrc start 50",
         f"vstop bsrc 0 {pulse_train(stops_ns, 1.0, vdd)}",
         "rstop bsrc stop 50",
-        f"vrst rsrc 0 pwl(0 0 {reset_ns}n 0 {reset_ns + EDGE_NS}n {vdd})",
+        f"vrst rsrc 0 pwl(0 0 {reset_ns}n 0 {reset_ns + reset_edge_ns}n {vdd})",
         "rrst rsrc rstb 50",
         "xdut vdda 0 vddd 0 clk start stop rstb " + " ".join(f"code{k}" for k in range(CODE_BITS))
         + " valid ovf miss ready vctrl tdc_top",

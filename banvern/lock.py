@@ -30,9 +30,13 @@ def read_wrdata(path):
     for col in range(2, data.shape[1], 2):
         if not np.array_equal(data[:, col], time):
             raise LockError(f"{path}: time columns differ")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise LockError(f"{path}: time is not increasing")
-    return time, [data[:, col] for col in range(1, data.shape[1], 2)]
+
+    # Steps below the printed resolution of time, where ngspice cuts its step, repeat a time.
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    data = data[keep]
+    return data[:, 0], [data[:, col] for col in range(1, data.shape[1], 2)]
 
 
 def rising_edges(time, value, threshold):
@@ -71,6 +75,45 @@ def line_delays(p0, p4, enable, period):
                             f"at {edges[bad[0]] * 1e9:.3f} ns: an edge was lost or added")
     count = min(len(p0), len(p4))
     return p0[:count], p4[:count] - p0[:count]
+
+
+def chained_delay(launch, phases):
+    """Time from a P0 edge to the P4 edge that it launches, followed cell by cell.
+
+    Each of P1 to P4 takes its first rising edge after the edge found on the phase before. A cell is
+    always faster than a period, so this follows one edge even while the line is longer than a
+    period, where pairing P0 and P4 edges by time would take an older P4 edge.
+    """
+    time = float(launch)
+    for number, edges in enumerate(phases, start=1):
+        later = np.asarray(edges, dtype=float)
+        later = later[later > time]
+        if len(later) == 0:
+            raise LockError(f"no P{number} edge after {time * 1e9:.3f} ns")
+        time = float(later[0])
+    return time - launch
+
+
+def pfd_open_delay(p0, phases, enable):
+    """Line delay P0 to P4 for the last P0 edge before the enable, when the PFD opens."""
+    if len(phases) != 4:
+        raise LockError(f"expected P1 to P4, got {len(phases)} phases")
+    p0 = np.asarray(p0, dtype=float)
+    before = p0[p0 <= enable]
+    if len(before) == 0:
+        raise LockError("no P0 edge before the enable")
+    return chained_delay(before[-1], phases)
+
+
+def check_pairing(launch, delay, phases, period=PERIOD):
+    """Raise unless the edge-by-edge delay agrees with the paired one at the end of the run.
+
+    Pairing by index cannot tell a line locked to two periods from one locked to one.
+    """
+    followed = chained_delay(launch[-1], phases)
+    if abs(followed - delay[-1]) > period / 4:
+        raise LockError(f"the line is {followed * 1e12:.1f} ps long at the end, "
+                        f"not {delay[-1] * 1e12:.1f} ps: locked to the wrong edge")
 
 
 def lock_figures(p0, p4, enable, period=PERIOD, lsb=LSB, tail=TAIL_CYCLES):
@@ -122,12 +165,21 @@ def main(argv=None):
         raise LockError(f"bad supply {vdd}")
 
     time, columns = read_wrdata(os.path.join(args.dir, args.file))
-    if len(columns) != 3:
-        raise LockError(f"expected v(p0), v(p4) and v(en), got {len(columns)} columns")
-    p0, p4, enable = (rising_edges(time, column, vdd / 2) for column in columns)
+    if len(columns) != 6:
+        raise LockError(f"expected v(p0) to v(p4) and v(en), got {len(columns)} columns")
+    edges = [rising_edges(time, column, vdd / 2) for column in columns]
+    p0, phases, enable = edges[0], edges[1:5], edges[5]
     if len(enable) != 1:
         raise LockError(f"expected one rising enable edge, found {len(enable)}")
-    figures = lock_figures(p0, p4, enable[0], period=args.period_ps * 1e-12)
+    period = args.period_ps * 1e-12
+
+    # printed first, because a line that is too slow when the PFD opens may never lock
+    pfd_open = pfd_open_delay(p0, phases, enable[0])
+    print(f"pfd_open_4td_ns = {pfd_open * 1e9:.4f}")
+
+    figures = lock_figures(p0, phases[3], enable[0], period=period)
+    launch, delay = line_delays(p0, phases[3], enable[0], period)
+    check_pairing(launch, delay, phases, period)
 
     print(f"lock_cycles = {figures['lock_cycles']}")
     print(f"overshoot_cells = {figures['overshoot_cells']:.4f}")

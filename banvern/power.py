@@ -29,7 +29,7 @@ def main():
     control = (f"let q = 0\nmeas tran q integ i(vdda) from={window_start}n to={window_end}n\n"
                "echo \"analog_charge $&q\"")
     text = converter.deck(env, "Banvern analog power at 10 MS/s", starts, stops, window_end + 0.5,
-                          extra_save="i(vdda)", extra_control=control)
+                          extra_save="i(vdda)", extra_control=control, vc=vc)
     output = converter.run(env, text, "power")
     results = converter.parse_conversions(output, env["vdd"])
     if len(results) != CONVERSIONS:

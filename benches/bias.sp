@@ -8,14 +8,14 @@ xfast vddf 0 nbf pbf tdc_bias
 xslow vdds 0 nbs pbs tdc_bias
 
 * mirror loads, drains at half supply
-* Each copy feeds eight NMOS and two PMOS unit devices, about what the pump and the follower
-* will hang on it. One of each is measured through its own drain source.
+* Each copy feeds nine NMOS and two PMOS unit devices, about what the pump, the follower and the
+* DLL enable hang on it. One of each is measured through its own drain source.
 vhnf hnf 0 pwl(0 0 5n 0 6n {vdd/2})
 vhpf hpf 0 pwl(0 0 5n 0 6n {vdd/2})
 vhlf hlf 0 pwl(0 0 5n 0 6n {vdd/2})
 xmnf hnf nbf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpf hpf pbf vddf vddf sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlnf hlf nbf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnf hlf nbf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpf hlf pbf vddf vddf sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 vhns hns 0 pwl(0 0 5n 0 2.005u {vdd/2})
@@ -23,7 +23,7 @@ vhps hps 0 pwl(0 0 5n 0 2.005u {vdd/2})
 vhls hls 0 pwl(0 0 5n 0 2.005u {vdd/2})
 xmns hns nbs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmps hps pbs vdds vdds sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlns hls nbs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlns hls nbs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlps hls pbs vdds vdds sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control

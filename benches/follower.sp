@@ -5,24 +5,12 @@ vin vc 0 dc 1.02 ac 1
 xbias vdda 0 nbias pbias tdc_bias
 xfol vdda 0 vc vctrl nbias tdc_follower
 
-* VCTRL load: 13 line and 4 fast Vernier cells at rest, and the estimated wire
-xs0 vdda 0 0 os0 vctrl tdc_dcell
-xs1 vdda 0 0 os1 vctrl tdc_dcell
-xs2 vdda 0 0 os2 vctrl tdc_dcell
-xs3 vdda 0 0 os3 vctrl tdc_dcell
-xs4 vdda 0 0 os4 vctrl tdc_dcell
-xs5 vdda 0 0 os5 vctrl tdc_dcell
-xs6 vdda 0 0 os6 vctrl tdc_dcell
-xs7 vdda 0 0 os7 vctrl tdc_dcell
-xs8 vdda 0 0 os8 vctrl tdc_dcell
-xs9 vdda 0 0 os9 vctrl tdc_dcell
-xs10 vdda 0 0 os10 vctrl tdc_dcell
-xs11 vdda 0 0 os11 vctrl tdc_dcell
-xs12 vdda 0 0 os12 vctrl tdc_dcell
-xf0 vdda 0 0 of0 vctrl tdc_dcell_fast
-xf1 vdda 0 0 of1 vctrl tdc_dcell_fast
-xf2 vdda 0 0 of2 vctrl tdc_dcell_fast
-xf3 vdda 0 0 of3 vctrl tdc_dcell_fast
+* VCTRL load: the starving biases of the line, the replica and launch cells, and the Vernier's
+* two loops, and the estimated wire
+xb0 vdda 0 vctrl vp0 tdc_cbias
+xb1 vdda 0 vctrl vp1 tdc_cbias
+xb2 vdda 0 vctrl vp2 tdc_cbias
+xb3 vdda 0 vctrl vp3 tdc_cbias_fast
 cwire vctrl 0 100f
 
 .control

@@ -1,4 +1,5 @@
-* tdc_dll lock from a supply ramp with reset
+* tdc_dll lock from a supply ramp with reset, enabled through tdc_dllen
+.include spice/tdc_line.spice
 .include spice/tdc_dll.spice
 
 * supply ramp and bias
@@ -9,15 +10,16 @@ xbias vdda 0 nbias pbias tdc_bias
 vclk csrc 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclk csrc clk 50
 
-* Reset is released at 20 ns. The enable is requested at 85 ns, once the bias has started and
-* VCTRL sits at its top, and is retimed by DIV, which rises just after a P0 edge. The PFD then
-* opens between a P0 edge and the P4 edge it launches. Enabled while the line is still slower than
-* a period, the PFD would take P4 for a late edge and hold VC at the fast end.
+* Reset is released at 20 ns. REQ stands in for the logic's DLL_EN, which rises on the eighth DIV
+* edge after the release, 16 ns later with DIV running. On a cold start DIV runs only once the line
+* does, so the product's REQ can come later, and the early source here is the harder case.
 vrst rsrc 0 pwl(0 0 20n 0 20.05n {vdd})
 rrst rsrc rstb 50
-vreq qsrc 0 pwl(0 0 85n 0 85.05n {vdd})
-rreq qsrc enreq 50
-xen vdda 0 enreq div rstb en tdc_sampler
+vreq qsrc 0 pwl(0 0 36n 0 36.05n {vdd})
+rreq qsrc req 50
+
+* product enable: waits for the bias and for VCTRL at its fast end, then rises just after a P0 edge
+xen vdda 0 req nbias vctrl div rstb en tdc_dllen
 
 xdll vdda 0 clk rstb en nbias p0 p1 p2 p3 div divq vctrl tdc_dll
 
@@ -33,11 +35,11 @@ xk3 vdda 0 p3 tdc_load
 
 .control
 set num_threads=1
-save v(p0) v(xdll.p4) v(en) v(vctrl) v(xdll.vc)
+save v(p0) v(p1) v(p2) v(p3) v(xdll.p4) v(en) v(vctrl) v(xdll.vc)
 tran 5p 220n 0 20p
 
 * edges go to the run folder for banvern.lock
-wrdata lock_edges.txt v(p0) v(xdll.p4) v(en)
+wrdata lock_edges.txt v(p0) v(p1) v(p2) v(p3) v(xdll.p4) v(en)
 
 let vctrl_v = -1
 let vc_v = -1

@@ -1,26 +1,13 @@
 * Phase selector and replica: STOP stepped by 10 ps across a nanosecond
+.include spice/tdc_line.spice
 .param tstep=10p tper=3n
 vdd vdda 0 {vdd}
 vctl vctrl 0 1.1
 
-* the line with its phase buffers, servoed to 250 ps a cell
+* the line with its phase latches, servoed to 250 ps a cell
 vclk ck 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ck lin 50
-xl0 vdda 0 lin l0 vctrl tdc_dcell
-xl1 vdda 0 l0 l1 vctrl tdc_dcell
-xl2 vdda 0 l1 l2 vctrl tdc_dcell
-xl3 vdda 0 l2 l3 vctrl tdc_dcell
-xl4 vdda 0 l3 l4 vctrl tdc_dcell
-xb0 vdda 0 l0 b0 tdc_pbuf
-xb1 vdda 0 l1 b1 tdc_pbuf
-xb2 vdda 0 l2 b2 tdc_pbuf
-xb3 vdda 0 l3 b3 tdc_pbuf
-xb4 vdda 0 l4 b4 tdc_pbuf
-cl0 l0 0 10f
-cl1 l1 0 10f
-cl2 l2 0 10f
-cl3 l3 0 10f
-cl4 l4 0 10f
+xline vdda 0 lin vctrl b0 b1 b2 b3 b4 tdc_line
 
 * STOP's period is one step longer than three clock periods, so it walks across the phases
 vstop ssrc 0 pulse(0 {vdd} 5n 50p 50p 300p {tper+tstep})
@@ -38,25 +25,30 @@ xk1 vdda 0 b1 tdc_load
 xk2 vdda 0 b2 tdc_load
 xk3 vdda 0 b3 tdc_load
 xsel vdda 0 stop b0 b1 b2 b3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
-xr1 vdda 0 repq rep1 vctrl tdc_dcell
-xr2 vdda 0 rep1 repin vctrl tdc_dcell
-xrb1 vdda 0 rep1 rb1 tdc_pbuf
-xrb2 vdda 0 repin rb2 tdc_pbuf
+xbr vdda 0 vctrl vpr tdc_cbias
+xr1 vdda 0 repq rep1 vpr tdc_dcell
+xr2 vdda 0 rep1 repin vpr tdc_dcell
+xrb1a vdda 0 rep1 tdc_gload
+xrb1b vdda 0 rep1 tdc_gload
+xrb1c vdda 0 rep1 tdc_gload
+xrb2a vdda 0 repin tdc_gload
+xrb2b vdda 0 repin tdc_gload
+xrb2c vdda 0 repin tdc_gload
 cr1 rep1 0 10f
 cr2 repin 0 10f
-xls vdda 0 mrep startf vctrl tdc_dcell
-xlf vdda 0 msel stopf vctrl tdc_dcell
+xls vdda 0 mrep startf vpr tdc_dcell
+xlf vdda 0 msel stopf vpr tdc_dcell
 cw2 startf 0 10f
 cw3 stopf 0 10f
 
 .control
 set num_threads=1
-save v(l1) v(l3)
+save v(xline.c1) v(xline.c3)
 
 * VCTRL servo: secant steps until the line's cell delay is 250 ps
 let vtry = vector(2)
-let vtry[0] = 1.10
-let vtry[1] = 1.18
+let vtry[0] = 1.0
+let vtry[1] = 1.08
 let dtry = vector(2)
 let k = 0
 while k < 5
@@ -72,8 +64,8 @@ while k < 5
   tran 5p 4.8n 0 20p
   let ta = -1
   let tb = -1
-  meas tran ta when v(l1)=0.9 rise=3
-  meas tran tb when v(l3)=0.9 rise=3
+  meas tran ta when v(xline.c1)=0.9 rise=3
+  meas tran tb when v(xline.c3)=0.9 rise=1 td=$&ta
   if ta < 0
     quit 1
   end
@@ -86,6 +78,11 @@ while k < 5
     let dtry[1] = (tb - ta) / 2
   end
   let k = k + 1
+
+  * a secant step from two equal delays would jump, so stop once within 0.5 ps
+  if (k gt 2) and (abs(dtry[1] - 250e-12) lt 0.5e-12)
+    break
+  end
 end
 let td_ps = dtry[1] * 1e12
 alter vctl dc = vtry[1]

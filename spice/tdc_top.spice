@@ -3,6 +3,7 @@
 
 xbias VDDA VSSA nbias pbias tdc_bias
 xdll VDDA VSSA CLK RSTB dllen nbias p0 p1 p2 p3 div divq VCTRL tdc_dll
+xen VDDA VSSA dllreq nbias VCTRL div RSTB dllen tdc_dllen
 
 * STOP gate and phase samplers
 xgate VDDA VSSA START STOP gclrb stopg tdc_gate
@@ -19,20 +20,25 @@ xd3 VDDA VSSA p3 tdc_load
 
 * selector, replica cells and launch cells
 xsel VDDA VSSA stopg p0 p1 p2 p3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
-xr1 VDDA VSSA repq rep1 VCTRL tdc_dcell
-xr2 VDDA VSSA rep1 repin VCTRL tdc_dcell
-* replica cells carry a line cell's load (a phase buffer input and wire), so they match its Td
-xrb1 VDDA VSSA rep1 rb1 tdc_pbuf
-xrb2 VDDA VSSA repin rb2 tdc_pbuf
-xls VDDA VSSA mrep startf VCTRL tdc_dcell
-xlf VDDA VSSA msel stopf VCTRL tdc_dcell
+xbr VDDA VSSA VCTRL vpr tdc_cbias
+xr1 VDDA VSSA repq rep1 vpr tdc_dcell
+xr2 VDDA VSSA rep1 repin vpr tdc_dcell
+* replica cells carry a line cell's load (three small gates and wire), so they match its Td
+xrb1a VDDA VSSA rep1 tdc_gload
+xrb1b VDDA VSSA rep1 tdc_gload
+xrb1c VDDA VSSA rep1 tdc_gload
+xrb2a VDDA VSSA repin tdc_gload
+xrb2b VDDA VSSA repin tdc_gload
+xrb2c VDDA VSSA repin tdc_gload
+xls VDDA VSSA mrep startf vpr tdc_dcell
+xlf VDDA VSSA msel stopf vpr tdc_dcell
 
 * fine stage
 xv VDDA VSSA RSTB VCTRL startf stopf arb0 arb1 arb2 arb3 lapa0 lapa1 lapb0 lapb1 carry vdone armb tdc_vernier
 
 * conversion logic
 xlogic VDDD VSSD RSTB div divq startq stopg sel0 sel1 sel2 sel3 arb0 arb1 arb2 arb3 lapa0 lapa1 lapb0 lapb1 carry
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 VALID OVF MISS READY dllen gclrb tdc_logic
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 CODE10 CODE11 VALID OVF MISS READY dllreq gclrb tdc_logic
 + vlogic={vdd}
 
 * estimated wire loads

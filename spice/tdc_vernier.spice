@@ -4,17 +4,19 @@
 * loop heads, enables and decision
 xctl VDDA VSSA RSTB START_F STOP_F s4 f4 ARB0 ARB1 ARB2 ARB3 CARRY heads headf VDONE ARMB ens tdc_vctl
 
-* slow loop
-xs1 VDDA VSSA heads s1 VCTRL tdc_dcell
-xs2 VDDA VSSA s1 s2 VCTRL tdc_dcell
-xs3 VDDA VSSA s2 s3 VCTRL tdc_dcell
-xs4 VDDA VSSA s3 s4 VCTRL tdc_dcell
+* slow loop, biased as the line
+xbs VDDA VSSA VCTRL vps tdc_cbias
+xs1 VDDA VSSA heads s1 vps tdc_dcell
+xs2 VDDA VSSA s1 s2 vps tdc_dcell
+xs3 VDDA VSSA s2 s3 vps tdc_dcell
+xs4 VDDA VSSA s3 s4 vps tdc_dcell
 
-* fast loop
-xf1 VDDA VSSA headf f1 VCTRL tdc_dcell_fast
-xf2 VDDA VSSA f1 f2 VCTRL tdc_dcell_fast
-xf3 VDDA VSSA f2 f3 VCTRL tdc_dcell_fast
-xf4 VDDA VSSA f3 f4 VCTRL tdc_dcell_fast
+* fast loop, the same cells on a larger starving current
+xbf VDDA VSSA VCTRL vpf tdc_cbias_fast
+xf1 VDDA VSSA headf f1 vpf tdc_dcell
+xf2 VDDA VSSA f1 f2 vpf tdc_dcell
+xf3 VDDA VSSA f2 f3 vpf tdc_dcell
+xf4 VDDA VSSA f3 f4 vpf tdc_dcell
 
 * arbiters and lap counters run only while the slow loop is enabled, so pulses still
 * circulating after a decision cannot disturb the next conversion
@@ -28,9 +30,21 @@ xa4 VDDA VSSA s4 f4 ens ARB3 tdc_arbiter
 xla VDDA VSSA s4 f4 ens LAPA0 LAPA1 CARRY tdc_lapreg
 xlb VDDA VSSA s2 f2 ens LAPB0 LAPB1 carryb tdc_lapreg
 
+* equal loads: every cell drives the next cell and three small gates, as a line cell does
+xgs1a VDDA VSSA s1 tdc_gload
+xgs1b VDDA VSSA s1 tdc_gload
+xgs2 VDDA VSSA s2 tdc_gload
+xgs3a VDDA VSSA s3 tdc_gload
+xgs3b VDDA VSSA s3 tdc_gload
+xgs4 VDDA VSSA s4 tdc_gload
+xgf1a VDDA VSSA f1 tdc_gload
+xgf1b VDDA VSSA f1 tdc_gload
+xgf2 VDDA VSSA f2 tdc_gload
+xgf3a VDDA VSSA f3 tdc_gload
+xgf3b VDDA VSSA f3 tdc_gload
+xgf4 VDDA VSSA f4 tdc_gload
 
-* estimated wire loads; each cell otherwise drives the next cell and one small gate (arbiter or
-* lap counter input), as a line cell drives the next cell and its phase buffer
+* estimated wire loads
 cws1 s1 VSSA 10f
 cws2 s2 VSSA 10f
 cws3 s3 VSSA 10f

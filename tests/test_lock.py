@@ -30,19 +30,28 @@ def profile(delays_ps):
     return launch, launch[:-1] + np.asarray(delays_ps) * 1e-12
 
 
+def phases(launch, delays_ps):
+    """P1 to P4 edges of equal cells for each launched P0 edge."""
+    delays = np.asarray(delays_ps) * 1e-12
+    return [launch[:len(delays)] + delays * cell / 4 for cell in range(1, 5)]
+
+
 def reference_delays():
     # ramp from 600 to 990 ps, a 50 ps bump at cycle 42, then 1003 ps
     delays = [600 + 10 * k for k in range(40)] + [1000, 1020, 1050, 1010, 1010]
     return delays + [1003] * 40
 
 
-def write_reference(path, p4_extra=()):
-    launch, arrive = profile(reference_delays())
+def write_reference(path, p4_extra=(), columns=6):
+    delays = reference_delays()
+    launch, arrive = profile(delays)
     stop = arrive[-1] + 2e-9
     time, p0 = pulses(launch, 400e-12, stop)
+    inner = [pulses(edges, 300e-12, stop)[1] for edges in phases(launch, delays)[:3]]
     _, p4 = pulses(np.concatenate([p4_extra, arrive]), 300e-12, stop)
     _, enable = pulses([ENABLE], 2 * stop, stop)
-    write_wrdata(path / "lock_edges.txt", time, p0, p4, enable)
+    traces = [p0, *inner, p4, enable]
+    write_wrdata(path / "lock_edges.txt", time, *traces[len(traces) - columns:])
 
 
 def run_main(args, capsys):
@@ -61,6 +70,9 @@ def test_known_answer_end_to_end(tmp_path, monkeypatch, capsys):
     assert float(printed["overshoot_cells"]) == pytest.approx(47 / 250.75, abs=2e-3)
     assert float(printed["phase_error_ps"]) == pytest.approx(3.0, abs=0.05)
     assert float(printed["cell_ps"]) == pytest.approx(250.75, abs=0.05)
+
+    # the PFD opens on the P0 edge at 0.7 ns, whose line delay is the first of the ramp
+    assert float(printed["pfd_open_4td_ns"]) == pytest.approx(0.600, abs=1e-3)
 
 
 def test_edges_before_the_enable_are_not_judged(tmp_path, capsys):
@@ -129,6 +141,59 @@ def test_enable_before_any_p0_edge_raises():
         lock.lock_figures(launch, arrive, 0.1e-9)
 
 
+def test_pfd_open_takes_the_last_p0_edge_before_the_enable():
+    delays = [600, 700, 800, 900]
+    launch, _ = profile(delays)
+    edges = phases(launch, delays)
+    assert lock.pfd_open_delay(launch, edges, START + 1.2e-9) == pytest.approx(0.7e-9, abs=1e-15)
+    assert lock.pfd_open_delay(launch, edges, START + 0.05e-9) == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_pfd_open_follows_a_line_longer_than_a_period():
+    # P4 of the edge before lands 0.3 ns after the P0 edge, which a pairing by time would take
+    delays = [1300, 1290, 1280, 1270]
+    launch, _ = profile(delays)
+    delay = lock.pfd_open_delay(launch, phases(launch, delays), START + 1.1e-9)
+    assert delay == pytest.approx(1.29e-9, abs=1e-15)
+
+
+def test_pfd_open_with_a_missing_phase_raises():
+    delays = [600, 700, 800]
+    launch, _ = profile(delays)
+    edges = phases(launch, delays)
+    edges[2] = edges[2][:0]
+    with pytest.raises(lock.LockError, match="no P3 edge"):
+        lock.pfd_open_delay(launch, edges, ENABLE)
+    with pytest.raises(lock.LockError, match="P1 to P4"):
+        lock.pfd_open_delay(launch, edges[1:], ENABLE)
+
+
+def test_phase_error_is_the_mean_over_the_last_cycles():
+    # alternating 1001 and 1005 ps at the end; the last cycle alone would read 5 ps
+    delays = [600 + 20 * k for k in range(20)] + [1001, 1005] * 15
+    launch, arrive = profile(delays)
+    figures = lock.lock_figures(launch, arrive, ENABLE)
+    assert figures["phase_error_ps"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_line_locked_to_two_periods_raises():
+    # the P4 edges sit 1 ns after a P0 edge, but each was launched two periods earlier
+    count = 40
+    launch = START + PERIOD * np.arange(count + 2)
+    edges = [launch[:count] + 2 * PERIOD * cell / 4 for cell in range(1, 5)]
+    paired = np.full(count, PERIOD)
+    with pytest.raises(lock.LockError, match="wrong edge"):
+        lock.check_pairing(launch[:count], paired, edges)
+    lock.check_pairing(launch[:count - 1], paired[:-1], [launch[:count] + PERIOD * cell / 4
+                                                        for cell in range(1, 5)])
+
+
+def test_missing_inner_phase_column_raises(tmp_path):
+    write_reference(tmp_path, columns=5)
+    with pytest.raises(lock.LockError, match="columns"):
+        lock.main(["--dir", str(tmp_path), "--vdd", "1.8"])
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(lock.LockError, match="no such file"):
         lock.main(["--dir", str(tmp_path), "--vdd", "1.8"])
@@ -138,6 +203,21 @@ def test_garbled_file_raises(tmp_path):
     (tmp_path / "lock_edges.txt").write_text("0 0.1 0 0.2\n1e-12 nan? 1e-12 0.3\n")
     with pytest.raises(lock.LockError):
         lock.main(["--dir", str(tmp_path), "--vdd", "1.8"])
+
+
+def test_repeated_time_rows_are_dropped(tmp_path):
+    rows = "0 0 0 0\n1e-9 0.5 1e-9 0.6\n1e-9 0.5 1e-9 0.6\n2e-9 1.0 2e-9 1.2\n"
+    (tmp_path / "lock_edges.txt").write_text(rows)
+    time, columns = lock.read_wrdata(tmp_path / "lock_edges.txt")
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(columns[1]) == [0, 0.6, 1.2]
+
+
+def test_time_going_back_raises(tmp_path):
+    rows = "0 0 0 0\n2e-9 0.5 2e-9 0.6\n1e-9 1.0 1e-9 1.2\n"
+    (tmp_path / "lock_edges.txt").write_text(rows)
+    with pytest.raises(lock.LockError, match="not increasing"):
+        lock.read_wrdata(tmp_path / "lock_edges.txt")
 
 
 def test_missing_enable_column_raises(tmp_path):
