@@ -22,9 +22,9 @@ also by reading only, added the cases R1 to R5.
      - Breaks intervals and transfer
      - One selector flop per phase, clocked by that phase with the slot enable on D; the replica
        is the same flop clocked by STOP (tdc_select).
-     - Bench ``select`` at typical, STOP stepped by 10 ps across a nanosecond: one STOP_F edge per
-       STOP; STOP_F - START_F within 15 ps of Δ, over the 8 ps budget (listed in
-       signoff/pending). Slow corner planned with the corners work.
+     - Bench ``select`` at typical, STOP stepped by 10 ps across a nanosecond, on the phase latches:
+       one STOP_F edge per STOP; STOP_F - START_F within 23 ps of Δ, over the 8 ps budget (listed
+       in signoff/pending). The slow corner is not run yet.
    * - DR2
      - The count depended on where STOP fell against the DIV edge and on the logic's read latency.
      - Breaks transfer and intervals
@@ -37,10 +37,11 @@ also by reading only, added the cases R1 to R5.
    * - DR3
      - T_RES is not Td/16 when part of the cell delay is not starved (12.5 ps at typical).
      - Breaks intervals, transfer, model DNL
-     - Fast cell step set from simulated delay against current; band of 15.6 to 16.4 ps at every
-       corner. About 65 ps of Td is still unstarved, so the band over corners is at risk.
-     - Bench ``vernier`` (Δ stepped, fitted T_RES, largest Δ decided) at typical with a 6 ps step:
-       T_RES 16.18 ps. The 2 ps step and the corners are planned with the corners work.
+     - The fast cells are the same cells on a bias 8.71/8 stronger; t_u is 49 to 52 ps at the
+       three corners (bench ``cell``), so T_RES = (250 ps - t_u)(1 - 8/8.71) holds within about
+       0.3 ps over them.
+     - Bench ``vernier`` at typical, 6 ps steps: T_RES 16.05 ps. The 2 ps step and the slow and
+       fast corners are listed in signoff/pending (tres-corners).
    * - DR4
      - Vernier mismatch adds up lap after lap (4 e1 + 4 e2 + 4 e3 + 3 e4 at stage 15).
      - Breaks model DNL and INL
@@ -62,8 +63,9 @@ also by reading only, added the cases R1 to R5.
    * - DR7
      - A 5% pump mismatch over a 200 ps reset pulse leaves 10 ps of static phase error in one slot.
      - 0.6 LSB of DNL in one slot
-     - UP/DN mismatch under 2% and a PFD reset pulse under 100 ps.
-     - Bench ``lock`` prints phase_error_ps at every corner (0.27 ps at typical).
+     - UP/DN mismatch under 2% and a PFD reset pulse under 100 ps; low-threshold UP switches.
+     - Bench ``lock`` prints phase_error_ps: 0.46 ps at tt, 0.51 ps at ff, about 22 ps at ss (open,
+       signoff/pending). Bench ``pump``: 2.4% and 89 ps at tt, 3.9% and 69 ps at ff.
    * - DR8
      - The CPU budget did not close.
      - CI over its time
@@ -103,3 +105,76 @@ also by reading only, added the cases R1 to R5.
      - 4 LSB at f = 4, 8, 12
      - Two lap counters, on slow cells 4 and 2; stages 1 to 3 read the first, stage 4 the second.
      - Logic cases with the lap stepping at the decision; bench ``vernier`` visits every fine code.
+   * - L1
+     - The delay cell was mostly unstarved (about 150 ps of 250 ps at tt) and fired on no VCTRL at
+       ss at 1 GHz.
+     - Breaks every row at ss, the T_RES band and the power row
+     - New cell: the starving current is mirrored into a PMOS source that charges x from ground,
+       an NMOS detector, a short fixed pulse with the input edge latched, and phase latches that
+       give the phases their two-slot width. One starving bias per group of cells.
+     - Bench ``cell`` at every corner: t_u 49, 50 and 52 ps at tt, ss and ff (spread 3 ps), fires
+       on every edge up to Td of 433, 340 and 418 ps. t_u above 25 ps, the current at lock and the
+       follower's lowest VCTRL stand in signoff/pending.
+   * - L2
+     - The power bench measured acquisition from VC at VDDA.
+     - The power row judged the wrong state
+     - banvern/power.py starts from the settled VC.
+     - Bench ``power`` at typical. The split by block group is not built yet (signoff/pending).
+   * - L3
+     - A late-resolving arbiter and the next stage's decision, 52 ps apart, left no arbiter marked
+       first and f fell to 16.
+     - Breaks monotonic and interval rows
+     - f is the lowest 4 L + n over the arbiters that fired, each with the lap it captured on its
+       own edge. Stages 3 and 4 read the lap counter on slow cell 2, because the one on slow cell 4
+       steps a slot after stage 3 decides. A faster arbiter.
+     - Logic cases with two arbiters 10 ps apart in both orders (``make logic-cases``); bench
+       ``vernier`` at typical takes the same lowest 4 L + n; bench ``arbiter``: 0.1 ps resolved in
+       224 ps at tt and 191 ps at ff (not met at tt and ss, signoff/pending).
+   * - L4
+     - The first lap gained 12.3 ps a stage and later laps 16.3 ps.
+     - About 1 LSB of DNL at the lap 1 to 2 boundary
+     - The cells' sources run all the time, so the first edge finds the same state as later ones.
+     - A single Δ = 200 ps conversion at tt with the Vernier's nodes saved: 16.0 ps a stage in all
+       four laps and across the loop heads.
+   * - L5
+     - The lock row used a bench-supplied enable.
+     - The lock row judged a sequence that the product does not make
+     - tdc_dllen: the logic's request, held off until the bias runs and VCTRL is at its fast end,
+       retimed by DIV.
+     - Bench ``lock`` at every corner with tdc_dllen and prints pfd_open_4td_ns.
+   * - L6
+     - Dead time was measured at one STOP position with a short Vernier run.
+     - The dead-time row misses its worst case
+     - Not changed yet.
+     - Listed in signoff/pending (dead-time).
+   * - L7
+     - 348 CPU-minutes with every ss converter bench stopping early.
+     - CI over its time on a two-core machine
+     - Phase latches and one starving bias a group; not yet cut towards 800 transistors.
+     - CPU minutes from the CI log in the README; listed in signoff/pending (cpu-budget).
+   * - V1
+     - The plan picked the count copy from the P0 and P3 samples.
+     - 64 or 128 LSB
+     - The copy comes from the selector's slot, as the product already did.
+     - Bench ``transfer``'s slot sweep.
+   * - V2
+     - T_RES aimed at the floor of its band, and t_u's spread moved it by 1.4 ps.
+     - T_RES out of band at a corner
+     - Aim at 16.0 ps; t_u's spread over the corners is 3 ps (bench ``cell``).
+     - Bench ``vernier`` at typical; the corners and the 2 ps step are listed in signoff/pending.
+   * - V3
+     - A Vernier cell loaded lighter than a line cell runs faster than the locked cell.
+     - T_RES 14.8 ps
+     - Every line, replica and Vernier cell drives a cell input and three small gates.
+     - Bench ``vernier`` prints the replica line's Td at the servoed VCTRL; on the extraction once
+       the core is drawn.
+   * - V4
+     - 160 CPU-minutes cannot hold at 900 transistors.
+     - CI over its time
+     - Budget 200 CPU-minutes; not yet met.
+     - The README's CPU table from the CI log.
+   * - V5
+     - The product's DLL_EN could open the PFD while the line was slower than a period.
+     - Lock to two periods
+     - tdc_dllen waits for VCTRL at its fast end.
+     - Bench ``lock``: 4 Td when the PFD opens is 0.47 ns at tt, 0.67 ns at ss and 0.38 ns at ff.

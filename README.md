@@ -6,14 +6,15 @@ at 1.8 V. One channel turns a START-to-STOP interval of up to 64 ns into a 12-bi
 circuits. STOP is timed against a four-phase line that a DLL locks to the clock, and the clock
 re-anchors that line every nanosecond, so supply ripple cannot accumulate over the interval. A
 looped Vernier then measures the short time from STOP to a selected phase edge. Every delay cell
-is the same edge-sensitive pulse-generator cell, current-starved from a buffered control voltage,
+is the same edge-triggered pulse-generator cell, current-starved from a buffered control voltage,
 so the pulse width holds while an edge circulates.
 
 ```
- CLK 1 GHz -> buffer -> P0 cell -> P1 -> P2 -> P3 -> P4 (cells), each phase through a phase buffer
+ CLK 1 GHz -> buffer -> P0 cell -> P1 -> P2 -> P3 -> P4 (cells), each phase a latch set by its cell
+                          |  and cleared by the cell two slots later
                           |  DIV = P0 / 2, DIVQ = DIV retimed by P2             |
                           +--------------> PFD <----------- FB = P4 -------------+
- bias -> charge pump -> VC (1 pF MIM) -> follower -> VCTRL (line, Vernier, replica)
+ bias -> charge pump -> VC (0.66 pF MIM) -> follower -> VCTRL -> starving biases (line, replica, Vernier)
 
  STOP -> gate (first STOP after START) -> samplers P0..P3 -> slot -> selector flop of phase s+3 -> STOP_F
                                        -> replica flop -> two cells -----------------------------> START_F
@@ -31,48 +32,57 @@ its blocks and their timing are described in doc/design.md.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads; no
-layout is drawn yet), at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise. The
-bench that made it is named in the last column. The slow and fast corner figures come from the
-whole `signoff run` and are listed in signoff/pending where a row is not met yet.
+layout is drawn yet). Each was made by `signoff sim signoff/banvern.toml BENCH --corner CORNER`
+on the design as committed, one bench at one corner, and the bench is named in the last column.
+Rows not met stand in signoff/pending with their best figure and reason.
 
-| Row of the specification | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
+| Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB | no value | 1.60 LSB | intervals |
-| Transfer sweep, worst error | 3 LSB | 1.56 LSB | no value | 1.56 LSB | transfer |
-| Transfer sweep, backward steps | 0 | 0 | no value | 0 | transfer |
-| Transfer sweep, missing coarse codes | 0 | 0 | no value | 0 | transfer |
-| DLL lock from power-up | 200 cycles | 139 | no value | 152 | lock |
-| DLL overshoot | 1 cell delay | 0 | no value | 0.065 | lock |
-| DLL static phase error (not a row) | | 0.27 ps | no value | 11.96 ps | lock |
-| Follower phase margin | 60 deg | 91.2 | 91.6 | 91.4 | follower |
-| Bias start-up | 200 ns | 49.4 ns | 90.3 ns | 33.6 ns | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | no value | | ripple |
-| Analog power at 10 MS/s | 6 mW at tt | 9.21 mW (not met) | | | power |
-| Dead time (stretch) | 10 ns | 9 ns | no value | 9 ns | deadtime |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.72 LSB | 1.88 LSB | 16.6 LSB (not met) | intervals |
+| Transfer sweep, worst error | 3 LSB | 0.56 LSB | 1.56 LSB | 1.56 LSB | transfer |
+| Transfer sweep, backward steps | 0 | 0 | 0 | 0 | transfer |
+| Transfer sweep, missing coarse codes | 0 | 0 | 0 | 0 | transfer |
+| DLL lock from power-up | 200 cycles | 103 | no value (locks 22 ps long) | 77 | lock |
+| DLL overshoot | 1 cell delay | 0 | no value | 0 | lock |
+| DLL static phase error (not a row) | 3 ps budget | 0.46 ps | about 22 ps | 0.51 ps | lock |
+| Line delay 4 Td when EN opens the PFD (not a row) | 1 ns | 0.474 ns | 0.675 ns | 0.379 ns | lock |
+| Follower phase margin | 60 deg | 86.7 | 87.8 | 86.2 | follower |
+| Bias start-up | 200 ns | 49.8 ns | 91.0 ns | 33.9 ns | bias |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | not run | | ripple |
+| Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 8.11 mW (not met) | | | power |
+| Dead time (stretch) | 10 ns | not run | not run | not run | deadtime |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
+| Cell: unstarved part t_u (own row) | 25 ps | 49.2 ps | 50.0 ps | 52.2 ps | cell |
+| Cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
+| Cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
+| Cell: longest Td still firing on every edge (own row) | 320 ps | 433 ps | 340 ps | 418 ps | cell |
+| Cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
 
-Bench deadtime starts a conversion 7, 9 and 13 ns after a STOP; at tt and ff the first is lost and
-the other two read the reference code, so the dead time is 9 ns (whole run of CI).
-
-At the slow corner the delay cell cannot fit its pulse, reset and re-arm into one clock period,
-so the DLL does not lock and every converter bench stops there; the corners work must re-size the
-cell. The analog power is over its limit. Both stand in signoff/pending with their figures.
+The bias start-up figures come from the bias bench after tdc_dllen added one unit of gate on
+NBIAS, and the bias itself did not change in this work. The slow corner now converts: the cell
+fires on every 1 GHz edge there, and the DLL locks, though 22 ps long because of a net DN charge
+in the PFD and pump at ss that is still open. At ff two of the eight intervals read one slot
+high, because a STOP close to a phase edge was judged into the next slot while the selector and
+replica paths disagree by more than the fine code's saturation absorbs.
 
 The model rows (DNL, INL, single-shot precision and the model's agreement with the transistors)
 and the logic's flow rows are not built yet and stand in signoff/pending.
 
-## Design runs at typical
+## Design runs
 
 These benches feed no row of the specification, so `signoff run` does not run them; they are run
-with `signoff sim signoff/banvern.toml BENCH --corner tt_1v80_27C`.
+with `signoff sim signoff/banvern.toml BENCH --corner CORNER`.
 
 | Run | Result | Bench |
 |---|---|---|
-| Vernier, Δ stepped by 6 ps from 0 to 264 ps | T_RES 16.18 ps (fit), largest Δ decided 216 ps, no backward step | vernier |
-| Selector and replica, STOP stepped by 10 ps across a nanosecond | one STOP_F edge per STOP; STOP_F - START_F within 15 ps of Δ (8 ps is the budget) | select |
-| One 10.37 ns interval (`make demo`) | code 643 | demo |
-| Charge pump and PFD | reset pulse 95 ps, UP/DN mismatch 1.8% over VC 0.85 to 1.25 V | pump |
+| Vernier at tt, Δ stepped by 6 ps from 0 to 264 ps | T_RES 16.05 ps (fit), largest Δ decided 240 ps, 2 backward steps near the top of the range | vernier |
+| One Vernier conversion at tt, Δ = 200 ps, nodes saved | 16.0 ps gained at every stage of all four laps and across the loop heads; slow cells 248 to 252 ps | dedicated deck, not committed |
+| Selector and replica at tt, STOP stepped by 10 ps across a nanosecond | one STOP_F edge per STOP; STOP_F - START_F within 23 ps of Δ (8 ps is the budget) | select |
+| Arbiter, 0.1 ps input | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset; offset -0.006 ps at tt | arbiter |
+| One 10.37 ns interval at tt (`make demo`) | code 637 | demo |
+| Charge pump and PFD | tt: reset pulse 89 ps, UP/DN mismatch 2.4%; ff: 69 ps, 3.9%; ss: the bench's pulse measures fail | pump |
+| Crossings of the supply and temperature box | doc/crossings.md | cell, bias, follower, pump, arbiter, lock |
 
 ## CPU time
 
@@ -100,7 +110,9 @@ against the planned 700; this stands in signoff/pending.
 ## Use
 
 `make demo` converts one 10.37 ns interval through the whole converter at the typical corner and
-prints the code. `make test` is what CI runs: it builds the logic from source, runs the unit tests
+prints the code. `make crossings` runs the short block benches at the crossings of the supply and
+temperature box that the three corners leave out, with the configuration in crossings/, and is
+not part of CI; doc/crossings.md records its results. `make test` is what CI runs: it builds the logic from source, runs the unit tests
 of the measurement code, runs `signoff run` on every configuration in signoff/, and prints
 signoff/pending.
 

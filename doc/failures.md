@@ -110,3 +110,106 @@ Each whole-converter ngspice run holds about 1 GB. With every bench split into p
 signoff starting all benches at all corners at once, about 25 runs shared 24 GB and the kernel
 killed some of them. Converter runs now take one of a fixed number of machine-wide slots (one per
 core, bounded by memory) for as long as their simulation runs.
+
+## Edge-triggered cell with a short pulse: most of Td still unstarved
+
+The corners need a cell whose delay is set by its starving current along the whole edge path. The
+first two attempts (schematic, typical corner, a five-cell deck with VCTRL from an ideal source)
+kept the steered NMOS starving current and a falling timing node x, but latched the input edge and
+set a short fixed pulse width of about 270 ps. They fired on every edge at 1 GHz, but Td against 1/I
+gave an intercept of about 280 ps with one output inverter and about 137 ps with three. The saved
+nodes of one edge showed two causes.
+
+- The switches are followers from the input's high level, so n1 sits near 0.8 V while x is high.
+  Once x falls to that level it drags n1 and the starving device's drain with it, and the ramp
+  slows by half or more.
+- sky130's PMOS threshold (0.8 to 1 V) keeps the first output inverter from switching before x
+  is below about 0.85 V, which is where the ramp slows. A low-threshold PMOS of L = 0.35 um did not
+  raise the switching point enough.
+
+A long-channel keeper on x also dumped its gate charge into x as it turned off and stalled the ramp
+for about 80 ps.
+
+The landed cell turns the ramp round. The starving current is mirrored into a PMOS source that
+charges x upwards from ground, and a wide NMOS, whose gate is most of the timing capacitance,
+detects it near 0.6 V while x still rises at the starved rate. A standard PMOS mirror needed 1.35 V
+of VSG at ss and pushed the NMOS into triode, so the current stopped following VCTRL there. The
+mirror is now low-threshold. A strong dump device added about 35 ps of unstarved delay, because gb
+had to fall far before it let go, and a weak one let x creep up and fire the cell by itself at the
+top of VCTRL. W = 0.6 um holds x at the top of the follower's range at every corner. The
+intercept is about 40 to 55 ps (bench cell), still above the 25 ps that T_RES needs, and stands
+in signoff/pending.
+
+## DLL enable followed VCTRL 35 ns late
+
+The first tdc_dllen had a 15 um long reference and two 15 um long VCTRL devices in series. Its
+threshold stayed within 30 mV of VDDA - 0.4 V at every corner, but ready fell 35 to 40 ns after
+VCTRL had passed the threshold on a follower-like slew. About 1 uA had to carry the channel charge
+of the long devices, which VCTRL couples into the stack nodes as it rises. The reference is now
+5 um and the VCTRL device a single 10 um device. The reference now carries 1.5 to 4.2 uA, the
+threshold spreads over 55 mV, and ready follows within 5 to 7 ns.
+
+## DLL enable set by the rising request
+
+REQ first reached the ready node through an NMOS switch at the top of the pull-down stack. While
+REQ was low, the VCTRL device and the bias mirror held the stack nodes at 0 V. When REQ rose with
+VCTRL below the threshold (a DLL started at its settled VC of 1.15 V at tt), the ready node shared
+its charge with them, fell below the inverter threshold and set the hold at once. A PMOS on REQ
+now holds the ready node high instead, so the stack stays connected and charged, and a request
+that comes while VCTRL is below the threshold leaves ready low at every corner.
+
+## Late arbiter decision lost the fine code
+
+In a held-out conversion at tt, the stage-1 arbiter of lap 3 saw its two edges 0.7 ps apart,
+resolved 385 ps late and rose 52 ps before the stage-2 arbiter. The logic marked an arbiter first
+only when no other arbiter was high at its edge, so neither was marked and f fell to 16. Two causes:
+the arbiter was a true single-phase flop with little regeneration (bench arbiter puts its offset at
+1.7 ps and its resolve time 0.1 ps above that offset at 612 ps), and the logic ranked decisions by
+arrival. The arbiter is now a symmetric ratioed latch with low-threshold nfets, a threshold filter
+and a sticky output: offset -0.006 ps and 0.1 ps resolved in 224 ps at tt, 191 ps at ff, and 296 ps
+0.1 ps above the offset at ss, so the 200 ps aim is not met at tt and ss yet. The logic takes f as
+the lowest 4 L + n over the arbiters of one decision, each with the lap it captured on its own
+edge, so the order of two close decisions no longer matters.
+
+## DLL overshoot with the new cell
+
+The new cell's delay follows VCTRL about six times more steeply than the old one's. With the
+starving NMOS at W/L = 3 and a 0.33 pF loop capacitor, bench lock at tt overshot by 0.85 of a cell
+delay, close to the specification's one cell, because VC kept falling while the follower and the
+cells' bias caught up. The bias NMOS is now W/L = 2 and the loop capacitor 0.66 pF: no overshoot
+at tt and ff (bench lock), with lock in 103 and 77 cycles from power-up.
+
+## Static phase error at ss
+
+At ss the line locks about 22 ps long (bench lock), more than the 1 LSB that the lock row
+allows. The pump bench at ss shows a net DN charge of about 0.37 fC a cycle with the two inputs
+in phase, 16 ps at 23 uA. Doubling the UP source's width and making the UP switches low-threshold
+(their source sits near VC, 1.06 V at ss, against a 1 V threshold) changed neither. The cause is not
+found yet, and the row stands in signoff/pending.
+
+## Trapezoidal integration stopped two runs
+
+The DLL settling run at tt and bench lock at ss stopped on "timestep too small" at 131 and 212 ns,
+with the trouble reported at the branch of a constant source. Both complete with Gear's method,
+which every run now uses.
+
+## VCTRL servo jumped on its last step
+
+Benches select and vernier set VCTRL by secant steps on a replica line, always five of them. Once
+two steps measured the same delay, the next step divided by nearly zero, and bench select ended at
+222 ps instead of 250 ps, which showed up as a 124 ps path error. The servo now stops within
+0.5 ps of 250 ps.
+
+## Stage 3 read a lap counter that had stepped
+
+The arbiters resolve up to about 225 ps after their slow edge at tt (bench arbiter), and the lap
+counter on slow cell 4 steps one slot after stage 3's slow edge. In a 6 ps sweep at tt, two
+intervals near the top of the range read f = 3 instead of 15. Stages 3 and 4 now read the counter
+on slow cell 2, which steps three slots after stage 3's edge, and take one lap off it. The
+planted logic fault now reverts this for stages 3 and 4.
+
+## Vernier bench window cut off late decisions
+
+Bench vernier looked for each conversion's decisions within 5 ns of its START, while a lap-4
+decision with a slow arbiter comes up to about 4.95 ns after it. Four intervals near the top read
+as undecided. Conversions are now 5.5 ns apart.
