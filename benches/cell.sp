@@ -87,17 +87,22 @@ while k lt npts
   let tf = -1
   let e6 = -1
   let e11 = -1
-  meas tran ta when v(c1)=0.9 rise=8
-  meas tran tb when v(c3)=0.9 rise=8
-  meas tran tf when v(c1)=0.9 fall=8
-  meas tran e6 when v(c4)=0.9 rise=6
-  meas tran e11 when v(c4)=0.9 rise=11
+
+  * Edges are counted from 8 ns and 5.9 ns, not from t = 0, because the start-up can add an edge.
+  * Td is one cell, c1 to c2, so a Td over half a period still pairs the right edges.
+  meas tran ta when v(c1)=0.9 rise=1 td=8n
+  if ta gt 0
+    meas tran tb when v(c2)=0.9 rise=1 td=$&ta
+    meas tran tf when v(c1)=0.9 fall=1 td=$&ta
+  end
+  meas tran e6 when v(c4)=0.9 rise=1 td=5.9n
+  meas tran e11 when v(c4)=0.9 rise=6 td=5.9n
   meas tran ist avg i(vmeas) from=6n to=11n
   let ok = 0
   if (ta gt 0) and (tb gt 0) and (tf gt 0) and (e6 gt 0) and (e11 gt 0)
     let ok = 1
   end
-  let const.td = ok * (tb - ta) / 2
+  let const.td = ok * (tb - ta)
   let const.wd = ok * (tf - ta)
   let const.nper = ok * (e11 - e6) * 1e9
   let const.is = ist

@@ -113,7 +113,7 @@ also by reading only, added the cases R1 to R5.
        an NMOS detector, a short fixed pulse with the input edge latched, and phase latches that
        give the phases their two-slot width. One starving bias per group of cells.
      - Bench ``cell`` at every corner: t_u 49, 50 and 52 ps at tt, ss and ff (spread 3 ps), fires
-       on every edge up to Td of 433, 340 and 418 ps. t_u above 25 ps, the current at lock and the
+       on every edge up to Td of 432, 340 and 646 ps. t_u above 25 ps, the current at lock and the
        follower's lowest VCTRL stand in signoff/pending.
    * - L2
      - The power bench measured acquisition from VC at VDDA.

@@ -53,10 +53,10 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Dead time (stretch) | 10 ns | not run | not run | not run | deadtime |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
-| Cell: unstarved part t_u (own row) | 25 ps | 49.2 ps | 50.0 ps | 52.2 ps | cell |
+| Cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
 | Cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
 | Cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
-| Cell: longest Td still firing on every edge (own row) | 320 ps | 433 ps | 340 ps | 418 ps | cell |
+| Cell: longest Td still firing on every edge (own row) | 320 ps | 432 ps | 340 ps | 646 ps | cell |
 | Cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
 
 The bias start-up figures come from the bias bench after tdc_dllen added one unit of gate on

@@ -1,10 +1,11 @@
 # Banvern design
 
-This document explains the first schematic of Banvern as it stands: the blocks, how an interval
-becomes a code, and the choices behind the sizes. It assumes the architecture of the specification
-and of the reference paper, "A 15b, Sub-10ps Resolution, Low Dead Time, Wide Range Two-Stage TDC"
-(sections II.B to II.E). Figures quoted here come from schematic simulations at the typical corner
-(tt, 1.8 V, 27 C) with the bench named beside them. Corners, mismatch and layout come later.
+This document explains the schematic of Banvern as it stands: the blocks, how an interval becomes
+a code, and the choices behind the sizes. It assumes the architecture of the specification and of
+the reference paper, "A 15b, Sub-10ps Resolution, Low Dead Time, Wide Range Two-Stage TDC"
+(sections II.B to II.E). Figures quoted here come from schematic simulations with the bench and
+corner named beside them, at the typical corner (tt, 1.8 V, 27 C) where none is named. Mismatch and
+layout come later.
 
 ## How a conversion works
 
@@ -86,7 +87,7 @@ The pulse is short (about 250 ps at tt, 370 ps at ss and 210 ps at ff, bench cel
 resets and re-arms inside one period at every VCTRL the follower gives above the firing limit. The
 phases get their two-slot width from the phase latches instead. Bench cell fits Td against 1/I at
 each corner: the unstarved part t_u is 49 ps at tt, 50 ps at ss and 52 ps at ff. Its spread of
-3 ps keeps T_RES nearly fixed over the corners, but t_u itself is twice the 25 ps aimed at, and
+3 ps over the corners, and 9 ps over the crossings (doc/crossings.md), keeps T_RES nearly fixed, but t_u itself is twice the 25 ps aimed at, and
 the starving current at lock is about 55 uA against 20 to 35 uA. Both stand in signoff/pending.
 
 Every cell drives a cell input and three small gates: in the line the set input of its own latch,
