@@ -32,9 +32,12 @@ its blocks and their timing are described in doc/design.md.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads; no
-layout is drawn yet). Each was made by `signoff sim signoff/banvern.toml BENCH --corner CORNER`
-on the design as committed, one bench at one corner, and the bench is named in the last column.
-Rows not met stand in signoff/pending with their best figure and reason.
+layout is drawn yet), from the whole `signoff run` of CI on a clean clone of the circuits as
+committed. The cell rows come from `signoff sim signoff/banvern.toml cell --corner CORNER` runs
+after bench cell was changed to measure one cell (the CI run measured two, with the same result
+except the longest firing Td at ff, 418 ps there). The lines marked "not a row" come from the
+single-bench runs of bench lock. The bench is named in the last column, and rows not met stand in
+signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
@@ -47,10 +50,10 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | DLL static phase error (not a row) | 3 ps budget | 0.46 ps | about 22 ps | 0.51 ps | lock |
 | Line delay 4 Td when EN opens the PFD (not a row) | 1 ns | 0.474 ns | 0.675 ns | 0.379 ns | lock |
 | Follower phase margin | 60 deg | 86.7 | 87.8 | 86.2 | follower |
-| Bias start-up | 200 ns | 49.8 ns | 91.0 ns | 33.9 ns | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | not run | | ripple |
+| Bias start-up | 200 ns | 49.2 ns | 90.1 ns | 33.5 ns | bias |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | 11 LSB (stretch, not met) | | ripple |
 | Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 8.11 mW (not met) | | | power |
-| Dead time (stretch) | 10 ns | not run | not run | not run | deadtime |
+| Dead time (stretch) | 10 ns | 13 ns (not met) | 13 ns (not met) | 9 ns | deadtime |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
 | Cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
@@ -59,8 +62,8 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Cell: longest Td still firing on every edge (own row) | 320 ps | 432 ps | 340 ps | 646 ps | cell |
 | Cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
 
-The bias start-up figures come from the bias bench after tdc_dllen added one unit of gate on
-NBIAS, and the bias itself did not change in this work. The slow corner now converts: the cell
+The bias itself did not change in this work; tdc_dllen added one unit of gate on NBIAS. The slow
+corner now converts: the cell
 fires on every 1 GHz edge there, and the DLL locks, though 22 ps long because of a net DN charge
 in the PFD and pump at ss that is still open. At ff two of the eight intervals read one slot
 high, because a STOP close to a phase edge was judged into the next slot while the selector and
@@ -86,26 +89,27 @@ with `signoff sim signoff/banvern.toml BENCH --corner CORNER`.
 
 ## CPU time
 
-CPU minutes of each bench at typical on one core (one ngspice thread a run), measured on the
-development machine. Whole-converter benches first run the DLL alone for 200 ns (about 1.4
-minutes) and then split their conversions into runs of about 150 ns, each under 15 minutes.
+CPU minutes of single converter runs in the CI run on a clean clone, read every 15 s from the
+process table while CI ran (one ngspice thread a run). Runs that had finished before the sampling
+started have no figure here. Whole-converter benches first run the DLL alone for 200 ns and then
+split their conversions into runs of about 150 ns.
 
-| Bench | CPU minutes | Runs |
-|---|---|---|
-| intervals | 55.5 | DLL run, then 4 converter runs of about 13.5 minutes |
-| transfer | 48.5 | DLL run, then 4 converter runs of about 11.8 minutes |
-| ripple | 28.0 | DLL run, then 2 converter runs of about 13 minutes |
-| power | 13.4 | DLL run, then 1 converter run of about 12 minutes |
-| deadtime | 26.1 | DLL run, then 3 converter runs of about 8 minutes |
-| lock | 2.2 | 1 |
-| bias, follower | under 0.1 each | 1 |
-| logic | about 1 | Icarus and Verilator |
-| vernier (design) | 6.9 | 1 |
-| select (design) | 5.4 | 1 |
-| demo (design) | 6.4 | DLL run, then 1 converter run |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| intervals, 4 runs | not sampled | one run 13.3 | two runs 14.1 and 17.9 |
+| transfer, 4 runs | one run 12.8 | two runs 11.4 each | three runs 15.3 to 16.0 |
+| ripple, 2 runs at tt, 2 at ss | 13.9 and 12.1 | one run 14.6 | |
+| power, 1 run | 13.6 | | |
+| deadtime, 3 runs | 11.8, 9.4 and 7.6 | 10.6, 9.3 and 7.9 | 13.7, 7.5 and 13.3 |
+| DLL settling run before each converter bench | 1.3 to 1.9 | 1.2 | 1.4 |
+| cell | 3.2 | 3.9 | 2.6 |
 
-The whole `signoff run` in CI took 348 CPU minutes and 53 minutes on eight cores. That is over the 160 CPU-minute budget of the plan, because the converter has about 1200 transistors
-against the planned 700; this stands in signoff/pending.
+Bias, follower and lock take under 4 minutes a corner, and the logic about 1 minute. The whole
+CI run took 80 minutes on eight cores, 79 of them in the specification's rows, against CI's 120.
+At about 14 CPU-minutes a converter run and 38 converter runs, the whole run is near 570
+CPU-minutes, nearly three times the 200 budgeted, and four runs at ff exceed 15 minutes: the converter
+still has about 1250 transistors (kit buffers included) against about 800. This stands in
+signoff/pending.
 
 ## Use
 
