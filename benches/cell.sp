@@ -9,7 +9,7 @@ xfol vdda 0 vin vfol nbias tdc_follower
 
 * five cells, each loaded as a line cell: the next cell, three small gates and wire
 vc vctrl 0 1.1
-xbias vdda 0 vctrl vp tdc_cbias
+xcb vdda 0 vctrl vp tdc_cbias
 vclk csrc 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclk csrc in0 50
 x0 vdda 0 in0 c0 vp tdc_dcell
@@ -74,7 +74,6 @@ let tdfire = 0
 let tdnear = 0
 let wnear = 0
 let inear = 0
-let tdlo = 0
 let tdhi = 0
 let firelo = 0
 let k = 0
