@@ -8,11 +8,13 @@ RTL := rtl/tdc_ctrl.sv rtl/tdc_ctrl_cosim.sv
 TB := tb/tdc_ctrl_tb.sv
 COSIM_LIB := $(BUILD)/rtl/tdc_ctrl_cosim.so
 TB_DIR := $(BUILD)/tb
+# a Python with the klayout module, for the layout script
+PYTHON_EXE ?= python3
 
 # Compiler flags from the environment are dropped, because gcc 12 miscompiles under -march=native
 TOOL_ENV := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS
 
-.PHONY: rtl logic-cases logic-bench clean test demo crossings
+.PHONY: rtl logic-cases logic-bench clean test demo crossings layout
 
 rtl: $(COSIM_LIB)
 
@@ -53,7 +55,7 @@ logic-bench: $(RTL) $(TB)
 	grep -E '^reset_unknowns = [0-9]+$$' $(TB_DIR)/bench_icarus.log
 
 # what CI runs: unit tests of the measurement code, then the whole sign-off and the open items
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
 	@echo "signoff/pending:"
@@ -79,6 +81,10 @@ crossings:
 	  signoff sim crossings/banvern.toml $(CROSS_BENCHES) -j 3 --corner $$crossing \
 	    --out $(BUILD)/crossings/run$$number 2>&1 | tee $(BUILD)/crossings/run$$number.txt || true; \
 	done
+
+# drawn Vernier core and its two cells, build/layout/*.gds
+layout:
+	$(PYTHON_EXE) layout/vcore.py
 
 clean:
 	rm -rf $(BUILD)

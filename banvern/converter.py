@@ -185,6 +185,16 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
     return "\n".join(lines) + "\n"
 
 
+def with_levels(text, copies):
+    """A deck's text with some levels included from other files; copies maps a level to its file."""
+    for level, path in copies.items():
+        original = f'.include "{os.path.join(ROOT, "spice", level + ".spice")}"'
+        if text.count(original) != 1:
+            raise RunError(f"the deck does not include {level} exactly once")
+        text = text.replace(original, f'.include "{path}"')
+    return text
+
+
 def parse_conversions(log_text, vdd):
     """(time_ns, code, ovf) of every conversion that the control loop echoed."""
     results = []

@@ -86,10 +86,12 @@ let tdr = 0
 let tdf = 0
 tran 1p 12.6n 0 1p
 let vhalf = v(vdda)[length(v(vdda)) - 1] / 2
-meas tran tur when v(u0)=vhalf rise=5
-meas tran tuf when v(u0)=vhalf fall=5
-meas tran tdr when v(d0)=vhalf rise=5
-meas tran tdf when v(d0)=vhalf fall=5
+* Edges are counted from the REF edge at 5 ns. The dynamic PFD starts from an operating point
+* with UP and DN half high at 1.62 V, so counting from t = 0 took their first fall for a pulse.
+meas tran tur when v(u0)=vhalf rise=1 td=5n
+meas tran tuf when v(u0)=vhalf fall=1 td=5n
+meas tran tdr when v(d0)=vhalf rise=1 td=5n
+meas tran tdf when v(d0)=vhalf fall=1 td=5n
 meas tran q0 integ i(vc0) from=2.6n to=12.6n
 meas tran qp integ i(vc1) from=2.6n to=12.6n
 meas tran qm integ i(vc2) from=2.6n to=12.6n

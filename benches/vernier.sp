@@ -1,7 +1,9 @@
 * Vernier transfer: STOP_F - START_F stepped from 0 to 270 ps, fitted T_RES
 .include spice/tdc_line.spice
 .include spice/tdc_vernier.spice
-.param tstep=6p tper=5.5n
+* Conversions are 6.5 ns apart: near the top of the range the decision, the clear of the arbiters
+* and VDONE end about 5.6 ns after START_F, and a loop enable clocked while VDONE is high stays low.
+.param tstep=6p tper=6.5n
 vdd vdda 0 {vdd}
 vctl vctrl 0 1.02
 vrst rstb 0 pwl(0 0 0.5n 0 0.55n {vdd})

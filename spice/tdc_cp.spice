@@ -1,4 +1,4 @@
-* tdc_cp: 20 uA charge pump with drain switches, a buffered dummy branch and the 1 pF loop capacitor
+* tdc_cp: 23 uA charge pump with drain switches, a buffered dummy branch and the 0.66 pF loop capacitor
 .subckt tdc_cp VDDA VSSA UP UPB DN DNB NBIAS VC RSTB
 
 * Both sources run all the time. Each pulse steers one of them between VC and vx, and the buffer
@@ -37,11 +37,14 @@ XMNX vx DNB sd VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * unity-gain buffer, vx follows VC
 * 20 uA tail, enough for one source while the other is steered to VC
 XMT tail NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* L=1 pair and mirror for gain, so vx stays within a few mV of VC
+* L=1 pair for gain, so vx stays within a few mV of VC
 XMI1 o1 VC tail VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2 vx vx tail VSSA sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1 o1 o1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML2 vx o1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Low-threshold mirror. A standard PMOS diode sits about 1 V below VDDA at ss and -20 C, which
+* pushed XMI1 into triode once VC passed 1.05 V, and vx then fell 60 mV short of VC at 1.2 V.
+* L=4 keeps o1 lower at 1.98 V, which nearly halves the buffer's offset at ff.
+XML1 o1 o1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML2 vx o1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 200 fF holds vx through a steering step faster than the buffer
 XCX vx VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1
 

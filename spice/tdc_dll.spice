@@ -20,7 +20,8 @@ xrt VDDA VSSA DIV P2 RSTB DIVQ tdc_sampler
 xd4a VDDA VSSA p4 tdc_load
 xd4b VDDA VSSA p4 tdc_load
 xd4c VDDA VSSA p4 tdc_load
-xd4s VDDA VSSA p4 VSSA VSSA d4q tdc_sampler
+* the dummy sampler's clear is held off: held on with the clock low, its precharge pfet fought the clear
+xd4s VDDA VSSA p4 VSSA VDDA d4q tdc_sampler
 xd1 VDDA VSSA P1 tdc_load
 xd3 VDDA VSSA P3 tdc_load
 

@@ -2,11 +2,16 @@
 .subckt tdc_lapreg VDDA VSSA CLK DUM RSTB L0 L1 CARRY
 
 * clock buffer, so the slow cell sees one small gate; DUM is the same gate for the fast cell;
-* the 1/2 um second inverter drives the three flop clocks
+* the 1/2 um second stage drives the three flop clocks
 XMNk0 ckb CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPk0 ckb CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNk1 ck ckb VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The second stage is a NAND with RSTB, so the flop clocks sit high while the counter is cleared.
+* With the clock low, each flop's precharge pfet fought its clear nfet, about 0.9 mW a counter.
+* The rising clock edge still comes through the 2 um pfet alone, so the lap timing is unchanged.
+XMNk1 ck ckb kn VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNk2 kn RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPk1 ck ckb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPk2 ck RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNkd dumb DUM VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPkd dumb DUM VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

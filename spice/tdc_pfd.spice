@@ -43,14 +43,19 @@ XMNR3 dr EN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * n=1 p=2 inverters: sharp switch-gate edges keep the switch thresholds from skewing the widths
 XMNU4 UP yu VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPU5 UP yu VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* UPB's pull-up at W=1 delays the opening of UP's main switch, which balances UP and DN charge at tt
-XMNU5 UPB UP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* UPB: W=3 pull-down against a W=1 pull-up, so the inverter switches low and UPB falls early.
+* UP's dummy switch lets go as soon as UP passes about 0.6 V, and at 1.62 V the main switch
+* followed a stage later, so both UP switches were off for about 40 ps and su rose by 0.1 V.
+* The W=1 pull-up delays the opening of the main switch.
+XMNU5 UPB UP VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPU6 UPB UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * DN side
 XMND4 dnx yd VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD5 dnx yd VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND5 DNB dnx VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD6 DNB dnx VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMND6 DN DNB VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DN: a W=0.5 pull-down lets DN fall late, so DN's main switch opens only after its dummy has taken
+* over. This restores the DN charge at 1.8 and 1.98 V that the faster UPB takes from the balance.
+XMND6 DN DNB VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD7 DN DNB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

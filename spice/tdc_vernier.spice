@@ -6,17 +6,17 @@ xctl VDDA VSSA RSTB START_F STOP_F s4 f4 ARB0 ARB1 ARB2 ARB3 CARRY heads headf V
 
 * slow loop, biased as the line
 xbs VDDA VSSA VCTRL vps tdc_cbias
-xs1 VDDA VSSA heads s1 vps tdc_dcell
-xs2 VDDA VSSA s1 s2 vps tdc_dcell
-xs3 VDDA VSSA s2 s3 vps tdc_dcell
-xs4 VDDA VSSA s3 s4 vps tdc_dcell
+xs1 VDDA VSSA heads s1 vps tdc_vcell
+xs2 VDDA VSSA s1 s2 vps tdc_vcell
+xs3 VDDA VSSA s2 s3 vps tdc_vcell
+xs4 VDDA VSSA s3 s4 vps tdc_vcell
 
 * fast loop, the same cells on a larger starving current
 xbf VDDA VSSA VCTRL vpf tdc_cbias_fast
-xf1 VDDA VSSA headf f1 vpf tdc_dcell
-xf2 VDDA VSSA f1 f2 vpf tdc_dcell
-xf3 VDDA VSSA f2 f3 vpf tdc_dcell
-xf4 VDDA VSSA f3 f4 vpf tdc_dcell
+xf1 VDDA VSSA headf f1 vpf tdc_vcell
+xf2 VDDA VSSA f1 f2 vpf tdc_vcell
+xf3 VDDA VSSA f2 f3 vpf tdc_vcell
+xf4 VDDA VSSA f3 f4 vpf tdc_vcell
 
 * arbiters and lap counters run only while the slow loop is enabled, so pulses still
 * circulating after a decision cannot disturb the next conversion

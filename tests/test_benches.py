@@ -67,3 +67,44 @@ def test_environment_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(converter.RunError):
         converter.environment()
+
+
+def test_power_meters_leaf_instances_only():
+    level = "\n".join([
+        ".subckt tdc_mid VDDA VSSA A B",
+        "xc VDDA VSSA A b tdc_dcell",
+        "xm VDDA VSSA A B tdc_line",
+        "xd VDDD VSSD A",
+        "+ B tdc_logic vlogic=1.8",
+        "cw A VSSA 10f",
+        ".ends",
+    ])
+    text, metered = power.meter_level(level, {"tdc_mid", "tdc_line"})
+    lines = text.splitlines()
+    assert metered == [("xc", "tdc_dcell")]
+    assert lines[1:3] == ["vsup_xc VDDA sup_xc 0", "xc sup_xc VSSA A b tdc_dcell"]
+    assert "xm VDDA VSSA A B tdc_line" in lines
+    with pytest.raises(ValueError):
+        power.meter_level(".subckt tdc_mid VDDA VSSA\nx1 VDDA\n.ends\n", set())
+
+
+def test_power_groups_add_up_to_the_supply():
+    groups = {"xdut.xv.xs1": "fine_stage", "xdut.xbias": "bias_follower", "xdut.xdll.xcp": "line_dll"}
+    charges = {"xdut.xv.xs1": 5e-12, "xdut.xbias": 1e-12, "xdut.xdll.xcp": 3.95e-12}
+    sums, remainder = power.group_split(10e-12, charges, groups)
+    assert sums["fine_stage"] == pytest.approx(5e-12)
+    assert sums["front_end"] == 0
+    assert remainder == pytest.approx(0.05e-12)
+    with pytest.raises(ValueError):
+        power.group_split(10.5e-12, charges, groups)
+
+
+def test_power_charge_lines_must_be_measured():
+    log = "supply_charge xdut.xs0 2.5e-13\nsupply_charge xdut.xs1 -1e-15\n"
+    assert power.parse_charges(log, ["xdut.xs0", "xdut.xs1"]) == {"xdut.xs0": 2.5e-13, "xdut.xs1": -1e-15}
+    with pytest.raises(converter.RunError):
+        power.parse_charges("supply_charge xdut.xs0\n", ["xdut.xs0"])
+    with pytest.raises(converter.RunError):
+        power.parse_charges("supply_charge xdut.xs0 1\n", ["xdut.xs0"])
+    with pytest.raises(converter.RunError):
+        power.parse_charges(log, ["xdut.xs0", "xdut.xs1", "xdut.xs2"])

@@ -1,0 +1,394 @@
+# Layout of the Vernier core tdc_vcore and of its two cells, drawn with klayout.db
+import os
+import sys
+
+import klayout.db as db
+
+OUT = "build/layout"
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value / GRID)) * 5
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, name, x, y, half):
+    rect(cell, name, x - half, y - half, x + half, y + half)
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer[name + ".label"]).insert(db.Text(text, nm(x), nm(y)))
+
+
+# row geometry (um)
+SD = 0.29            # source or drain: 0.06 enclosure, 0.17 licon, 0.06 to the gate
+GATE_STEP = 0.46     # drain column to gate column
+NEXT_STEP = 0.32     # gate column to the next diffusion
+TAP_Y = (0.045, 0.455)
+RAIL = 0.5
+DIFF_FLOOR = 1.1      # leaves the 0.38 implant spacing between a tie and the next run
+GATE_Y = 0.32        # gate contacts above the diffusion top
+TRACK_Y = 0.75       # first track above the diffusion top
+PITCH = 0.46
+TRACK_HALF = 0.15
+
+
+def contacts(bottom, top):
+    count = max(1, int((top - bottom - 0.25) / 0.34 + 1e-9) + 1)
+    first = (bottom + top) / 2 - (count * 0.34 - 0.17) / 2
+    return [snap(first + 0.34 * k) for k in range(count)]
+
+
+class Row:
+    """A cell of single-gate devices in one row, tops aligned, with a met2 channel above.
+
+    Complementary devices sit side by side, each run of pfets in its own well, so that every net
+    stays short. Every source, drain and gate has its own met1 column up to its net's track. VSSA
+    sources reach the substrate tie in li, and VDDA terminals run up to the rail over the channel.
+    """
+
+    def __init__(self, name, devices, tracks, ports):
+        self.cell = layout.create_cell(name)
+        self.tracks, self.ports = tracks, ports
+        self.top = DIFF_FLOOR + max(device[3] for device in devices)
+        self.columns = {}
+        self.lvt = db.Region()
+        self.runs = []          # [kind, first diffusion's left edge, last diffusion's right edge]
+        x = 0.6
+        for _, kind, lvt, width, length, drain, gate, source in devices:
+            if not self.runs or self.runs[-1][0] != kind:
+                self.runs.append([kind, x, x])
+            x, self.runs[-1][2] = self.device(kind, lvt, x, width, length, drain, gate, source)
+        self.width = x + 0.3
+        rail = self.top + TRACK_Y + PITCH * max(tracks.values()) + 0.36
+        self.rail_y = (rail, rail + RAIL)
+        self.height = self.rail_y[1]
+        self.implants()
+        self.wire()
+
+    def device(self, kind, lvt, x0, width, length, drain, gate, source):
+        """Draw one device with its left edge at x0: (next free x, right edge of its diffusion)."""
+        cell, top = self.cell, self.top
+        bottom, right = top - width, x0 + 2 * SD + length
+        rect(cell, "diff", x0, bottom, right, top)
+        if lvt:
+            self.lvt.insert(db.Box(nm(x0 - 0.5), nm(bottom - 0.5), nm(right + 0.5), nm(top + 0.5)))
+
+        # gate
+        centre, gate_y, pad = x0 + SD + length / 2, top + GATE_Y, max(length, 0.27)
+        column = right - 0.145 + GATE_STEP
+        rect(cell, "poly", x0 + SD, bottom - 0.13, x0 + SD + length, gate_y)
+        rect(cell, "poly", centre - pad / 2, gate_y - 0.165, centre + pad / 2, gate_y + 0.165)
+        square(cell, "licon", centre, gate_y, 0.085)
+        rect(cell, "li", centre - 0.165, gate_y - 0.085, column + 0.085, gate_y + 0.085)
+        square(cell, "mcon", column, gate_y, 0.085)
+        self.columns.setdefault(gate, []).append((column, gate_y - 0.145))
+
+        # source and drain
+        rows = contacts(bottom, top)
+        for side, net in ((x0 + 0.145, source), (right - 0.145, drain)):
+            for y in rows:
+                square(cell, "licon", side, y + 0.085, 0.085)
+            high = rows[-1] + 0.25
+            low = TAP_Y[0] if (net, kind) in (("VSSA", "n"), ("VDDA", "p")) else min(rows[0] - 0.08, high - 0.36)
+            rect(cell, "li", side - 0.085, low, side + 0.085, high)
+            if net != "VSSA":
+                square(cell, "mcon", side, rows[-1] + 0.085, 0.085)
+                self.columns.setdefault(net, []).append((side, rows[-1] - 0.06))
+        return column + NEXT_STEP, right
+
+    def implants(self):
+        cell, top = self.cell, self.top
+        rect(cell, "npc", 0.6, top + GATE_Y - 0.185, self.width - 0.6, top + GATE_Y + 0.185)
+        for kind, left, right in self.runs:
+            rect(cell, "nsdm" if kind == "n" else "psdm", left - 0.125, DIFF_FLOOR - 0.125, right + 0.125, top + 0.125)
+
+            # Each run of nfets has a substrate tie under it, each run of pfets a well with its
+            # tie. A pfet run must hold a VDDA source, whose li is the tie's only way to VDDA.
+            if kind == "n":
+                tap, implant = (left - 0.1, right + 0.1), "psdm"
+            else:
+                tap, implant = (left - 0.07, right + 0.07), "nsdm"
+                rect(cell, "nwell", left - 0.25, TAP_Y[0] - 0.18, right + 0.25, top + 0.5)
+            rect(cell, "tap", tap[0], TAP_Y[0], tap[1], TAP_Y[1])
+            rect(cell, implant, tap[0] - 0.125, TAP_Y[0] - 0.125, tap[1] + 0.125, TAP_Y[1] + 0.125)
+            rect(cell, "li", tap[0] - 0.05, TAP_Y[0] - 0.005, tap[1] + 0.05, TAP_Y[1] + 0.005)
+            x = tap[0] + 0.235
+            while x + 0.15 < tap[1]:
+                square(cell, "licon", x, 0.25, 0.085)
+                if kind == "n":
+                    square(cell, "mcon", x, 0.25, 0.085)
+                x += 0.36
+
+        # Low-threshold devices side by side share one lvtn shape, because separate ones would
+        # stand closer than the lvtn spacing. Growing by 0.5 and shrinking by 0.32 merges them.
+        for box in self.lvt.merged().sized(nm(-0.32)).each():
+            cell.shapes(layer["lvtn"]).insert(box)
+
+        # rails
+        rect(cell, "m1", 0, 0, self.width, RAIL)
+        rect(cell, "m1", 0, self.rail_y[0], self.width, self.rail_y[1])
+        label(cell, "m1", "VSSA", 1.0, RAIL / 2)
+        label(cell, "m1", "VDDA", 1.0, sum(self.rail_y) / 2)
+
+    def track_y(self, net):
+        return self.top + TRACK_Y + PITCH * self.tracks[net]
+
+    def wire(self):
+        cell = self.cell
+        for net, ends in self.columns.items():
+            if net == "VDDA":
+                for x, y in ends:
+                    rect(cell, "m1", x - 0.13, y, x + 0.13, self.rail_y[1])
+                continue
+            track = self.track_y(net)
+            for x, y in ends:
+                rect(cell, "m1", x - 0.13, y, x + 0.13, track + 0.16)
+                square(cell, "via", x, track, 0.075)
+            xs = [x for x, _ in ends] + ([self.ports[net]] if net in self.ports else [])
+            rect(cell, "m2", min(xs) - 0.2, track - TRACK_HALF, max(xs) + 0.2, track + TRACK_HALF)
+            if net in self.ports:
+                label(cell, "m2", net, self.ports[net], track)
+
+    def port(self, net):
+        """Where the core lands on a port with via2, in the cell's own coordinates."""
+        return self.ports[net], self.track_y(net)
+
+
+# devices: (name, kind, low threshold, W, L, drain, gate, source)
+# The delay cell runs from the go and arm latches through the pulse timer to the x and a stages,
+# which keeps rst and rstb short. Their wire had stretched the reset pulse to 550 ps, and the
+# cell then fired on every other 1 GHz edge. XMP2 (W = 12) is two devices of 6 side by side.
+DCELL = [
+    ("XMNGK", "n", False, 0.42, 1, "gb", "go", "VSSA"),
+    ("XMPGK", "p", False, 0.42, 1, "gb", "go", "VDDA"),
+    ("XMNGI", "n", False, 0.42, 0.15, "go", "gb", "VSSA"),
+    ("XMPGI", "p", False, 0.84, 0.15, "go", "gb", "VDDA"),
+    ("XMPG", "p", False, 1, 0.15, "gb", "rstb", "VDDA"),
+    ("XMNG1", "n", False, 2, 0.15, "gb", "IN", "g1"),
+    ("XMNG2", "n", False, 2, 0.15, "g1", "arm", "VSSA"),
+    ("XMPA", "p", False, 1, 0.15, "arm", "IN", "m1"),
+    ("XMPE", "p", False, 1, 0.15, "m1", "rst", "VDDA"),
+    ("XMNA", "n", False, 0.5, 0.15, "arm", "rst", "VSSA"),
+    ("XMNT3", "n", False, 1.5, 0.15, "rstb", "rst", "VSSA"),
+    ("XMPT3", "p", False, 3, 0.15, "rstb", "rst", "VDDA"),
+    ("XMPT2", "p", False, 2, 0.15, "rst", "t1", "VDDA"),
+    ("XMNT2", "n", False, 1, 0.15, "rst", "t1", "VSSA"),
+    ("XMNT1", "n", False, 0.42, 0.15, "t1", "OUT", "VSSA"),
+    ("XMPT1", "p", False, 0.84, 0.15, "t1", "OUT", "VDDA"),
+    ("XMNX", "n", False, 1, 0.15, "x", "rst", "VSSA"),
+    ("XMND", "n", False, 0.6, 0.15, "x", "gb", "VSSA"),
+    ("XMN1", "n", False, 6, 0.15, "a", "x", "VSSA"),
+    ("XMPS", "p", True, 6, 1, "x", "VP", "VDDA"),
+    ("XMP1", "p", False, 0.42, 0.3, "a", "x", "VDDA"),
+    ("XMPRA", "p", False, 2, 0.15, "a", "rstb", "VDDA"),
+    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
+    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
+    ("XMN2", "n", False, 2, 0.15, "OUT", "a", "VSSA"),
+]
+# Nets whose spans do not overlap share a track. The timing node x takes the lowest, which gives
+# it the shortest columns. On the fourth track its wiring was 6.2 fF against 3.6 fF, and every fF
+# there lengthens the starved ramp.
+DCELL_TRACKS = {"x": 0, "IN": 0, "t1": 1, "m1": 1, "VP": 1, "OUT": 2, "g1": 2, "a": 3, "arm": 3,
+                "gb": 4, "rst": 5, "go": 5, "rstb": 6}
+# port landings, x on each port's track
+DCELL_PORTS = {"IN": 11.5, "VP": 29.3, "OUT": 23.0}
+
+# The arbiter's two halves mirror each other about XMNF and XMNM, so that SLOW and FAST, sb and
+# fb, o1 and o2 see nearly the same wire. Drawn in two plain runs, sb and fb differed by 1 fF.
+ARBITER = [
+    ("XMNJ1", "n", False, 3, 0.15, "h1", "RSTB", "VSSA"),
+    ("XMNI1", "n", True, 0.5, 0.15, "sb", "SLOW", "h1"),
+    ("XMPI1", "p", False, 1, 0.15, "sb", "SLOW", "VDDA"),
+    ("XMPJ1", "p", False, 0.42, 0.15, "sb", "RSTB", "VDDA"),
+    ("XMN1c", "n", False, 1.5, 0.15, "g1", "fb", "VSSA"),
+    ("XMN1a", "n", False, 1.5, 0.15, "o1", "sb", "g1"),
+    ("XMP1", "p", False, 3, 0.15, "o1", "sb", "VDDA"),
+    ("XMN1b", "n", True, 3, 0.15, "o1", "o2", "VSSA"),
+    ("XMNF", "n", True, 1.5, 0.15, "qn", "o2", "o1"),
+    ("XMNM", "n", True, 1.5, 0.15, "VDDA", "o1", "o2"),
+    ("XMN2b", "n", True, 3, 0.15, "o2", "o1", "VSSA"),
+    ("XMP2", "p", False, 3, 0.15, "o2", "fb", "VDDA"),
+    ("XMN2a", "n", False, 1.5, 0.15, "o2", "fb", "g2"),
+    ("XMN2c", "n", False, 1.5, 0.15, "g2", "sb", "VSSA"),
+    ("XMPJ3", "p", False, 0.42, 0.15, "fb", "RSTB", "VDDA"),
+    ("XMPI3", "p", False, 1, 0.15, "fb", "FAST", "VDDA"),
+    ("XMNI3", "n", True, 0.5, 0.15, "fb", "FAST", "h2"),
+    ("XMNJ3", "n", False, 3, 0.15, "h2", "RSTB", "VSSA"),
+    ("XMNH", "n", False, 0.42, 0.15, "qn", "Q", "e3"),
+    ("XMNE", "n", False, 0.42, 0.15, "e3", "RSTB", "VSSA"),
+    ("XMPC", "p", False, 0.42, 0.15, "qn", "RSTB", "VDDA"),
+    ("XMPH", "p", False, 0.42, 1, "qn", "Q", "VDDA"),
+    ("XMP7", "p", False, 6, 0.15, "Q", "qn", "VDDA"),
+    ("XMN7", "n", False, 0.42, 0.5, "Q", "qn", "VSSA"),
+    ("XMN9", "n", False, 0.42, 0.15, "rst", "RSTB", "VSSA"),
+    ("XMP9", "p", False, 0.84, 0.15, "rst", "RSTB", "VDDA"),
+    ("XMNCQ", "n", False, 1, 0.15, "Q", "rst", "VSSA"),
+]
+# Tracks 2, 7 and 8 stay empty and RSTB runs on top, so that sb and fb each lie between their
+# latch node and a free track.
+ARBITER_TRACKS = {"SLOW": 0, "FAST": 0, "h1": 1, "g1": 1, "g2": 1, "h2": 1, "e3": 1, "rst": 1, "sb": 3, "o1": 4,
+                  "o2": 5, "fb": 6, "RSTB": 11, "qn": 9, "Q": 10}
+# port landings
+ARBITER_PORTS = {"SLOW": 3.7, "FAST": 22.8, "RSTB": 13.0, "Q": 34.8}
+
+dcell = Row("tdc_dcell", DCELL, DCELL_TRACKS, DCELL_PORTS)
+arbiter = Row("tdc_arbiter", ARBITER, ARBITER_TRACKS, ARBITER_PORTS)
+
+
+# tdc_vcore
+ORDER = ["dummy", "s1", "f1", "s2", "f2", "s3", "f3", "s4", "f4", "dummy"]
+
+# Stages k and k + 2 share a track, and a VDDA shield runs between every slow and fast track,
+# because S_k and F_k switch within picoseconds of each other at the decision and coupling
+# between them would move the arbiter's threshold.
+CHANNEL = [["ENS"], ["VDDA"], ["F1", "F3"], ["VDDA"], ["S1", "S3"], ["VDDA"], ["F2", "F4"], ["VDDA"],
+           ["S2", "S4"], ["VDDA"], ["VPS"], ["VPF"]]
+CHANNEL_PITCH = 0.6
+STRIPE = 0.17        # half width of a met3 stripe
+
+core = layout.create_cell("tdc_vcore")
+stripes = []
+landings = {}
+channel_base = arbiter.height + 0.6
+row_base = channel_base + CHANNEL_PITCH * (len(CHANNEL) - 1) + 1.0
+row_top = row_base + dcell.height
+span = dcell.width * len(ORDER)
+
+
+def channel_y(net):
+    return channel_base + CHANNEL_PITCH * next(n for n, nets in enumerate(CHANNEL) if net in nets)
+
+
+def stripe(net, x, y1, y2):
+    rect(core, "m3", x - STRIPE, min(y1, y2) - STRIPE, x + STRIPE, max(y1, y2) + STRIPE)
+    stripes.append((net, x, min(y1, y2), max(y1, y2)))
+
+
+def via2(x, y):
+    square(core, "via2", x, y, 0.1)
+
+
+def down_to_rail(x, y):
+    via2(x, y)
+    square(core, "m2", x, y, 0.2)
+    square(core, "via", x, y, 0.075)
+
+
+def land(net, x, y):
+    via2(x, y)
+    stripe(net, x, y, channel_y(net))
+    via2(x, channel_y(net))
+    landings.setdefault(net, []).append(x)
+
+
+# delay cells, mirrored so that their channel faces the core's
+for place, name in enumerate(ORDER):
+    left = dcell.width * place
+    core.insert(db.CellInstArray(dcell.cell.cell_index(), db.Trans(db.Trans.M0, nm(left), nm(row_top))))
+    (x_in, y_in), (x_vp, y_vp), (x_out, y_out) = (dcell.port(port) for port in ("IN", "VP", "OUT"))
+    x_in, x_vp, x_out = left + x_in, left + x_vp, left + x_out
+    y_in, y_vp, y_out = row_top - y_in, row_top - y_vp, row_top - y_out
+    if name == "dummy":
+        via2(x_in, y_in)
+        stripe("VSSA", x_in, y_in, row_top - RAIL / 2)
+        down_to_rail(x_in, row_top - RAIL / 2)
+        rail = row_top - sum(dcell.rail_y) / 2
+        via2(x_vp, y_vp)
+        stripe("VDDA", x_vp, y_vp, rail)
+        down_to_rail(x_vp, rail)
+        continue
+    loop, stage = name[0].upper(), int(name[1])
+    land(f"VP{loop}", x_vp, y_vp)
+    land(f"{loop}{stage}", x_out, y_out)
+    if stage > 1:
+        land(f"{loop}{stage - 1}", x_in, y_in)
+    else:
+        head = "HEADS" if loop == "S" else "HEADF"
+        via2(x_in, y_in)
+        stripe(head, x_in, y_in, row_base - 0.5)
+        label(core, "m3", head, x_in, row_base - 0.5)
+
+# Each arbiter lies under its pair with FAST right below the fast cell's OUT, which gives
+# S_k and F_k the same length of channel wire.
+for stage in range(1, 5):
+    left = snap(2 * stage * dcell.width + DCELL_PORTS["OUT"] - ARBITER_PORTS["FAST"])
+    core.insert(db.CellInstArray(arbiter.cell.cell_index(), db.Trans(nm(left), 0)))
+    x_q, y_q = arbiter.port("Q")
+    via2(left + x_q, y_q)
+    stripe(f"ARB{stage - 1}", left + x_q, y_q, channel_base - 0.3)
+    label(core, "m3", f"ARB{stage - 1}", left + x_q, channel_base - 0.3)
+    for port, net in (("SLOW", f"S{stage}"), ("FAST", f"F{stage}"), ("RSTB", "ENS")):
+        x, y = arbiter.port(port)
+        land(net, left + x, y)
+
+# channel
+for net, xs in landings.items():
+    y = channel_y(net)
+    rect(core, "m2", min(xs) - 0.3, y - TRACK_HALF, max(xs) + 0.3, y + TRACK_HALF)
+    label(core, "m2", net, min(xs), y)
+for n, nets in enumerate(CHANNEL):
+    if nets == ["VDDA"]:
+        y = channel_base + CHANNEL_PITCH * n
+        rect(core, "m2", 0, y - TRACK_HALF, span + 1.0, y + TRACK_HALF)
+
+# supplies: rails joined along the row, VSSA strapped on the left, VDDA on the right
+rails = {"VSSA": [(0, RAIL), (row_top - RAIL, row_top)],
+         "VDDA": [arbiter.rail_y, (row_top - dcell.rail_y[1], row_top - dcell.rail_y[0])]}
+for net, x1, x2 in (("VSSA", -2.2, -0.8), ("VDDA", span + 0.8, span + 2.2)):
+    (first, _), (_, last) = rails[net]
+    rect(core, "m2", x1 + 0.1, first, x2 - 0.1, last)
+    for low, high in rails[net]:
+        rect(core, "m1", min(x1, 0), low, max(x2, span), high)
+        for k in range(3):
+            square(core, "via", x1 + 0.36 + 0.34 * k, (low + high) / 2, 0.075)
+    label(core, "m1", net, (x1 + x2) / 2, sum(rails[net][0]) / 2)
+
+# met3 stripes of different nets must keep 0.3 apart
+for n, (net, x, y1, y2) in enumerate(stripes):
+    for other, u, v1, v2 in stripes[n + 1:]:
+        near = 2 * STRIPE + 0.3
+        if other != net and abs(x - u) < near and y1 < v2 + near and v1 < y2 + near:
+            sys.exit(f"met3 of {net} and {other} too close at x = {x:.2f} and {u:.2f}")
+
+
+def save(cell):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(os.path.join(OUT, cell.name + ".gds"), options)
+
+
+os.makedirs(OUT, exist_ok=True)
+for cell in (dcell.cell, arbiter.cell, core):
+    save(cell)
+print(f"tdc_vcore {core.dbbox().width():.2f} x {core.dbbox().height():.2f} um")
+
+# picture for the documentation: layout/vcore.py --png doc/vcore_layout.png
+if "--png" in sys.argv:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(os.path.join(OUT, "tdc_vcore.gds"))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(sys.argv[sys.argv.index("--png") + 1], 2400, 240)

@@ -6,8 +6,9 @@ at 1.8 V. One channel turns a START-to-STOP interval of up to 64 ns into a 12-bi
 circuits. STOP is timed against a four-phase line that a DLL locks to the clock, and the clock
 re-anchors that line every nanosecond, so supply ripple cannot accumulate over the interval. A
 looped Vernier then measures the short time from STOP to a selected phase edge. Every delay cell
-is the same edge-triggered pulse-generator cell, current-starved from a buffered control voltage,
-so the pulse width holds while an edge circulates.
+is an edge-triggered pulse-generator cell, current-starved from a buffered control voltage, so the
+pulse width holds while an edge circulates. The Vernier's cells hold their output for 1.6 to 2.2
+cell delays, so that a fast edge up to a slot late still meets the slow pulse at the arbiter.
 
 ```
  CLK 1 GHz -> buffer -> P0 cell -> P1 -> P2 -> P3 -> P4 (cells), each phase a latch set by its cell
@@ -116,9 +117,10 @@ signoff/pending.
 `make demo` converts one 10.37 ns interval through the whole converter at the typical corner and
 prints the code. `make crossings` runs the short block benches at the crossings of the supply and
 temperature box that the three corners leave out, with the configuration in crossings/, and is
-not part of CI; doc/crossings.md records its results. `make test` is what CI runs: it builds the logic from source, runs the unit tests
-of the measurement code, runs `signoff run` on every configuration in signoff/, and prints
-signoff/pending.
+not part of CI; doc/crossings.md records its results. `make layout` draws the Vernier core into
+build/layout/. `make test` is what CI runs: it builds the logic and the core's layout from source,
+runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/
+(banvern.toml for the converter, vcore.toml for the drawn core), and prints signoff/pending.
 
 ## Sign-off
 
@@ -138,5 +140,7 @@ signoff/pending, with its best figure and the reason.
 | Icarus Verilog | 13.0 | logic testbench and reset test |
 | Python | 3.11 | measurement code |
 | numpy | 2.4.6 | Vernier fit |
+| klayout (Python module) | 0.30.12 | the Vernier core's layout script |
+| Magic, netgen, KLayout | as installed | DRC, LVS and extraction of the drawn core, called by signoff |
 | pytest | 9.2.0 | unit tests of the measurement code |
 | signoff | as installed | sign-off |

@@ -4,8 +4,8 @@ This document explains the schematic of Banvern as it stands: the blocks, how an
 a code, and the choices behind the sizes. It assumes the architecture of the specification and of
 the reference paper, "A 15b, Sub-10ps Resolution, Low Dead Time, Wide Range Two-Stage TDC"
 (sections II.B to II.E). Figures quoted here come from schematic simulations with the bench and
-corner named beside them, at the typical corner (tt, 1.8 V, 27 C) where none is named. Mismatch and
-layout come later.
+corner named beside them, at the typical corner (tt, 1.8 V, 27 C) where none is named. Mismatch
+comes later, and so does the layout of everything but the Vernier core.
 
 ## How a conversion works
 
@@ -43,6 +43,7 @@ An interval T reads about T / 15.625 ps - 19, so 64 ns lands near 4077.
 | Block | Ports | Job |
 |---|---|---|
 | tdc_dcell | VDDA VSSA IN OUT VP | Edge-triggered pulse-generator delay cell, starved by a PMOS source |
+| tdc_vcell | VDDA VSSA IN OUT VP | Vernier delay cell: tdc_dcell with its output held for 1.6 to 2.2 Td |
 | tdc_cbias | VDDA VSSA VCTRL VP | Starving bias of a group of cells: VCTRL to the cells' PMOS gate voltage |
 | tdc_cbias_fast | VDDA VSSA VCTRL VP | The same for the Vernier's fast cells, with a larger current |
 | tdc_plat | VDDA VSSA S R OUT | Phase latch: set by one cell, cleared by the cell two slots later |
@@ -94,8 +95,23 @@ Every cell drives a cell input and three small gates: in the line the set input 
 the clear input of the latch two slots back and dummies, in the Vernier an arbiter input, a lap
 counter input or its dummy, and dummies. The line's last cell gets a dummy cell input (tdc_inload).
 
-The fast Vernier cells are the same cell on tdc_cbias_fast, whose NMOS is 8.71 um wide against
-8 um. With t_u near 50 ps, T_RES is about (250 ps - 50 ps)(1 - 8 / 8.71) = 16 ps.
+The Vernier uses tdc_vcell, the same ramp, detector and latches with its output held longer.
+An arbiter only decides correctly while the slow pulse is still high when the fast edge arrives, and
+the fast edge can come up to a slot late (Δ reaches about 270 ps once the selector and replica paths
+and a STOP at a phase edge add up). With the line cell's 200 ps pulse at ff, a fast edge 53 ps after
+the slow pulse ended won stage 1 (doc/failures.md). In tdc_vcell the core resets from a through its
+own inverter, three gate delays as in the line cell, while OUT stays high until a small starved
+ramp, released by OUT, has crossed an inverter threshold. The ramp takes its current from VP
+(0.8 um against the source's 6 um) through a switch at its drain, so the pulse follows Td and no
+current flows between pulses: 445, 547 and 392 ps at tt, ss and ff near Td = 250 ps (bench vcell),
+inside the band from Td + 100 ps to 3 Td - 100 ps. The line keeps
+the short pulse, because a phase latch's set pulse must end before its clear pulse two slots later
+starts.
+
+The fast Vernier cells are tdc_vcell on tdc_cbias_fast, whose NMOS is 8.675 um wide against
+8 um. With t_u near 50 ps, T_RES is about (250 ps - 50 ps)(1 - 8 / 8.675) = 15.6 ps, and the width
+was trimmed on bench vernier at tt: with 8.71 um T_RES read 16.95 ps at tt, 15.65 ps at ss and
+17.17 ps at ff, a spread that no single width brings inside 15.6 to 16.4 ps.
 
 ## Vernier details
 
@@ -108,7 +124,9 @@ after stage 3's and on stage 4's own, while an arbiter can take most of a slot t
 stages 3 and 4 read the second counter (one lap ahead there) and stages 1 and 2 read the first. A
 Δ = 6 ps sweep at tt read f = 3 for two intervals that should have given 15 when stage 3 still read
 the first counter. Each counter buffers its clock through one small inverter and has a twin input (DUM) of the
-same size on the matching fast cell.
+same size on the matching fast cell. The second clock stage is a NAND with the clear, so the flop
+clocks rest high while the counter is cleared, which is most of the time. With the clock resting
+low, each flop's precharge fought its clear, 0.94 mW a counter.
 
 The arbiter is symmetric: each input drives one small NAND (with RSTB), whose output switches on a
 3 um pfet into a ratioed latch of low-threshold nfets, so the decision falls where the two edges
@@ -178,6 +196,133 @@ periods fails instead of reading as locked.
 
 A reset must last long enough for the pump to pull VC to VDDA (about 0.3 ns). A shorter pulse
 leaves VCTRL below the threshold after the request, and EN then stays low.
+
+## Phase detector and charge pump
+
+The PFD has one dynamic flop on each input, and a NOR of the two outputs resets both. Each pump
+source runs all the time and is steered by two switches, a main one to VC and a dummy one to vx,
+which a unity-gain buffer holds at VC. UP's pair takes UP on the dummy and UPB on the main switch,
+DN's pair takes DNB and DN, so on each side the dummy lets go one stage before the main switch
+takes over.
+
+With the inputs in phase the pump must deliver equal UP and DN charge, and at 1.62 V it did not.
+Two causes showed on the waveforms of bench pump at ss and -20 C:
+
+- The buffer's mirror was a standard PMOS diode, about 1 V below VDDA there, which left the input
+  device in triode once VC passed 1.05 V. vx then sat 7 mV below VC at 1.05 V and 60 mV below at
+  1.2 V, and the switch nodes su and sd shared charge with VC on every steering edge.
+- Both UP switches were off for about 40 ps at the start of each pulse. UP's dummy lets go when
+  UP passes about 0.6 V, early in its rise, and UPB followed a full stage later. su rose from
+  1.17 to 1.27 V in that gap, and UP delivered less charge than its pulse width implies.
+
+The mirror is now a low-threshold PMOS at L = 4 um, and UPB's inverter pulls down at W = 3 um
+against a 1 um pull-up, so it switches early. That alone moves charge toward UP at 1.8 and 1.98 V
+as well, so DN's last inverter pulls down at W = 0.5 um and DN's main switch opens a little later.
+The net charge still depends on the corner, and the results below are the present balance rather
+than a cancellation by construction.
+
+| Corner | Phase error before (ps) | Phase error now (ps) | Lock (cycles) |
+|---|---|---|---|
+| tt 1.8 V 27 C | 0.9 | 4.0 | 102 |
+| ss 1.62 V -20 C | 21.7, not locked | 1.4 | 165 |
+| ff 1.98 V 85 C | 0.5 | 10.1 | 77 |
+| ss 1.62 V 85 C | 18.7, not locked | 10.4 | 146 |
+| ff 1.62 V 85 C | 15.7, not locked | 6.8 | 112 |
+| tt 1.62 V -20 C | 17.3, not locked | 2.5 | 136 |
+| tt 1.62 V 85 C | 12.9, not locked | 5.3 | 129 |
+
+Phase error is P4 against the next P0 edge over the last 20 cycles of bench lock, schematic. Where
+the line did not lock, the bench prints no figure, and the value given is the same mean taken from
+its edge file.
+
+Note that the PFD must re-arm quickly after EN rises. EN comes just after a P0 edge, and with the
+line at its fast end at tt, P4 is low only from about 240 to 475 ps after that edge, so the reset
+must fall and the DN flop precharge within that window. A faster reset, with yu's pull-up
+at 8 um and xu's pull-down at 4 um, made the flops miss that P4 edge. The PFD saw P0 first, and
+the line stayed at its fast end. Any change to the reset path should be checked with bench lock at
+every corner, not with bench pump alone.
+
+## Vernier core layout
+
+The Vernier core tdc_vcore holds the four slow cells, the four fast cells and the four arbiters of
+the Vernier. Its loop heads, lap counters, starving biases and dummy gate loads stay around it in
+tdc_vernier. The layout is drawn by a short klayout.db script (`make layout` writes
+build/layout/tdc_vcore.gds) and is judged by its own configuration of kind analog.
+
+| Port | Connection |
+|---|---|
+| VDDA, VSSA | Supplies |
+| HEADS, HEADF | Inputs of s1 and f1, from the loop heads |
+| VPS, VPF | Starving gates of the slow and the fast cells |
+| ENS | RSTB of the four arbiters |
+| S1 to S4, F1 to F4 | Output of slow and fast cell k, into cell k + 1 and arbiter k |
+| ARB0 to ARB3 | Q of arbiters 1 to 4 |
+
+![tdc_vcore](vcore_layout.png)
+
+The ten delay cells form one row in the order dummy, s1, f1, s2, f2, s3, f3, s4, f4, dummy, all in
+the same orientation, so a slow cell and its fast partner have the same neighbours and sit on
+nearly the same spot of any process gradient. The end dummies have their input at VSSA and their
+source gate at VDDA, which keeps them from firing or drawing current. Each arbiter is placed under
+its own pair, and the stage nets run in a met2 channel between the two rows.
+
+Both cells are drawn the same way, as one row of single-gate devices with every terminal on its
+own met1 column up to a met2 track above the devices. Complementary devices sit side by side and
+each run of pfets has its own well, so the delay cell's nets stay short. The cell runs from the go
+and arm latches through the pulse timer to the x and a stages. A first cut with all nfets on one
+side and all pfets on the other put 16 fF of wire on rst and 14 fF on rstb, which stretched the
+reset pulse to 550 ps, and the cell then fired on every other 1 GHz edge. The 12 um output pfet is
+two 6 um devices in parallel, and every other size is the schematic's. The timing node x takes the
+track nearest the devices, where its wiring is 3.6 fF, against 6.2 fF on the fourth track.
+
+The arbiter's two halves mirror each other about XMNF and XMNM, with sb and fb each between their
+latch node and a free track, so that the two inputs see nearly the same wire. Drawn at first in two
+plain runs, its sb and fb differed by 1 fF and o1 and o2 by 0.9 fF.
+
+Stages k and k + 2 share a channel track, and a VDDA shield runs between every slow and fast track.
+S_k and F_k switch within picoseconds of each other when the arbiter decides, so any coupling
+between them moves the decision. Without the shields, S1 and F1 were coupled by 6.2 fF. Each
+arbiter is placed with its FAST input right below the fast cell's output, which gives S_k and F_k
+the same length of channel wire.
+
+| Figure (signoff run, checks drc, lvs and pex) | Value |
+|---|---|
+| Core | 381.65 x 33.71 um, 12,865 um2 |
+| Delay cell, arbiter | 37.7 x 11.6 um, 39.0 x 13.9 um |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, 348 devices and 19 ports match |
+| Wiring capacitance of the core, of one delay cell, of one arbiter | 1,216 fF, 68.5 fF, 74.1 fF |
+| S1, S2, S3 against F1, F2, F3 | 24.6, 24.5, 24.7 fF against 24.9, 24.6, 24.9 fF |
+| S4, F4, inside the core | 13.9 and 10.6 fF |
+| Arbiter sb, fb and o1, o2 | 7.0, 7.5 fF and 7.0, 7.1 fF |
+
+Note that a stage node carries about 25 fF of wire in the core, where the schematic assumed 10 fF.
+S4 and F4 leave the core for the loop heads and a lap counter, so their outside wiring comes on top
+of the figures above.
+
+The core was drawn with the line cell, before the Vernier moved to tdc_vcell, and tdc_vernier does
+not instantiate it yet, so no converter bench simulates it. The drawn cell is much slower than the
+schematic one, because the starved ramp charges x and each fF there adds about 14 ps. A chain of four extracted cells, each with 10 fF outside, gives
+Td = 346 ps at VCTRL = 1.013 V and 275 ps at 1.10 V (tt), where the schematic cell gives 248 and
+196 ps. The reset pulse is 392 ps, against 254 ps, and the cell still fires on every 1 GHz edge.
+With drawn cells in the replica line too, the servo of bench vernier sets VCTRL to 1.14 V for
+250 ps, against 1.02 V with schematic cells.
+
+Bench vernier at tt was run on copies of its deck with drawn parts swapped in, and once on the
+same sources with none. The drawn delay cell keeps the transfer clean, but the drawn arbiter does
+not. With it, codes read one high for Δ up to 24 ps, two codes near 80 ps read 1, and decisions
+above 200 ps are lost, so the arbiter's layout is the open item before T_RES can be signed off on
+the core.
+
+| Parts drawn (extracted), the rest schematic | T_RES (fit) | Largest Δ decided | Backward steps |
+|---|---|---|---|
+| None | 15.7 ps | 252 ps | 1 |
+| None, with 28 fF of stage wire in place of 10 fF | 16.2 ps | 246 ps | 4 |
+| Delay cells in the line and the Vernier | 15.0 ps | 252 ps | 2 |
+| Delay cells and arbiters | 13.7 ps | 216 ps | 3 |
+| tdc_vcore, with the line still schematic | 23.2 ps | 264 ps | 5 |
+
+In the last case the line sets VCTRL for schematic cells, so the drawn Vernier cells run slow and
+T_RES grows with them.
 
 ## Simulation notes
 

@@ -184,8 +184,19 @@ at tt and ff (bench lock), with lock in 103 and 77 cycles from power-up.
 At ss the line locks about 22 ps long (bench lock), more than the 1 LSB that the lock row
 allows. The pump bench at ss shows a net DN charge of about 0.37 fC a cycle with the two inputs
 in phase, 16 ps at 23 uA. Doubling the UP source's width and making the UP switches low-threshold
-(their source sits near VC, 1.06 V at ss, against a 1 V threshold) changed neither. The cause is not
-found yet, and the row stands in signoff/pending.
+(their source sits near VC, 1.06 V at ss, against a 1 V threshold) changed neither. The cause was not
+found then, and the row stood in signoff/pending.
+
+The saved nodes of bench pump at ss showed two causes. The buffer that holds vx at VC had a
+standard PMOS mirror, whose diode sits about 1 V below VDDA at 1.62 V and -20 C, so its input pair
+went into triode once VC passed about 1.05 V and vx fell 7 mV short of VC at 1.05 V and 60 mV at
+1.2 V. And at the start of each UP pulse, UP's dummy switch let go a whole stage before UPB opened
+the main one, so both were off for about 40 ps and su rose by 0.1 V. The mirror is now
+low-threshold at L = 4, UPB falls early (W = 3 pull-down) and DN falls a little late (W = 0.5
+pull-down). The line now locks within 1 LSB at ss (1.4 ps, 165 cycles) and at every 1.62 V
+crossing, but the static phase error grew at tt (4.0 ps) and ff (10.1 ps), where the faster UPB
+adds UP charge that the slower DN only partly returns (bench lock, schematic). About 15 further
+lock runs with other sizes found none that balanced every corner.
 
 ## Trapezoidal integration stopped two runs
 
@@ -213,3 +224,47 @@ planted logic fault now reverts this for stages 3 and 4.
 Bench vernier looked for each conversion's decisions within 5 ns of its START, while a lap-4
 decision with a slow arbiter comes up to about 4.95 ns after it. Four intervals near the top read
 as undecided. Conversions are now 5.5 ns apart.
+
+## A fast edge that came after the slow pulse won the arbiter
+
+At ff two of the eight intervals read one slot high (bench intervals, 16.6 LSB). In the 43.85 ns
+conversion STOP came 6 ps before the P2 edge and was judged after it, so the Vernier saw
+Δ = 270 ps, and the saved nodes showed what followed. The line cell's pulse is about 200 ps at ff:
+s1 rose at 102.624 ns and fell at 102.827 ns, f1 rose 53 ps later, the arbiter's latch had been
+cleared in between, and f1 won stage 1 of lap 1 (f = 1 instead of about 17). The same happens near
+the top of the range at tt, where bench vernier read stage 3 of lap 1 at Δ = 240 ps. The Vernier
+now uses tdc_vcell, whose output is held for 1.6 to 2.2 Td (392 to 547 ps over the corners, bench
+vcell), so a fast edge up to a slot late still meets the slow pulse. With it, the same ff intervals
+read within 1.6 LSB (bench intervals, before the fast bias was trimmed). The line keeps its short
+pulse, because a phase latch's set pulse must end before its clear pulse two slots later starts.
+
+A first Vernier cell lengthened the reset timer itself, with slower inverters or a starved ramp
+in the reset loop. Its core then stayed in reset for the whole pulse and re-armed too late at ss,
+where it fired on every other edge. tdc_vcell resets its core from a, as the line cell does, and
+holds only the output.
+
+## Flip-flops in clear drew a steady current
+
+Bench power's split by instance showed 0.94 mW in each lap counter and 0.34 mW in one dummy
+sampler of the DLL, out of 8.11 mW. In a TSPC flop with a clear, the 1 um precharge pfet fights the
+2 um clear nfet while the clock rests low, and the lap counters sit in clear for about 95% of
+each period. The lap counter's clock stage is now a NAND with RSTB, so the flop clocks rest high
+in clear, and the dummy sampler's clear is tied off. The analog power fell to 5.93 mW at tt
+(bench power, before the Vernier cell changed).
+
+## Vernier bench conversions collided near the top of the range
+
+With the longer Vernier pulse, a conversion at Δ = 246 ps at tt decided at the end of lap 4, the
+stage 1 arbiter fired again in lap 5 before the loops stopped, and the arbiters were cleared only
+once both of their pulses had ended, so VDONE fell 5.52 ns after START_F. The
+next conversion's START_F came 23 ps earlier, clocked the slow loop's enable while VDONE still held
+it in clear, and only the fast loop ran (f = 1 at Δ = 252 ps). The converter's conversions are at
+least 14 ns apart, so only the bench was affected. Its conversions are now 6.5 ns apart.
+
+## Drawn delay cell's reset wiring stretched its pulse
+
+The first layout of the delay cell placed all nfets on one side and all pfets on the other, which
+put 16 fF of wire on rst and 14 fF on rstb. The reset pulse grew to about 550 ps and the extracted
+cell fired on only 4 of 8 edges at 1 GHz. The cell is now drawn with nfets and pfets side by side
+and the timer between the latches and the x and a stages, and it fires on every edge with a 392 ps
+pulse (a chain of four extracted cells, tt).
