@@ -111,15 +111,20 @@ also by reading only, added the cases R1 to R5.
      - Breaks every row at ss, the T_RES band and the power row
      - New cell: the starving current is mirrored into a PMOS source that charges x from ground,
        an NMOS detector, a short fixed pulse with the input edge latched, and phase latches that
-       give the phases their two-slot width. One starving bias per group of cells.
+       give the phases their two-slot width. One starving bias per group of cells. The Vernier's
+       cells (tdc_vcell) hold their output for 1.6 to 2.2 Td, inside Td + 100 ps to 3 Td - 100 ps,
+       because a fast edge that came after a short slow pulse won the arbiter at ff.
      - Bench ``cell`` at every corner: t_u 49, 50 and 52 ps at tt, ss and ff (spread 3 ps), fires
        on every edge up to Td of 432, 340 and 646 ps. t_u above 25 ps, the current at lock and the
-       follower's lowest VCTRL stand in signoff/pending.
+       follower's lowest VCTRL stand in signoff/pending. Bench ``vcell`` at every corner: pulse
+       445, 547 and 392 ps near Td = 250 ps, firing on every edge.
    * - L2
      - The power bench measured acquisition from VC at VDDA.
      - The power row judged the wrong state
      - banvern/power.py starts from the settled VC.
-     - Bench ``power`` at typical. The split by block group is not built yet (signoff/pending).
+     - Bench ``power`` at typical prints the split by block group: 6.03 mW, of which 3.54 mW in
+       the line and DLL, after the lap counters' flops stopped fighting their clears (still over
+       6 mW, signoff/pending).
    * - L3
      - A late-resolving arbiter and the next stage's decision, 52 ps apart, left no arbiter marked
        first and f fell to 16.

@@ -268,3 +268,13 @@ put 16 fF of wire on rst and 14 fF on rstb. The reset pulse grew to about 550 ps
 cell fired on only 4 of 8 edges at 1 GHz. The cell is now drawn with nfets and pfets side by side
 and the timer between the latches and the x and a stages, and it fires on every edge with a 392 ps
 pulse (a chain of four extracted cells, tt).
+
+## Coarse count one DIV period high at ss
+
+At ss, bench intervals reads about half of its conversions, the 2 ns references among them, 128 LSB
+high, and the 63.42 ns interval overflows; bench transfer at ss shows the same jumps. The same
+intervals deck with more nodes saved, or stopped at 62 ns, gives every VALID 1 ns earlier and the
+reference right (code 101 against 225), so a decision in the coarse path races at ss within the
+simulator's own noise. In the saved run the START and STOP captures sit 250 to 340 ps away from
+the DIV and DIVQ edges, so the race is elsewhere, and it is not found yet. The last CI run, before
+the Vernier cell and the pump changed, read the ss intervals within 1.88 LSB.
