@@ -32,43 +32,48 @@ its blocks and their timing are described in doc/design.md.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads; no
-layout is drawn yet), from the whole `signoff run` of CI on a clean clone of the circuits as
-committed. The cell rows come from `signoff sim signoff/banvern.toml cell --corner CORNER` runs
-after bench cell was changed to measure one cell (the CI run measured two, with the same result
-except the longest firing Td at ff, 418 ps there). The lines marked "not a row" come from the
-single-bench runs of bench lock. The bench is named in the last column, and rows not met stand in
-signoff/pending with their best figure and reason.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads), from
+the whole `signoff run` of CI on a clean clone of the circuits as committed, unless a line says
+otherwise. The Vernier core is drawn and passes DRC and LVS in its own configuration, but no
+converter bench simulates its extraction yet. The lines marked "not a row" come from the same
+run's bench lock. The bench is named in the last column, and rows not met stand in signoff/pending
+with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.72 LSB | 1.88 LSB | 16.6 LSB (not met) | intervals |
-| Transfer sweep, worst error | 3 LSB | 0.56 LSB | 1.56 LSB | 1.56 LSB | transfer |
-| Transfer sweep, backward steps | 0 | 0 | 0 | 0 | transfer |
-| Transfer sweep, missing coarse codes | 0 | 0 | 0 | 0 | transfer |
-| DLL lock from power-up | 200 cycles | 103 | no value (locks 22 ps long) | 77 | lock |
-| DLL overshoot | 1 cell delay | 0 | no value | 0 | lock |
-| DLL static phase error (not a row) | 3 ps budget | 0.46 ps | about 22 ps | 0.51 ps | lock |
-| Line delay 4 Td when EN opens the PFD (not a row) | 1 ns | 0.474 ns | 0.675 ns | 0.379 ns | lock |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB | no value: 63.42 ns overflows (not met) | 2.60 LSB | intervals |
+| Transfer sweep, worst error | 3 LSB | 1.56 LSB | 128.56 LSB (not met) | 1.56 LSB | transfer |
+| Transfer sweep, backward steps | 0 | 0 | 2 (not met) | 0 | transfer |
+| Transfer sweep, missing coarse codes | 0 | 0 | 4 (not met) | 0 | transfer |
+| DLL lock from power-up | 200 cycles | 102 | 165 | 77 | lock |
+| DLL overshoot | 1 cell delay | 0 | 0 | 0 | lock |
+| DLL static phase error (not a row) | 3 ps budget | 4.0 ps | 1.4 ps | 10.1 ps | lock |
+| Line delay 4 Td when EN opens the PFD (not a row) | 1 ns | 0.474 ns | 0.674 ns | 0.380 ns | lock |
 | Follower phase margin | 60 deg | 86.7 | 87.8 | 86.2 | follower |
 | Bias start-up | 200 ns | 49.2 ns | 90.1 ns | 33.5 ns | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | 11 LSB (stretch, not met) | | ripple |
-| Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 8.11 mW (not met) | | | power |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB | 12 LSB (stretch, not met) | | ripple |
+| Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 6.03 mW (not met) | | | power |
+| Power by group (not a row): line and DLL, front end, fine stage, bias and follower | | 3.54, 0.64, 1.25, 0.61 mW | | | power |
 | Dead time (stretch) | 10 ns | 13 ns (not met) | 13 ns (not met) | 9 ns | deadtime |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
-| Cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
-| Cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
-| Cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
-| Cell: longest Td still firing on every edge (own row) | 320 ps | 432 ps | 340 ps | 646 ps | cell |
-| Cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
+| Line cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
+| Line cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
+| Line cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
+| Line cell: longest Td still firing on every edge (own row) | 320 ps | 432 ps | 340 ps | 646 ps | cell |
+| Line cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
+| Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
+| Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
+| Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (348 devices) | | | vcore configuration |
 
-The bias itself did not change in this work; tdc_dllen added one unit of gate on NBIAS. The slow
-corner now converts: the cell
-fires on every 1 GHz edge there, and the DLL locks, though 22 ps long because of a net DN charge
-in the PFD and pump at ss that is still open. At ff two of the eight intervals read one slot
-high, because a STOP close to a phase edge was judged into the next slot while the selector and
-replica paths disagree by more than the fine code's saturation absorbs.
+The ff intervals now read within 3 LSB: the Vernier's cells hold their output for 1.6 to 2.2 Td,
+so a fast edge up to a slot late still meets the slow pulse at the arbiter (doc/failures.md). The
+DLL now locks at ss and at every 1.62 V crossing, after the pump's buffer mirror and its UP switch
+timing were mended, though its static phase error grew at tt and ff. The power fell from 8.11 mW
+once the lap counters' flops stopped fighting their clears, and the Vernier cell's output hold
+added back about 0.1 mW. At ss about half of the conversions read one DIV period (128 LSB) high,
+and the same deck with more nodes saved reads right, so a decision in the coarse path races there;
+its edges are not found yet, and intervals and transfer at ss stand in signoff/pending.
 
 The model rows (DNL, INL, single-shot precision and the model's agreement with the transistors)
 and the logic's flow rows are not built yet and stand in signoff/pending.
@@ -80,36 +85,39 @@ with `signoff sim signoff/banvern.toml BENCH --corner CORNER`.
 
 | Run | Result | Bench |
 |---|---|---|
-| Vernier at tt, Δ stepped by 6 ps from 0 to 264 ps | T_RES 16.05 ps (fit), largest Δ decided 240 ps, 2 backward steps near the top of the range | vernier |
-| One Vernier conversion at tt, Δ = 200 ps, nodes saved | 16.0 ps gained at every stage of all four laps and across the loop heads; slow cells 248 to 252 ps | dedicated deck, not committed |
-| Selector and replica at tt, STOP stepped by 10 ps across a nanosecond | one STOP_F edge per STOP; STOP_F - START_F within 23 ps of Δ (8 ps is the budget) | select |
-| Arbiter, 0.1 ps input | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset; offset -0.006 ps at tt | arbiter |
-| One 10.37 ns interval at tt (`make demo`) | code 637 | demo |
-| Charge pump and PFD | tt: reset pulse 89 ps, UP/DN mismatch 2.4%; ff: 69 ps, 3.9%; ss: the bench's pulse measures fail | pump |
-| Crossings of the supply and temperature box | doc/crossings.md | cell, bias, follower, pump, arbiter, lock |
+| Vernier, Δ stepped by 6 ps from 0 to 264 ps, fast bias 8.71 um | T_RES 16.95 ps at tt, 15.65 ps at ss, 17.17 ps at ff; codes step back at 1, 8 and 0 points | vernier |
+| Vernier at tt, fast bias trimmed to 8.675 um | T_RES 15.82 ps, 3 points step back by one or two codes | vernier |
+| Selector and replica at tt, STOP stepped by 10 ps across a nanosecond (last session's circuits) | one STOP_F edge per STOP; STOP_F - START_F within 23 ps of Δ (8 ps is the budget) | select |
+| Arbiter, 0.1 ps input (last session's circuits) | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset | arbiter |
+| Charge pump and PFD | UP/DN mismatch 2.4% at tt, 1.8% at ss, 3.9% at ff; reset pulse 87, 128 and 66 ps | pump |
+| Drawn delay cell, four extracted cells in a chain at tt (extracted) | Td 346 ps at VCTRL 1.013 V against 248 ps for the schematic cell; fires on every edge | dedicated deck, not committed |
+| Bench vernier with the drawn arbiters swapped in at tt (extracted arbiters) | T_RES 13.7 ps, decisions above 216 ps lost | copies of the vernier deck, not committed |
+| Crossings of the supply and temperature box (before this session's pump change) | doc/crossings.md | cell, bias, follower, pump, arbiter, lock |
 
 ## CPU time
 
-CPU minutes of single converter runs in the CI run on a clean clone, read every 15 s from the
-process table while CI ran (one ngspice thread a run). Runs that had finished before the sampling
-started have no figure here. Whole-converter benches first run the DLL alone for 200 ns and then
-split their conversions into runs of about 150 ns.
+CPU minutes of every simulation run in the CI run on a clean clone, read every 15 s from the
+process table while CI ran (one ngspice thread a run, so a run may be up to a quarter of a minute
+longer than shown). Whole-converter benches first run the DLL alone for 200 ns and then split
+their conversions into runs of about 150 ns.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 4 runs | not sampled | one run 13.3 | two runs 14.1 and 17.9 |
-| transfer, 4 runs | one run 12.8 | two runs 11.4 each | three runs 15.3 to 16.0 |
-| ripple, 2 runs at tt, 2 at ss | 13.9 and 12.1 | one run 14.6 | |
-| power, 1 run | 13.6 | | |
-| deadtime, 3 runs | 11.8, 9.4 and 7.6 | 10.6, 9.3 and 7.9 | 13.7, 7.5 and 13.3 |
-| DLL settling run before each converter bench | 1.3 to 1.9 | 1.2 | 1.4 |
-| cell | 3.2 | 3.9 | 2.6 |
+| intervals, 4 runs and the DLL settling run | 21.4, 19.9, 19.4, 17.6 and 2.3 | 18.8, 18.4, 18.7, 18.1 and 1.7 | 17.8, 22.9, 17.7, 17.5 and 2.7 |
+| transfer, 4 runs and the DLL settling run | 19.1, 14.4, 14.9, 14.8 and 2.5 | 16.1, 15.0, 13.1, 15.3 and 1.9 | 19.2, 16.2, 15.5, 20.4 and 2.7 |
+| ripple, 2 runs and the DLL settling run | 18.2, 16.3 and 1.8 | 14.0, 6.3 and 1.4 | |
+| power, 1 run and the DLL settling run | 16.8 and 1.4 | | |
+| deadtime, 3 runs and the DLL settling run | 11.1, 11.6, 8.8 and 1.3 | 9.9, 3.3, 5.3 and 0.9 | 12.1, 4.5, 4.9 and 1.7 |
+| cell | 2.7 | 3.1 | 2.8 |
+| lock | 2.5 | 1.9 | 2.3 |
+| vcell | 1.9 | 1.6 | 1.9 |
 
-Bias, follower and lock take under 4 minutes a corner, and the logic about 1 minute. The whole
-CI run took 80 minutes on eight cores, 79 of them in the specification's rows, against CI's 120.
-At about 14 CPU-minutes a converter run and 38 converter runs, the whole run is near 570
-CPU-minutes, nearly three times the 200 budgeted, and four runs at ff exceed 15 minutes: the converter
-still has about 1250 transistors (kit buffers included) against about 800. This stands in
+Bias and follower each finished between two readings (under a quarter of a minute), the logic
+takes about a minute, and the drawn core's checks take seconds. The sampled runs add up to 608
+CPU-minutes, three times the 200 budgeted, and 22 converter runs exceed 15 minutes. The CI run
+took 88 minutes on eight cores, 87 of them in the specification's rows. The converter still has
+about 1,360 transistors, an estimate from the 1,250 counted before and the 14 devices that the
+output hold adds to each of the eight Vernier cells, against about 800. This stands in
 signoff/pending.
 
 ## Use

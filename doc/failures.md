@@ -277,4 +277,8 @@ intervals deck with more nodes saved, or stopped at 62 ns, gives every VALID 1 n
 reference right (code 101 against 225), so a decision in the coarse path races at ss within the
 simulator's own noise. In the saved run the START and STOP captures sit 250 to 340 ps away from
 the DIV and DIVQ edges, so the race is elsewhere, and it is not found yet. The last CI run, before
-the Vernier cell and the pump changed, read the ss intervals within 1.88 LSB.
+the Vernier cell and the pump changed, read the ss intervals within 1.88 LSB. The wrong runs differ
+from the right ones from the first conversion on, by 1 ns in every VALID, which would fit the logic
+counting on the other edge of DIV after one extra or missing DIV edge at its input. That is not
+checked yet: the next step is to save the logic's buffered DIV and DIVQ inputs in a run that goes
+wrong.
