@@ -235,7 +235,8 @@ cleared in between, and f1 won stage 1 of lap 1 (f = 1 instead of about 17). The
 the top of the range at tt, where bench vernier read stage 3 of lap 1 at Δ = 240 ps. The Vernier
 now uses tdc_vcell, whose output is held for 1.6 to 2.2 Td (392 to 547 ps over the corners, bench
 vcell), so a fast edge up to a slot late still meets the slow pulse. With it, the same ff intervals
-read within 1.6 LSB (bench intervals, before the fast bias was trimmed). The line keeps its short
+read within 1.6 LSB (bench intervals, with a first version of the cell whose ramp was dumped to
+ground, before the fast bias was trimmed), and within 2.60 LSB in the CI run with the final cell. The line keeps its short
 pulse, because a phase latch's set pulse must end before its clear pulse two slots later starts.
 
 A first Vernier cell lengthened the reset timer itself, with slower inverters or a starved ramp
