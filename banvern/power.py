@@ -23,13 +23,18 @@ PRESET_C = 1.0
 LARGEST_C = 1e-6
 
 
+def charge_to_mw(charge_c, vdd, window_ns):
+    """Power in mW of a charge drawn from a supply over a window, of either sign."""
+    return charge_c * vdd / (window_ns * 1e-9) * 1e3
+
+
 def average_power_mw(charge_c, vdd, window_ns):
     """Average power from the charge drawn from a supply over a window."""
     if window_ns <= 0:
         raise ValueError("empty window")
     if charge_c <= 0:
         raise ValueError(f"the supply delivered no charge ({charge_c} C)")
-    return charge_c * vdd / (window_ns * 1e-9) * 1e3
+    return charge_to_mw(charge_c, vdd, window_ns)
 
 
 def statements(text):
@@ -171,11 +176,11 @@ def group_split(total_c, charges, groups):
 
 def write_table(path, instances, charges, vdd):
     """Power of every metered instance, by group, largest first."""
-    rows = [(GROUPS.index(group), -charges[name], group, name, cell) for name, cell, group in instances]
+    rows = sorted(instances, key=lambda row: (GROUPS.index(row[2]), -charges[row[0]]))
     with open(path, "w") as handle:
         handle.write(f"{'group':<14} {'instance':<24} {'cell':<16} {'mW':>8}\n")
-        for _, charge, group, name, cell in sorted(rows):
-            handle.write(f"{group:<14} {name:<24} {cell:<16} {-charge * vdd / (PERIOD_NS * 1e-9) * 1e3:8.4f}\n")
+        for name, cell, group in rows:
+            handle.write(f"{group:<14} {name:<24} {cell:<16} {charge_to_mw(charges[name], vdd, PERIOD_NS):8.4f}\n")
 
 
 def main():
@@ -210,8 +215,8 @@ def main():
     write_table(os.path.join(env["folder"], "power_split.txt"), instances, charges, env["vdd"])
     print(f"analog_mw = {total_mw:.3f}")
     for group in GROUPS:
-        print(f"{group}_mw = {sums[group] / charge * total_mw:.3f}")
-    print(f"remainder_mw = {remainder / charge * total_mw:.3f}")
+        print(f"{group}_mw = {charge_to_mw(sums[group], env['vdd'], PERIOD_NS):.3f}")
+    print(f"remainder_mw = {charge_to_mw(remainder, env['vdd'], PERIOD_NS):.3f}")
 
 
 if __name__ == "__main__":
