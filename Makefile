@@ -58,6 +58,8 @@ logic-bench: $(RTL) $(TB)
 test: rtl layout
 	python3 -m pytest -q tests
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
+	@echo "CPU of the converter benches:"
+	@python3 -m banvern.cpu $(BUILD)/signoff/banvern
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,5 +1,6 @@
 """Whole-converter runs: a deck around tdc_top, ngspice, and the codes read at VALID."""
 
+import atexit
 import fcntl
 import math
 import os
@@ -23,6 +24,20 @@ GB_PER_RUN = 1.5
 
 class RunError(RuntimeError):
     """A simulation that did not run, or gave no usable result."""
+
+
+# CPU seconds of every ngspice run of this bench, printed when it exits, so that the CI log
+# holds each bench's CPU time
+RUN_CPU_S = []
+
+
+def print_cpu():
+    if RUN_CPU_S:
+        print(f"cpu_min = {sum(RUN_CPU_S) / 60:.2f}")
+        print(f"cpu_longest_run_min = {max(RUN_CPU_S) / 60:.2f}")
+
+
+atexit.register(print_cpu)
 
 
 def environment():
@@ -127,12 +142,12 @@ def settled_vc(env):
 
 
 def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=20,
-         extra_save="", extra_control="", vc=None):
+         extra_save="", extra_control="", vc=None, conversions=None):
     """Text of a whole-converter deck with START and STOP edges and code readout.
 
     With vc given, the loop capacitor starts there and reset is a short pulse, so the DLL
     starts at its locked delay and holds it with the PFD shut (its acquisition from power-up is
-    bench lock's subject).
+    bench lock's subject). conversions is how many VALIDs to read, one per START by default.
     """
     vdd = env["vdd"]
     reset_ns = RESET_NS if vc is not None else 4.0
@@ -161,7 +176,7 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
         "save v(valid) v(ovf) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)) + " " + extra_save,
         f"tran 5p {stop_time_ns}n 0 {max_step_ps}p",
         "let k = 1",
-        f"while k <= {len(starts_ns)}",
+        f"while k <= {conversions or len(starts_ns)}",
         "  let tv = -1",
         "  meas tran tv when v(valid)=0.9 rise=$&k",
         "  if tv < 0",
@@ -256,8 +271,11 @@ def run_many(env, jobs, allow_missing=False):
         slot = acquire_slot()
         try:
             with open(os.path.join(env["folder"], f"{name}.log"), "w") as log:
-                code = subprocess.run(["ngspice", "-b", path], cwd=env["folder"], stdout=log,
-                                      stderr=subprocess.STDOUT).returncode
+                process = subprocess.Popen(["ngspice", "-b", path], cwd=env["folder"], stdout=log,
+                                           stderr=subprocess.STDOUT)
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = code = os.waitstatus_to_exitcode(status)
+                RUN_CPU_S.append(usage.ru_utime + usage.ru_stime)
         finally:
             slot.close()
         with open(os.path.join(env["folder"], f"{name}.log")) as handle:

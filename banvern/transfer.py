@@ -1,4 +1,5 @@
-"""STOP swept across every slot of one DIV period (both DIV phases) on the whole converter."""
+"""STOP swept across every slot of one DIV period (both DIV phases), and through every fine code of one
+slot, on the whole converter."""
 
 import sys
 
@@ -8,12 +9,19 @@ REFERENCE_NS = 2.0
 BASE_NS = 3.0
 STEP_NS = 0.125
 POINTS = 16
+FINE_BASE_NS = 3.504
+FINE_STEP_NS = 0.015625
 FIRST_START_EDGE = 40
 
 
 def sweep_intervals():
     """Sixteen intervals 125 ps apart: two in every slot of a 2 ns DIV period."""
     return [BASE_NS + 0.04 + k * STEP_NS for k in range(POINTS)]
+
+
+def fine_intervals():
+    """Sixteen intervals one LSB apart, through every fine code of one slot."""
+    return [FINE_BASE_NS + k * FINE_STEP_NS for k in range(POINTS)]
 
 
 def nonmonotonic_steps(codes):
@@ -34,8 +42,10 @@ def main():
     env = converter.environment()
     vc = converter.settled_vc(env)
     sweep = sweep_intervals()
-    # four runs of four points, each point two slots from its neighbour in the run
-    groups = [sweep[k::4] for k in range(4)]
+    fine = fine_intervals()
+    # four runs of four slot points, each two slots from its neighbour in the run, and four fine
+    # points 62.5 ps apart
+    groups = [sweep[k::4] + fine[k::4] for k in range(4)]
     runs = converter.split_runs(env, "Banvern transfer sweep", "transfer", groups, vc, FIRST_START_EDGE)
     points, errs = intervals.fold(groups, runs, REFERENCE_NS)
     codes = [code for _, code in points]

@@ -38,15 +38,22 @@ module tdc_ctrl (
   assign miss_rstb  = rstb & ~clear_miss;
 
   // Counter copies
-  logic [5:0] count_a, count_b;
+  // count_b takes count_a over from the falling DIVQ edge before, when count_a is half a cycle
+  // from its own edge, rather than counting DIVQ on its own. The line can leave reset with P2
+  // high, so DIVQ may miss the first DIV pulse, and a separate count would then stay one behind.
+  logic [5:0] count_a, count_b, count_a_held;
 
   always_ff @(posedge div or negedge rstb)
     if (!rstb) count_a <= '0;
     else       count_a <= count_a + 6'd1;
 
+  always_ff @(negedge divq or negedge rstb)
+    if (!rstb) count_a_held <= '0;
+    else       count_a_held <= count_a;
+
   always_ff @(posedge divq or negedge rstb)
     if (!rstb) count_b <= '0;
-    else       count_b <= count_b + 6'd1;
+    else       count_b <= count_a_held + 6'd1;
 
   // START capture
   logic       start_taken, miss_taken;

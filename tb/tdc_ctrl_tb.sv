@@ -70,10 +70,15 @@ module tdc_ctrl_tb;
       div = ~div;
     end
 
+  // With skip_first_pulse set, DIVQ misses the first DIV pulse after a reset, as when the line
+  // leaves reset with P2 high and its first rising P2 edge comes after DIV has fallen again.
+  bit skip_first_pulse;
+
   always @(posedge p2) begin
     div_at_p2 = div;
     #(FlopDelay);
-    divq = rstb ? div_at_p2 : 1'b0;
+    if (skip_first_pulse && rstb && div_at_p2) skip_first_pulse = 1'b0;
+    else divq = rstb ? div_at_p2 : 1'b0;
   end
 
   always @(negedge rstb) begin
@@ -369,6 +374,7 @@ module tdc_ctrl_tb;
     failed = 0;
     ev_count = 0;
     lcg_state = 32'd1;
+    skip_first_pulse = 1'b0;
 
     // Reset and start-up
     #(5_150);
@@ -535,6 +541,21 @@ module tdc_ctrl_tb;
            $sformatf("%0d VALID, %0d output errors", valid_count - valids,
                      reset_errors + startup_errors - errors_before));
     interval_case("conversion after reset", 41_250);
+
+    // Reset where DIVQ misses the first DIV pulse, then STOP in every slot
+    valids = valid_count;
+    wait_quiet(next_edge(2 * Period) + P0Delay - 400 - $time);
+    rstb = 1'b0;
+    wait_quiet(3 * Period);
+    skip_first_pulse = 1'b1;
+    rstb = 1'b1;
+    wait_quiet(140 * DivPeriod);
+    report(!skip_first_pulse && valid_count == valids && ready === 1'b1,
+           "reset with DIVQ missing the first DIV pulse",
+           $sformatf("pulse skipped %0d, %0d VALID", !skip_first_pulse, valid_count - valids));
+    for (int s = 0; s < 4; s++)
+      interval_case($sformatf("after the skipped pulse, STOP in slot %0d", s),
+                    10_000 + longint'(s) * Slot + 120);
 
     // Fixed-seed sweep over the range and both START parities. Every other conversion gets a
     // second STOP that leaks through up to 12 ns after the re-arm, which must change nothing.

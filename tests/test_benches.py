@@ -1,6 +1,6 @@
 import pytest
 
-from banvern import converter, deadtime, power, ripple, transfer
+from banvern import converter, cpu, deadtime, power, ripple, stops, transfer
 
 
 def test_monotonic_steps_both_orders():
@@ -21,6 +21,14 @@ def test_sweep_has_two_points_per_slot():
     points = transfer.sweep_intervals()
     slots = [int((t - transfer.BASE_NS) / 0.25) for t in points]
     assert all(slots.count(s) == 2 for s in range(8))
+
+
+def test_fine_sweep_steps_through_one_slot():
+    points = transfer.fine_intervals()
+    slots = {int((t - transfer.BASE_NS) / 0.25) for t in points}
+    steps = [b - a for a, b in zip(points, points[1:])]
+    assert len(points) == 16 and len(slots) == 1
+    assert all(0 < step <= 0.016 for step in steps)
 
 
 def test_ripple_shifts_signed_from_quiet_code():
@@ -108,3 +116,27 @@ def test_power_charge_lines_must_be_measured():
         power.parse_charges("supply_charge xdut.xs0 1\n", ["xdut.xs0"])
     with pytest.raises(converter.RunError):
         power.parse_charges(log, ["xdut.xs0", "xdut.xs1", "xdut.xs2"])
+
+
+def test_stops_schedule_and_shift():
+    starts, stop_edges, stray, second = stops.schedule()
+    assert starts[0] < stop_edges[0] < stray < starts[1] < stop_edges[2] < second
+    assert round(starts[1] - starts[0]) % 2 == 0
+    results = [(62.0, 645, 0), (118.0, 646, 0)]
+    assert stops.shift(results, starts, stray, second) == (645, 646, 2)
+    with pytest.raises(converter.RunError):
+        stops.shift([(118.0, 646, 0)], starts, stray, second)
+
+
+def test_cpu_table_reads_command_logs(tmp_path):
+    folder = tmp_path / "spec" / "intervals" / "tt_1v80_27C"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("err_max_lsb = 1.2\ncpu_min = 30.50\ncpu_longest_run_min = 9.25\n")
+    other = tmp_path / "spec" / "logic" / "logic"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("failures = 0\n")
+    assert cpu.table(str(tmp_path)) == [("intervals", "tt_1v80_27C", (30.5, 9.25)),
+                                        ("logic", "logic", None)]
+    (folder / "command.log").write_text("cpu_min = 30.50\n")
+    with pytest.raises(ValueError):
+        cpu.table(str(tmp_path))

@@ -38,6 +38,11 @@ The logic forms
 where m is the P0 count from the trusted counter copy. The code clips at 0 and 4095 with OVF set.
 An interval T reads about T / 15.625 ps - 19, so 64 ns lands near 4077.
 
+The DIV copy counts rising DIV edges. The DIVQ copy does not count on its own: on each rising DIVQ
+edge it takes the DIV count that was read on the falling DIVQ edge before, plus one. The line can
+leave reset with P2 high, so that DIVQ misses the first DIV pulse, and two separate counters would
+then disagree by one for good (a 128 LSB error in half of the slots, seen at ss).
+
 ## Blocks
 
 | Block | Ports | Job |
@@ -347,3 +352,20 @@ transistors, costs about 4 s of CPU per simulated nanosecond at typical, and eac
 about 1 GB of memory. A signoff run starts every bench at every corner at once, so the converter
 runs take machine-wide slots (one per core, and no more than the memory holds at 1.5 GB a run) and
 wait for a free one; the first whole run without them exhausted the memory.
+
+A deck run by hand must see the configuration's ngspice settings, which signoff writes into a
+.spiceinit of its own (HSPICE compatibility mode among them), for example with SPICE_USERINIT_DIR
+pointing at a copy. Without them the same deck starts the line in another state and can give
+other codes.
+
+Each converter bench prints cpu_min, the CPU time of all its ngspice runs, and
+cpu_longest_run_min, and `make test` ends with a table of them from the run folders.
+
+The converter benches beyond the intervals and the transfer sweep:
+
+| Bench | What it does |
+|---|---|
+| transfer | STOP stepped 125 ps at a time across one DIV period (both DIV phases), and one LSB at a time through every fine code of one slot |
+| stops | a 10.37 ns interval converted clean, then again between a stray STOP 24 ns before START and a second STOP 3.25 ns after the first (tt) |
+| divedge | STOP stepped by 10 ps through the 200 ps around the DIV edge, in cycles of both DIV phases |
+| deadtime | a conversion, then START on ever earlier clock edges after its STOP |

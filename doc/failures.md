@@ -272,14 +272,38 @@ pulse (a chain of four extracted cells, tt).
 
 ## Coarse count one DIV period high at ss
 
-At ss, bench intervals reads about half of its conversions, the 2 ns references among them, 128 LSB
-high, and the 63.42 ns interval overflows; bench transfer at ss shows the same jumps. The same
-intervals deck with more nodes saved, or stopped at 62 ns, gives every VALID 1 ns earlier and the
-reference right (code 101 against 225), so a decision in the coarse path races at ss within the
-simulator's own noise. In the saved run the START and STOP captures sit 250 to 340 ps away from
-the DIV and DIVQ edges, so the race is elsewhere, and it is not found yet. The last CI run, before
-the Vernier cell and the pump changed, read the ss intervals within 1.88 LSB. The wrong runs differ
-from the right ones from the first conversion on, by 1 ns in every VALID, which would fit the logic
-counting on the other edge of DIV after one extra or missing DIV edge at its input. That is not
-checked yet: the next step is to save the logic's buffered DIV and DIVQ inputs in a run that goes
-wrong.
+At ss, bench intervals read about half of its conversions, the 2 ns references among them, 128 LSB
+high, and the 63.42 ns interval overflowed; bench transfer at ss showed the same jumps. Copies of
+the deck run by hand seemed to give the right codes, but they ran without the configuration's
+ngspice settings (HSPICE compatibility mode among them). With those settings the copy fails the
+same way, also with the logic's inputs saved.
+
+The saved run shows the cause at power-up. The line leaves its operating point with P0 low and P2
+high, so the first P0 edge at 1.17 ns raises DIV at 1.36 ns, but the first rising P2 edge comes only
+at 2.67 ns, after DIV has fallen again. DIVQ, which is DIV retimed by P2, misses the first DIV
+pulse, and the logic's DIVQ counter stays one count behind the DIV counter for good. Every STOP
+read against the DIV copy (half of the slots) then comes out one DIV period high, and VALID, clocked
+by DIV, comes 1 ns later than in the run where the line starts the other way.
+
+The logic now takes the DIVQ count over from the DIV count, read on the falling DIVQ edge when the
+DIV count is half a cycle from its own edge, instead of counting DIVQ on its own, so the copies agree
+from the second DIV cycle on. The logic testbench has a reset case in which DIVQ misses the first
+DIV pulse, which fails in two of four slots with the old counter (planted as a fault).
+
+## Starving biases at a sixth of the current
+
+Each starving bias block ran its reference branch at the cells' own current, about 55 uA, so the
+four of them drew 0.4 mW. Copies at a sixth of the current were tried on benches lock, vernier,
+select and follower at every corner.
+
+- In the line, bench lock failed: four cells took 2.71 ns when EN opened, against 0.47 ns. At a
+  sixth of the current VP settles about six times more slowly, and the NMOS gate couples VCTRL's
+  start-up rise into VP. A 0.5 pF MIM on VP made it worse (3.4 ns). The line keeps its full branch.
+- A plain width-scaled copy (1.6/4 NMOS, 1.2/1 diode) gave 12% less current at tt and 18% less at
+  ss than the full branch, from the narrow-width shift and the diode's slope. The copy now takes
+  its ratio in L at W = 4 um and a diode of five cell sources in series.
+- With that copy in the Vernier's slow and fast biases, T_RES read 15.79 ps at tt but 14.07 ps at
+  ss (15.37 ps before) and 17.11 ps at ff, because the stacked diode bends the mirror with VP more
+  at ss. The Vernier keeps its full branches.
+- Smaller follower tail (80 to 60 uA), a smaller pump unit, and smaller phase-latch output
+  inverters each broke or slowed lock at one corner and were reverted.
