@@ -35,6 +35,7 @@ let vtry[0] = 1.0
 let vtry[1] = 1.08
 let dtry = vector(2)
 let k = 0
+let retry = 0
 while k < 5
   if k < 2
     let vnow = vtry[k]
@@ -50,10 +51,16 @@ while k < 5
   let tb = -1
   meas tran ta when v(xline.c1)=0.9 rise=3
   meas tran tb when v(xline.c3)=0.9 rise=1 td=$&ta
-  if ta < 0
-    quit 1
-  end
-  if tb < 0
+  * Drawn line cells are slower and miss clock edges at the first start points, so both start
+  * points move up by 0.1 V and the servo starts over, at most twice.
+  if ta < 0 or tb < 0
+    if k < 2 and retry < 2
+      let vtry[0] = vtry[0] + 0.1
+      let vtry[1] = vtry[1] + 0.1
+      let retry = retry + 1
+      let k = 0
+      continue
+    end
     quit 1
   end
   if k < 2

@@ -50,6 +50,7 @@ GATE_Y = 0.32        # gate contacts above the diffusion top
 TRACK_Y = 0.75       # first track above the diffusion top
 PITCH = 0.46
 TRACK_HALF = 0.15
+STRAP_DEPTH = 1.1    # strap below the diffusion top, clear of every source, drain and gate column
 
 
 def contacts(bottom, top):
@@ -64,20 +65,25 @@ class Row:
     Complementary devices sit side by side, each run of pfets in its own well, so that every net
     stays short. Every source, drain and gate has its own met1 column up to its net's track. VSSA
     sources reach the substrate tie in li, and VDDA terminals run up to the rail over the channel.
+    A local net has no track: its columns run down to a met1 strap under the devices instead.
+    A stub runs a net's track on to the given x.
     """
 
-    def __init__(self, name, devices, tracks, ports):
+    def __init__(self, name, devices, tracks, ports, stubs=None, local=()):
         self.cell = layout.create_cell(name)
-        self.tracks, self.ports = tracks, ports
+        self.tracks, self.ports, self.stubs, self.local = tracks, ports, stubs or {}, local
         self.top = DIFF_FLOOR + max(device[3] for device in devices)
         self.columns = {}
         self.lvt = db.Region()
         self.runs = []          # [kind, first diffusion's left edge, last diffusion's right edge]
-        x = 0.6
-        for _, kind, lvt, width, length, drain, gate, source in devices:
+        x, flipped = 0.6, False
+        for _, kind, lvt, width, length, drain, gate, source, *flip in devices:
+            if flipped and not flip:
+                x += NEXT_STEP + GATE_STEP - 0.145
+            flipped = bool(flip)
             if not self.runs or self.runs[-1][0] != kind:
-                self.runs.append([kind, x, x])
-            x, self.runs[-1][2] = self.device(kind, lvt, x, width, length, drain, gate, source)
+                self.runs.append([kind, x + (NEXT_STEP + GATE_STEP - 0.145 if flipped else 0), x])
+            x, self.runs[-1][2] = self.device(kind, lvt, x, width, length, drain, gate, source, flipped)
         self.width = x + 0.3
         rail = self.top + TRACK_Y + PITCH * max(tracks.values()) + 0.36
         self.rail_y = (rail, rail + RAIL)
@@ -85,9 +91,14 @@ class Row:
         self.implants()
         self.wire()
 
-    def device(self, kind, lvt, x0, width, length, drain, gate, source):
-        """Draw one device with its left edge at x0: (next free x, right edge of its diffusion)."""
+    def device(self, kind, lvt, x0, width, length, drain, gate, source, flipped=False):
+        """Draw one device from x0: (next free x, right edge of its diffusion).
+
+        A flipped device is its mirror image, with the gate column on the left.
+        """
         cell, top = self.cell, self.top
+        if flipped:
+            column, x0 = x0 + NEXT_STEP, x0 + NEXT_STEP + GATE_STEP - 0.145
         bottom, right = top - width, x0 + 2 * SD + length
         rect(cell, "diff", x0, bottom, right, top)
         if lvt:
@@ -95,11 +106,15 @@ class Row:
 
         # gate
         centre, gate_y, pad = x0 + SD + length / 2, top + GATE_Y, max(length, 0.27)
-        column = right - 0.145 + GATE_STEP
+        if not flipped:
+            column = right - 0.145 + GATE_STEP
         rect(cell, "poly", x0 + SD, bottom - 0.13, x0 + SD + length, gate_y)
         rect(cell, "poly", centre - pad / 2, gate_y - 0.165, centre + pad / 2, gate_y + 0.165)
         square(cell, "licon", centre, gate_y, 0.085)
-        rect(cell, "li", centre - 0.165, gate_y - 0.085, column + 0.085, gate_y + 0.085)
+        if flipped:
+            rect(cell, "li", column - 0.085, gate_y - 0.085, centre + 0.165, gate_y + 0.085)
+        else:
+            rect(cell, "li", centre - 0.165, gate_y - 0.085, column + 0.085, gate_y + 0.085)
         square(cell, "mcon", column, gate_y, 0.085)
         self.columns.setdefault(gate, []).append((column, gate_y - 0.145))
 
@@ -114,7 +129,7 @@ class Row:
             if net != "VSSA":
                 square(cell, "mcon", side, rows[-1] + 0.085, 0.085)
                 self.columns.setdefault(net, []).append((side, rows[-1] - 0.06))
-        return column + NEXT_STEP, right
+        return (right if flipped else column + NEXT_STEP), right
 
     def implants(self):
         cell, top = self.cell, self.top
@@ -160,14 +175,25 @@ class Row:
                 for x, y in ends:
                     rect(cell, "m1", x - 0.13, y, x + 0.13, self.rail_y[1])
                 continue
+            if net in self.local:
+                self.strap(ends)
+                continue
             track = self.track_y(net)
             for x, y in ends:
                 rect(cell, "m1", x - 0.13, y, x + 0.13, track + 0.16)
                 square(cell, "via", x, track, 0.075)
-            xs = [x for x, _ in ends] + ([self.ports[net]] if net in self.ports else [])
+            xs = [x for x, _ in ends] + [place[net] for place in (self.ports, self.stubs) if net in place]
             rect(cell, "m2", min(xs) - 0.2, track - TRACK_HALF, max(xs) + 0.2, track + TRACK_HALF)
             if net in self.ports:
                 label(cell, "m2", net, self.ports[net], track)
+
+    def strap(self, ends):
+        """A net with no track: its columns run down to one met1 strap below the devices."""
+        low = self.top - STRAP_DEPTH
+        for x, y in ends:
+            rect(self.cell, "m1", x - 0.13, low - 0.07, x + 0.13, y + 0.29)
+        xs = [x for x, _ in ends]
+        rect(self.cell, "m1", min(xs) - 0.13, low - 0.07, max(xs) + 0.13, low + 0.07)
 
     def port(self, net):
         """Where the core lands on a port with via2, in the cell's own coordinates."""
@@ -213,9 +239,10 @@ DCELL_TRACKS = {"x": 0, "IN": 0, "t1": 1, "m1": 1, "VP": 1, "OUT": 2, "g1": 2, "
 # port landings, x on each port's track
 DCELL_PORTS = {"IN": 11.5, "VP": 29.3, "OUT": 23.0}
 
-# The arbiter's two halves mirror each other about XMNF and XMNM, so that SLOW and FAST, sb and
-# fb, o1 and o2 see nearly the same wire. Drawn in two plain runs, sb and fb differed by 1 fF.
-ARBITER = [
+# The arbiter's right half is the left half in mirror image about XMNF and XMNM, each device
+# with its source and drain exchanged, so that sb and fb, o1 and o2 see the same wire. The sticky
+# output follows at the right end, past the latch.
+ARBITER_HALF = [
     ("XMNJ1", "n", False, 3, 0.15, "h1", "RSTB", "VSSA"),
     ("XMNI1", "n", True, 0.5, 0.15, "sb", "SLOW", "h1"),
     ("XMPI1", "p", False, 1, 0.15, "sb", "SLOW", "VDDA"),
@@ -224,16 +251,22 @@ ARBITER = [
     ("XMN1a", "n", False, 1.5, 0.15, "o1", "sb", "g1"),
     ("XMP1", "p", False, 3, 0.15, "o1", "sb", "VDDA"),
     ("XMN1b", "n", True, 3, 0.15, "o1", "o2", "VSSA"),
+]
+MIRROR = {"XMNJ1": "XMNJ3", "XMNI1": "XMNI3", "XMPI1": "XMPI3", "XMPJ1": "XMPJ3", "XMN1c": "XMN2c",
+          "XMN1a": "XMN2a", "XMP1": "XMP2", "XMN1b": "XMN2b", "h1": "h2", "sb": "fb", "fb": "sb",
+          "SLOW": "FAST", "g1": "g2", "o1": "o2", "o2": "o1"}
+
+
+def mirrored(device):
+    name, kind, lvt, width, length, drain, gate, source = device
+    swap = [MIRROR.get(item, item) for item in (name, drain, gate, source)]
+    return (swap[0], kind, lvt, width, length, swap[3], swap[2], swap[1], "flipped")
+
+
+ARBITER = ARBITER_HALF + [
     ("XMNF", "n", True, 1.5, 0.15, "qn", "o2", "o1"),
-    ("XMNM", "n", True, 1.5, 0.15, "VDDA", "o1", "o2"),
-    ("XMN2b", "n", True, 3, 0.15, "o2", "o1", "VSSA"),
-    ("XMP2", "p", False, 3, 0.15, "o2", "fb", "VDDA"),
-    ("XMN2a", "n", False, 1.5, 0.15, "o2", "fb", "g2"),
-    ("XMN2c", "n", False, 1.5, 0.15, "g2", "sb", "VSSA"),
-    ("XMPJ3", "p", False, 0.42, 0.15, "fb", "RSTB", "VDDA"),
-    ("XMPI3", "p", False, 1, 0.15, "fb", "FAST", "VDDA"),
-    ("XMNI3", "n", True, 0.5, 0.15, "fb", "FAST", "h2"),
-    ("XMNJ3", "n", False, 3, 0.15, "h2", "RSTB", "VSSA"),
+    ("XMNM", "n", True, 1.5, 0.15, "o2", "o1", "VDDA", "flipped"),
+] + [mirrored(device) for device in reversed(ARBITER_HALF)] + [
     ("XMNH", "n", False, 0.42, 0.15, "qn", "Q", "e3"),
     ("XMNE", "n", False, 0.42, 0.15, "e3", "RSTB", "VSSA"),
     ("XMPC", "p", False, 0.42, 0.15, "qn", "RSTB", "VDDA"),
@@ -244,15 +277,72 @@ ARBITER = [
     ("XMP9", "p", False, 0.84, 0.15, "rst", "RSTB", "VDDA"),
     ("XMNCQ", "n", False, 1, 0.15, "Q", "rst", "VSSA"),
 ]
-# Tracks 2, 7 and 8 stay empty and RSTB runs on top, so that sb and fb each lie between their
-# latch node and a free track.
-ARBITER_TRACKS = {"SLOW": 0, "FAST": 0, "h1": 1, "g1": 1, "g2": 1, "h2": 1, "e3": 1, "rst": 1, "sb": 3, "o1": 4,
-                  "o2": 5, "fb": 6, "RSTB": 11, "qn": 9, "Q": 10}
-# port landings
-ARBITER_PORTS = {"SLOW": 3.7, "FAST": 22.8, "RSTB": 13.0, "Q": 34.8}
+# The latch nodes take the two lowest tracks, and sb sits above fb so that each half's input and
+# latch columns add up to the same height. qn stays clear of sb and fb, and RSTB runs between qn
+# and Q.
+ARBITER_TRACKS = {"SLOW": 0, "FAST": 0, "h1": 0, "g1": 0, "g2": 0, "h2": 0, "e3": 0, "rst": 0,
+                  "o1": 1, "o2": 2, "fb": 3, "sb": 4, "qn": 6, "RSTB": 7, "Q": 8}
+# o2's track runs on past its last column as a trim. Even with both halves alike the loaded latch
+# leans towards FAST (-1.5 ps at tt), and 0.24 fF more on o2 brings it back to zero at tt only.
+ARBITER_STUBS = {"o2": 19.7}
+ARBITER_PORTS = {"SLOW": 3.7, "FAST": 22.07, "RSTB": 13.0, "Q": 34.8}
+
+# The Vernier cell keeps the line cell's order up to the output stage. Its reset timer starts at a,
+# so the timer's first inverter sits next to x. The hold loop runs from XMN3 outwards, yd, u, y,
+# ob, and OUT comes back over it, because OUT has a strong driver and the loop nodes do not.
+VCELL = [
+    ("XMNGK", "n", False, 0.42, 1, "gb", "go", "VSSA"),
+    ("XMPGK", "p", False, 0.42, 1, "gb", "go", "VDDA"),
+    ("XMNGI", "n", False, 0.42, 0.15, "go", "gb", "VSSA"),
+    ("XMPGI", "p", False, 0.84, 0.15, "go", "gb", "VDDA"),
+    ("XMPG", "p", False, 1, 0.15, "gb", "rstb", "VDDA"),
+    ("XMNG1", "n", False, 2, 0.15, "gb", "IN", "g1"),
+    ("XMNG2", "n", False, 2, 0.15, "g1", "arm", "VSSA"),
+    ("XMPA", "p", False, 1, 0.15, "arm", "IN", "m1"),
+    ("XMPE", "p", False, 1, 0.15, "m1", "rst", "VDDA"),
+    ("XMNA", "n", False, 0.5, 0.15, "arm", "rst", "VSSA"),
+    ("XMNT3", "n", False, 1.5, 0.15, "rstb", "rst", "VSSA"),
+    ("XMPT3", "p", False, 3, 0.15, "rstb", "rst", "VDDA"),
+    ("XMPT2", "p", False, 2, 0.15, "rst", "t1", "VDDA"),
+    ("XMNT2", "n", False, 1, 0.15, "rst", "t1", "VSSA"),
+    ("XMNT1", "n", False, 0.42, 0.15, "t1", "ab", "VSSA"),
+    ("XMPT1", "p", False, 0.84, 0.15, "t1", "ab", "VDDA"),
+    ("XMPB", "p", False, 0.84, 0.15, "ab", "a", "VDDA"),
+    ("XMNB", "n", False, 0.42, 0.15, "ab", "a", "VSSA"),
+    ("XMNX", "n", False, 1, 0.15, "x", "rst", "VSSA"),
+    ("XMND", "n", False, 0.6, 0.15, "x", "gb", "VSSA"),
+    ("XMN1", "n", False, 6, 0.15, "a", "x", "VSSA"),
+    ("XMPS", "p", True, 6, 1, "x", "VP", "VDDA"),
+    ("XMP1", "p", False, 0.42, 0.3, "a", "x", "VDDA"),
+    ("XMPRA", "p", False, 2, 0.15, "a", "rstb", "VDDA"),
+    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
+    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
+    ("XMN2", "n", False, 2, 0.15, "OUT", "a", "n2"),
+    ("XMN3", "n", False, 2, 0.15, "n2", "yd", "VSSA"),
+    ("XMND2", "n", False, 0.42, 0.15, "yd", "u", "VSSA"),
+    ("XMPD2", "p", False, 0.84, 0.15, "yd", "u", "VDDA"),
+    ("XMPU", "p", False, 0.84, 0.15, "u", "y", "VDDA"),
+    ("XMNU", "n", False, 0.42, 0.15, "u", "y", "VSSA"),
+    ("XMNY", "n", False, 0.42, 0.15, "y", "ob", "VSSA"),
+    ("XMPW", "p", False, 0.42, 0.15, "y", "ob", "y2"),
+    ("XMPY", "p", True, 0.8, 1, "y2", "VP", "VDDA"),
+    ("XMPO", "p", False, 0.84, 0.15, "ob", "OUT", "VDDA"),
+    ("XMNO", "n", False, 0.42, 0.15, "ob", "OUT", "VSSA"),
+    ("XMNK", "n", False, 0.42, 0.5, "OUT", "ob", "VSSA"),
+    ("XMPK", "p", False, 0.42, 0.5, "OUT", "ob", "VDDA"),
+]
+
+# x, y and yd have no track: each runs on a met1 strap under the devices. The hold ramp y runs on
+# about 8 uA, so each fF of wire there lengthens the output pulse by about 100 ps, and on track 0
+# y carried 2.1 fF against 1.6 fF on the strap. VP runs over x as a quiet shield, because a
+# right above x was coupled to it by 1.25 fF.
+VCELL_TRACKS = {"IN": 0, "t1": 0, "x": 0, "u": 0, "ob": 0, "go": 1, "g1": 1, "m1": 1, "ab": 1, "VP": 1,
+                "arm": 2, "a": 2, "y2": 2, "gb": 3, "OUT": 3, "rst": 4, "n2": 4, "rstb": 5}
+VCELL_PORTS = {"IN": 11.5, "VP": 27.5, "OUT": 44.0}
 
 dcell = Row("tdc_dcell", DCELL, DCELL_TRACKS, DCELL_PORTS)
-arbiter = Row("tdc_arbiter", ARBITER, ARBITER_TRACKS, ARBITER_PORTS)
+arbiter = Row("tdc_arbiter", ARBITER, ARBITER_TRACKS, ARBITER_PORTS, ARBITER_STUBS)
+vcell = Row("tdc_vcell", VCELL, VCELL_TRACKS, VCELL_PORTS, local=("x", "y", "yd"))
 
 
 # tdc_vcore
@@ -271,8 +361,8 @@ stripes = []
 landings = {}
 channel_base = arbiter.height + 0.6
 row_base = channel_base + CHANNEL_PITCH * (len(CHANNEL) - 1) + 1.0
-row_top = row_base + dcell.height
-span = dcell.width * len(ORDER)
+row_top = row_base + vcell.height
+span = vcell.width * len(ORDER)
 
 
 def channel_y(net):
@@ -301,18 +391,18 @@ def land(net, x, y):
     landings.setdefault(net, []).append(x)
 
 
-# delay cells, mirrored so that their channel faces the core's
+# Vernier cells, mirrored so that their channel faces the core's
 for place, name in enumerate(ORDER):
-    left = dcell.width * place
-    core.insert(db.CellInstArray(dcell.cell.cell_index(), db.Trans(db.Trans.M0, nm(left), nm(row_top))))
-    (x_in, y_in), (x_vp, y_vp), (x_out, y_out) = (dcell.port(port) for port in ("IN", "VP", "OUT"))
+    left = vcell.width * place
+    core.insert(db.CellInstArray(vcell.cell.cell_index(), db.Trans(db.Trans.M0, nm(left), nm(row_top))))
+    (x_in, y_in), (x_vp, y_vp), (x_out, y_out) = (vcell.port(port) for port in ("IN", "VP", "OUT"))
     x_in, x_vp, x_out = left + x_in, left + x_vp, left + x_out
     y_in, y_vp, y_out = row_top - y_in, row_top - y_vp, row_top - y_out
     if name == "dummy":
         via2(x_in, y_in)
         stripe("VSSA", x_in, y_in, row_top - RAIL / 2)
         down_to_rail(x_in, row_top - RAIL / 2)
-        rail = row_top - sum(dcell.rail_y) / 2
+        rail = row_top - sum(vcell.rail_y) / 2
         via2(x_vp, y_vp)
         stripe("VDDA", x_vp, y_vp, rail)
         down_to_rail(x_vp, rail)
@@ -331,7 +421,7 @@ for place, name in enumerate(ORDER):
 # Each arbiter lies under its pair with FAST right below the fast cell's OUT, which gives
 # S_k and F_k the same length of channel wire.
 for stage in range(1, 5):
-    left = snap(2 * stage * dcell.width + DCELL_PORTS["OUT"] - ARBITER_PORTS["FAST"])
+    left = snap(2 * stage * vcell.width + VCELL_PORTS["OUT"] - ARBITER_PORTS["FAST"])
     core.insert(db.CellInstArray(arbiter.cell.cell_index(), db.Trans(nm(left), 0)))
     x_q, y_q = arbiter.port("Q")
     via2(left + x_q, y_q)
@@ -353,7 +443,7 @@ for n, nets in enumerate(CHANNEL):
 
 # supplies: rails joined along the row, VSSA strapped on the left, VDDA on the right
 rails = {"VSSA": [(0, RAIL), (row_top - RAIL, row_top)],
-         "VDDA": [arbiter.rail_y, (row_top - dcell.rail_y[1], row_top - dcell.rail_y[0])]}
+         "VDDA": [arbiter.rail_y, (row_top - vcell.rail_y[1], row_top - vcell.rail_y[0])]}
 for net, x1, x2 in (("VSSA", -2.2, -0.8), ("VDDA", span + 0.8, span + 2.2)):
     (first, _), (_, last) = rails[net]
     rect(core, "m2", x1 + 0.1, first, x2 - 0.1, last)
@@ -378,7 +468,7 @@ def save(cell):
 
 
 os.makedirs(OUT, exist_ok=True)
-for cell in (dcell.cell, arbiter.cell, core):
+for cell in (dcell.cell, vcell.cell, arbiter.cell, core):
     save(cell)
 print(f"tdc_vcore {core.dbbox().width():.2f} x {core.dbbox().height():.2f} um")
 

@@ -4,20 +4,20 @@
 * end dummies
 * Their input is held low and their source gate sits at VDDA, so they never fire and draw no
 * starving current. They only give s1 and f4 the same neighbours as the inner cells.
-xdl VDDA VSSA VSSA dummy_left VDDA tdc_dcell
-xdr VDDA VSSA VSSA dummy_right VDDA tdc_dcell
+xdl VDDA VSSA VSSA dummy_left VDDA tdc_vcell
+xdr VDDA VSSA VSSA dummy_right VDDA tdc_vcell
 
 * slow loop
-xs1 VDDA VSSA HEADS S1 VPS tdc_dcell
-xs2 VDDA VSSA S1 S2 VPS tdc_dcell
-xs3 VDDA VSSA S2 S3 VPS tdc_dcell
-xs4 VDDA VSSA S3 S4 VPS tdc_dcell
+xs1 VDDA VSSA HEADS S1 VPS tdc_vcell
+xs2 VDDA VSSA S1 S2 VPS tdc_vcell
+xs3 VDDA VSSA S2 S3 VPS tdc_vcell
+xs4 VDDA VSSA S3 S4 VPS tdc_vcell
 
 * fast loop
-xf1 VDDA VSSA HEADF F1 VPF tdc_dcell
-xf2 VDDA VSSA F1 F2 VPF tdc_dcell
-xf3 VDDA VSSA F2 F3 VPF tdc_dcell
-xf4 VDDA VSSA F3 F4 VPF tdc_dcell
+xf1 VDDA VSSA HEADF F1 VPF tdc_vcell
+xf2 VDDA VSSA F1 F2 VPF tdc_vcell
+xf3 VDDA VSSA F2 F3 VPF tdc_vcell
+xf4 VDDA VSSA F3 F4 VPF tdc_vcell
 
 * arbiters, one under each pair
 xa1 VDDA VSSA S1 F1 ENS ARB0 tdc_arbiter

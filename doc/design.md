@@ -44,6 +44,7 @@ An interval T reads about T / 15.625 ps - 19, so 64 ns lands near 4077.
 |---|---|---|
 | tdc_dcell | VDDA VSSA IN OUT VP | Edge-triggered pulse-generator delay cell, starved by a PMOS source |
 | tdc_vcell | VDDA VSSA IN OUT VP | Vernier delay cell: tdc_dcell with its output held for 1.6 to 2.2 Td |
+| tdc_vcore | VDDA VSSA HEADS HEADF VPS VPF ENS S1..S4 F1..F4 ARB0..ARB3 | Drawn Vernier core: four slow and four fast tdc_vcell and the four arbiters |
 | tdc_cbias | VDDA VSSA VCTRL VP | Starving bias of a group of cells: VCTRL to the cells' PMOS gate voltage |
 | tdc_cbias_fast | VDDA VSSA VCTRL VP | The same for the Vernier's fast cells, with a larger current |
 | tdc_plat | VDDA VSSA S R OUT | Phase latch: set by one cell, cleared by the cell two slots later |
@@ -245,9 +246,10 @@ every corner, not with bench pump alone.
 ## Vernier core layout
 
 The Vernier core tdc_vcore holds the four slow cells, the four fast cells and the four arbiters of
-the Vernier. Its loop heads, lap counters, starving biases and dummy gate loads stay around it in
-tdc_vernier. The layout is drawn by a short klayout.db script (`make layout` writes
-build/layout/tdc_vcore.gds) and is judged by its own configuration of kind analog.
+the Vernier, all drawn. tdc_vernier instantiates it, and its loop heads, lap counters, starving
+biases and dummy gate loads stay around it there. The layout is drawn by a short klayout.db script
+(`make layout` writes build/layout/tdc_vcore.gds, and the line cell tdc_dcell beside it) and is
+judged by its own configuration of kind analog, which also runs bench vernier on the extraction.
 
 | Port | Connection |
 |---|---|
@@ -260,24 +262,37 @@ build/layout/tdc_vcore.gds) and is judged by its own configuration of kind analo
 
 ![tdc_vcore](vcore_layout.png)
 
-The ten delay cells form one row in the order dummy, s1, f1, s2, f2, s3, f3, s4, f4, dummy, all in
+The ten tdc_vcell form one row in the order dummy, s1, f1, s2, f2, s3, f3, s4, f4, dummy, all in
 the same orientation, so a slow cell and its fast partner have the same neighbours and sit on
 nearly the same spot of any process gradient. The end dummies have their input at VSSA and their
 source gate at VDDA, which keeps them from firing or drawing current. Each arbiter is placed under
 its own pair, and the stage nets run in a met2 channel between the two rows.
 
-Both cells are drawn the same way, as one row of single-gate devices with every terminal on its
-own met1 column up to a met2 track above the devices. Complementary devices sit side by side and
-each run of pfets has its own well, so the delay cell's nets stay short. The cell runs from the go
-and arm latches through the pulse timer to the x and a stages. A first cut with all nfets on one
-side and all pfets on the other put 16 fF of wire on rst and 14 fF on rstb, which stretched the
-reset pulse to 550 ps, and the cell then fired on every other 1 GHz edge. The 12 um output pfet is
-two 6 um devices in parallel, and every other size is the schematic's. The timing node x takes the
-track nearest the devices, where its wiring is 3.6 fF, against 6.2 fF on the fourth track.
+Every cell is one row of single-gate devices with every terminal on its own met1 column up to a
+met2 track above the devices. Complementary devices sit side by side and each run of pfets has its
+own well, so the nets stay short. A first cut of the line cell with all nfets on one side and all
+pfets on the other put 16 fF of wire on rst and 14 fF on rstb, which stretched the reset pulse to
+550 ps, and the cell then fired on every other 1 GHz edge. The 12 um output pfet is two 6 um
+devices in parallel, and every other size is the schematic's.
 
-The arbiter's two halves mirror each other about XMNF and XMNM, with sb and fb each between their
-latch node and a free track, so that the two inputs see nearly the same wire. Drawn at first in two
-plain runs, its sb and fb differed by 1 fF and o1 and o2 by 0.9 fF.
+tdc_vcell keeps the line cell's order from the go and arm latches through the pulse timer to the x
+and a stages. The hold loop follows the output stage, running outwards from XMN3 through yd, u, y
+and ob, and OUT comes back over it, because OUT has a 12 um driver and the loop nodes have small
+ones. Three nets have no track at all: x, y and yd each run on a met1 strap under the devices.
+The hold ramp y runs on about 8 uA, so every fF there lengthens the output pulse by about 100 ps,
+and the strap took y from 2.1 to 1.6 fF and x from 3.9 to 3.0 fF. VP runs over x as a quiet
+shield, because with a on the track right above x the two were coupled by 1.25 fF.
+
+The arbiter's right half is the left half in mirror image about XMNF and XMNM, each device with its
+source and drain exchanged and its gate contact on the other side, so every column of sb, o1 and
+SLOW has a twin in fb, o2 and FAST. The latch nodes take the two lowest tracks, and sb lies above fb
+so that the input and latch columns of each half add up to the same height. Note that the two
+halves still differ where the latch hands over to the sticky output, and that difference grows
+with the load on the latch. The schematic with 7 fF added to sb and fb and 5 fF to o1 and o2, the
+same on both sides, reads an offset of -3.6 ps at tt and -1.7 ps at ff, and at ss it misses the
++-10 ps window of bench arbiter. The drawing with equal halves read -1.5 ps at tt, so o2's track
+runs 1.7 um past its last column (0.24 fF) as a trim that sets the offset to zero at tt. It does not
+hold over the corners (table below).
 
 Stages k and k + 2 share a channel track, and a VDDA shield runs between every slow and fast track.
 S_k and F_k switch within picoseconds of each other when the arbiter decides, so any coupling
@@ -287,42 +302,64 @@ the same length of channel wire.
 
 | Figure (signoff run, checks drc, lvs and pex) | Value |
 |---|---|
-| Core | 381.65 x 33.71 um, 12,865 um2 |
-| Delay cell, arbiter | 37.7 x 11.6 um, 39.0 x 13.9 um |
-| DRC (KLayout deck and Magic's full rules), LVS | clean, 348 devices and 19 ports match |
-| Wiring capacitance of the core, of one delay cell, of one arbiter | 1,216 fF, 68.5 fF, 74.1 fF |
-| S1, S2, S3 against F1, F2, F3 | 24.6, 24.5, 24.7 fF against 24.9, 24.6, 24.9 fF |
-| S4, F4, inside the core | 13.9 and 10.6 fF |
-| Arbiter sb, fb and o1, o2 | 7.0, 7.5 fF and 7.0, 7.1 fF |
+| Core | 588.25 x 31.87 um, 18,748 um2 |
+| tdc_vcell, arbiter | 58.4 x 11.1 um, 39.6 x 12.5 um |
+| DRC (KLayout deck and Magic's full rules), LVS | clean, 488 devices and 19 ports match |
+| Wiring capacitance of the core, of one tdc_vcell, of one arbiter | 1,594 fF, 98.5 fF, 67.4 fF |
+| tdc_vcell x, a, OUT | 2.96, 8.96, 8.51 fF |
+| tdc_vcell y, y2, u, yd, ob | 1.56, 1.74, 2.15, 1.07, 3.89 fF |
+| S1, S2, S3 against F1, F2, F3 | 29.3, 29.2, 29.4 fF against 29.6, 29.3, 29.6 fF |
+| S4, F4, inside the core | 18.8 and 11.5 fF |
+| Arbiter sb, fb, o1, o2, qn, Q | 7.27, 7.39, 4.61, 5.85, 9.59, 8.27 fF |
 
-Note that a stage node carries about 25 fF of wire in the core, where the schematic assumed 10 fF.
-S4 and F4 leave the core for the loop heads and a lap counter, so their outside wiring comes on top
-of the figures above.
+A stage node carries about 29 fF of wire in the core, where the schematic assumed 10 fF, so
+tdc_vernier keeps its estimated 10 fF only on s2, f2, s4 and f4, for their runs out to the lap
+counters and the loop heads. Note that S4 carries 7 fF more than F4 inside the core, because S4
+crosses the channel to its arbiter and F4 lands right above it.
 
-The core was drawn with the line cell, before the Vernier moved to tdc_vcell, and tdc_vernier does
-not instantiate it yet, so no converter bench simulates it. The drawn cell is much slower than the
-schematic one, because the starved ramp charges x and each fF there adds about 14 ps. A chain of four extracted cells, each with 10 fF outside, gives
-Td = 346 ps at VCTRL = 1.013 V and 275 ps at 1.10 V (tt), where the schematic cell gives 248 and
-196 ps. The reset pulse is 392 ps, against 254 ps, and the cell still fires on every 1 GHz edge.
-With drawn cells in the replica line too, the servo of bench vernier sets VCTRL to 1.14 V for
-250 ps, against 1.02 V with schematic cells.
+On bench vcell at tt the extracted tdc_vcell gives a 580 ps pulse near Td = 240 ps, against 445 ps
+for the schematic, and it fires once on every 1 GHz edge from VCTRL = 1.1 V upwards. At 1.05 V
+(Td = 305 ps) it fires twice on some edges, and below that not at all, where the schematic cell
+fires down to 0.9 V (Td = 379 ps). Most of the longer pulse is wire on the hold loop. With y, u and ob
+on tracks the pulse was 714 ps, and the same extraction with the capacitors of the hold nets
+removed gave 468 ps.
 
-Bench vernier at tt was run on copies of its deck with drawn parts swapped in, and once on the
-same sources with none. The drawn delay cell keeps the transfer clean, but the drawn arbiter does
-not. With it, codes read one high for Δ up to 24 ps, two codes near 80 ps read 1, and decisions
-above 200 ps are lost, so the arbiter's layout is the open item before T_RES can be signed off on
-the core.
+Bench arbiter on the extraction, against the schematic (offset in ps, FAST leading is positive,
+resolve time in ps from SLOW for an input 0.1 ps away from the offset):
 
-| Parts drawn (extracted), the rest schematic | T_RES (fit) | Largest Δ decided | Backward steps |
+| Arbiter | tt offset, resolve | ss offset, resolve | ff offset, resolve |
 |---|---|---|---|
-| None | 15.7 ps | 252 ps | 1 |
-| None, with 28 fF of stage wire in place of 10 fF | 16.2 ps | 246 ps | 4 |
-| Delay cells in the line and the Vernier | 15.0 ps | 252 ps | 2 |
-| Delay cells and arbiters | 13.7 ps | 216 ps | 3 |
-| tdc_vcore, with the line still schematic | 23.2 ps | 264 ps | 5 |
+| Schematic | -0.01, 225 | 0.27, 296 | -0.03, 195 |
+| First drawing, two plain runs | 1.68, 386 | outside +-10 ps | 0.37, 342 |
+| Mirrored halves with the o2 trim | 0.03, 359 | -4.66, 472 | 2.35, 313 |
 
-In the last case the line sets VCTRL for schematic cells, so the drawn Vernier cells run slow and
-T_RES grows with them.
+The resolve time grows with the wire on the latch and around it. Added to the schematic, 5 fF on
+o1 and o2 alike lengthens it from 225 to 270 ps at tt, and 10 fF on qn with 9 fF on Q to 264 ps.
+The offset is most sensitive to sb and fb: 1 fF on sb alone moves it by -5.7 ps, 0.5 fF from o1 to
+sb by -5.4 ps, and 1 fF on o1 by -1.9 ps.
+
+Bench vernier on the extraction runs from signoff/vcore.toml, with the line cells of the replica
+line drawn and extracted too, so that VCTRL is set for drawn cells. The deck's VCTRL servo starts
+at 1.0 and 1.08 V, where the drawn line does not fire on every clock edge, so it moves both start
+points up by 0.1 V and starts over when the first measure fails. With the drawn core the transfer is
+broken at tt, and the fit below is not a resolution. Codes from Δ = 0 upwards read 2, 5, 3, then 1
+from 66 to 144 ps and 7, 8 and 11 above, so the row tres_extracted fails.
+
+| Vernier at tt (bench vernier, fast bias 8.675 um) | T_RES (fit) | Largest Δ decided | Backward steps |
+|---|---|---|---|
+| Schematic core, every part schematic | 15.65 ps | 222 ps | 1 |
+| Drawn core and line cells, extracted | 22.9 ps, codes not monotonic | 216 ps | 4 |
+| Cells placed one by one as before the core, drawn tdc_vcell and line cells | 13.6 ps | 198 ps | 0 |
+| Cells placed one by one, drawn arbiters, the rest schematic | 16.6 ps | 240 ps | 6 |
+| Cells placed one by one, drawn tdc_vcell, line cells and arbiters | 14.2 ps | 192 ps | 0 |
+| Drawn core with 7.3 fF more on F4 outside, to match S4 | 20.4 ps, codes not monotonic | 204 ps | 3 |
+| Drawn core with every capacitor on ENS taken out of its extraction | 14.4 ps, three codes read 1 or 2 | 222 ps | 5 |
+
+Each drawn part works in the Vernier on its own, and all of them together work when placed one by
+one, so the fault lies in the core's wiring. ENS carries 105 fF there, along the whole 588 um
+channel, with 3.3 fF to qn and 2.2 fF to Q of every arbiter. Without those capacitors the codes
+climb again, which makes ENS the open item before T_RES can be signed off on the core. The fast
+bias width was therefore not trimmed on the extraction.
 
 ## Simulation notes
 
