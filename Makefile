@@ -67,7 +67,7 @@ demo: rtl
 
 # Short block benches at the crossings that the locked corners leave out. Each run's printout
 # goes to build/crossings/; a block that misses a row there is a result, so the loop goes on.
-CROSS_BENCHES := cell bias follower pump arbiter lock
+CROSS_BENCHES := cell vcell bias follower pump arbiter lock
 CROSSINGS := "ss_1v62_m20C --at temp=85" "ss_1v62_m20C --at vdd=1.98" \
 	"ff_1v98_85C --at vdd=1.62" "ff_1v98_85C --at temp=-20" \
 	"tt_1v80_27C --at vdd=1.62,1.98 --at temp=-20,85" \
@@ -78,7 +78,7 @@ crossings:
 	number=0; for crossing in $(CROSSINGS); do \
 	  number=$$((number + 1)); \
 	  echo "== crossing $$number: --corner $$crossing"; \
-	  signoff sim crossings/banvern.toml $(CROSS_BENCHES) -j 3 --corner $$crossing \
+	  signoff sim crossings/banvern.toml $(CROSS_BENCHES) -j 2 --corner $$crossing \
 	    --out $(BUILD)/crossings/run$$number 2>&1 | tee $(BUILD)/crossings/run$$number.txt || true; \
 	done
 

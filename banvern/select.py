@@ -26,14 +26,10 @@ def read_steps(path):
     return rows
 
 
-def judge(rows):
-    """(worst path error in ps away from phase edges, STOPs without exactly one STOP_F edge)."""
-    worst = 0.0
-    bad_edges = 0
+def scored(rows):
+    """(next phase, signed path error in ps) for each STOP with one STOP_F edge, away from phase edges."""
     for stop, first, second, start, *phases in rows:
-        count = sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS)
-        if count != 1:
-            bad_edges += 1
+        if sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS) != 1:
             continue
         ideal = min(phases) - stop
         if ideal < EDGE_GUARD_PS or ideal > SLOT_PS - EDGE_GUARD_PS:
@@ -42,15 +38,39 @@ def judge(rows):
         # is the offset between the sampler's decision point and the paths
         error = (first - start) - ideal
         error -= SLOT_PS * round(error / SLOT_PS)
-        worst = max(worst, abs(error))
+        yield phases.index(min(phases)), error
+
+
+def judge(rows):
+    """(worst path error in ps away from phase edges, STOPs without exactly one STOP_F edge)."""
+    bad_edges = sum(1 for stop, first, second, *_ in rows
+                    if sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS) != 1)
+    worst = max((abs(error) for _, error in scored(rows)), default=0.0)
     return worst, bad_edges
+
+
+def offsets(rows):
+    """Mean signed path error in ps over every scored STOP, and for each next phase P0..P3 (None where none)."""
+    errors = list(scored(rows))
+    by_phase = []
+    for phase in range(4):
+        own = [error for index, error in errors if index == phase]
+        by_phase.append(sum(own) / len(own) if own else None)
+    return (sum(error for _, error in errors) / len(errors) if errors else None), by_phase
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    worst, bad = judge(read_steps(os.path.join(folder, "select_steps.txt")))
+    rows = read_steps(os.path.join(folder, "select_steps.txt"))
+    worst, bad = judge(rows)
     print(f"path_error_ps = {worst:.2f}")
     print(f"stopf_edge_faults = {bad}")
+
+    # signed offsets, for the mismatch samples
+    mean, by_phase = offsets(rows)
+    for name, value in [("path_offset_ps", mean), *((f"path_offset_p{phase}_ps", value) for phase, value in enumerate(by_phase))]:
+        if value is not None:
+            print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -66,12 +66,27 @@ def backsteps(rows):
     return sum(1 for a, b in zip(ordered, ordered[1:]) if b[1] < a[1])
 
 
+def threshold(rows, code):
+    """Midpoint between the last delta below code and the first at which f reaches code or more."""
+    ordered = sorted(rows)
+    for (below, f_below), (delta, f) in zip(ordered, ordered[1:]):
+        if f >= code and f_below < code:
+            return (below + delta) / 2
+    raise ValueError(f"the fine code never steps up to {code}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     rows = read_steps(os.path.join(folder, "vernier_steps.txt"))
     print(f"tres_ps = {fit_resolution(rows):.3f}")
     print(f"delta_decided_ps = {largest_decided(rows):.1f}")
     print(f"fine_backsteps = {backsteps(rows)}")
+
+    # No row judges stage15_ps, so a sweep whose code stays below 15 must not void the figures above.
+    try:
+        print(f"stage15_ps = {threshold(rows, 15):.1f}")
+    except ValueError as error:
+        print(f"vernier: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ cw4 c4 0 10f
 
 .control
 set num_threads=1
-save v(c1) v(c2) v(c4)
+save v(c0) v(c1) v(c2) v(c3) v(c4)
 
 * The pulse is judged at the point whose Td is nearest 250 ps, the lock point at every corner.
 * Every point between 200 and 320 ps must fire on each of five clock edges.
@@ -43,6 +43,11 @@ let tdnear = 0
 let wnear = 0
 let allfire = 1
 let npts = 0
+let d1 = 0
+let d2 = 0
+let d3 = 0
+let d4 = 0
+let chain = 0
 foreach vx 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25
   alter vc dc = $vx
   tran 2p 13n
@@ -58,6 +63,32 @@ foreach vx 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25
   end
   meas tran e1 when v(c4)=0.9 rise=1 td=5.9n
   meas tran e6 when v(c4)=0.9 rise=6 td=5.9n
+
+  * each cell's own delay, one edge followed from c0 to c4, for the mismatch samples
+  let tc0 = -1
+  let tc1 = -1
+  let tc2 = -1
+  let tc3 = -1
+  let tc4 = -1
+  meas tran tc0 when v(c0)=0.9 rise=1 td=8n
+  if tc0 gt 0
+    meas tran tc1 when v(c1)=0.9 rise=1 td=$&tc0
+  end
+  if tc1 gt 0
+    meas tran tc2 when v(c2)=0.9 rise=1 td=$&tc1
+  end
+  if tc2 gt 0
+    meas tran tc3 when v(c3)=0.9 rise=1 td=$&tc2
+  end
+  if tc3 gt 0
+    meas tran tc4 when v(c4)=0.9 rise=1 td=$&tc3
+  end
+  let const.chain = (tc0 gt 0) and (tc1 gt 0) and (tc2 gt 0) and (tc3 gt 0) and (tc4 gt 0)
+  let const.d1 = (tc1 - tc0) * 1e12
+  let const.d2 = (tc2 - tc1) * 1e12
+  let const.d3 = (tc3 - tc2) * 1e12
+  let const.d4 = (tc4 - tc3) * 1e12
+
   let ok = 0
   if (ta gt 0) and (tb gt 0) and (tf gt 0) and (e1 gt 0) and (e6 gt 0)
     let ok = 1
@@ -71,6 +102,13 @@ foreach vx 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25
     let fires = 1
   end
   echo "point vctrl $vx td $&td width $&wd periods $&nper fires $&fires"
+  if (fires gt 0) and (chain gt 0)
+    let vlab = floor($vx * 100 + 0.5)
+    echo "td1_v{$&vlab}_ps = $&d1"
+    echo "td2_v{$&vlab}_ps = $&d2"
+    echo "td3_v{$&vlab}_ps = $&d3"
+    echo "td4_v{$&vlab}_ps = $&d4"
+  end
   if (td gt 200p) and (td lt 320p)
     let npts = npts + 1
     if fires eq 0

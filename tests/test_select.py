@@ -51,3 +51,17 @@ def test_neighbouring_slot_folds_back(tmp_path):
     # STOP 12 ps before an edge but judged after it: 248 measured against 12 is 14 ps off by a slot
     rows = [row(2, 12, 236.0), row(5, 100, 1.0)]
     assert select.judge(select.read_steps(write(tmp_path / "a.txt", rows)))[0] == pytest.approx(14.0)
+
+
+def test_offsets_by_next_phase(tmp_path):
+    # the third STOP has P3 as its next edge, 20 ps later
+    first = row(2, 100, 3.0)
+    second = row(5, 120, -1.0)
+    third = row(8, 20, 5.0)
+    third[4:] = third[5:] + third[4:5]
+    rows = select.read_steps(write(tmp_path / "a.txt", [first, second, third]))
+    mean, by_phase = select.offsets(rows)
+    assert mean == pytest.approx(7.0 / 3)
+    assert by_phase[0] == pytest.approx(1.0)
+    assert by_phase[3] == pytest.approx(5.0)
+    assert by_phase[1] is None and by_phase[2] is None

@@ -74,3 +74,12 @@ def test_missing_file_fails(tmp_path):
 def test_all_saturated_fails():
     with pytest.raises(ValueError):
         vernier.fit_resolution([(d, 16) for d in range(0, 60, 6)])
+
+
+def test_stage15_threshold(tmp_path):
+    rows = vernier.read_steps(record(tmp_path / "steps.txt", ideal_rows(16.0)))
+    # f = 15 from delta = 224 on, so the step lies between 222 and 228
+    assert vernier.threshold(rows, 15) == pytest.approx(225.0)
+    assert vernier.threshold([(0, 13), (6, 15), (12, 14), (18, 15)], 15) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        vernier.threshold([(0, 1), (6, 2)], 15)
