@@ -13,7 +13,7 @@ CONVERSIONS = 1
 DUT = "xdut"
 TOP_LEVEL = "tdc_top"
 LEVEL_GROUPS = {"tdc_line": "line_dll", "tdc_dll": "line_dll", "tdc_top": "front_end", "tdc_vernier": "fine_stage"}
-BIAS_CELLS = {"tdc_bias", "tdc_follower", "tdc_cbias", "tdc_cbias_fast", "tdc_dllen"}
+BIAS_CELLS = {"tdc_bias", "tdc_follower", "tdc_cbias", "tdc_cbias_low", "tdc_cbias_fast", "tdc_dllen"}
 GROUPS = ["line_dll", "front_end", "fine_stage", "bias_follower"]
 REMAINDER_SHARE = 0.02
 

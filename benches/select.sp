@@ -25,7 +25,7 @@ xk1 vdda 0 b1 tdc_load
 xk2 vdda 0 b2 tdc_load
 xk3 vdda 0 b3 tdc_load
 xsel vdda 0 stop b0 b1 b2 b3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
-xbr vdda 0 vctrl vpr tdc_cbias
+xbr vdda 0 vctrl vpr tdc_cbias_low
 xr1 vdda 0 repq rep1 vpr tdc_dcell
 xr2 vdda 0 rep1 repin vpr tdc_dcell
 xrb1a vdda 0 rep1 tdc_gload

@@ -22,16 +22,21 @@ also by reading only, added the cases R1 to R5.
      - Breaks intervals and transfer
      - One selector flop per phase, clocked by that phase with the slot enable on D; the replica
        is the same flop clocked by STOP (tdc_select).
-     - Bench ``select`` at typical, STOP stepped by 10 ps across a nanosecond, on the phase latches:
-       one STOP_F edge per STOP; STOP_F - START_F within 23 ps of Δ, over the 8 ps budget (listed
-       in signoff/pending). The slow corner is not run yet.
+     - Bench ``select`` at every corner, STOP stepped by 10 ps across a nanosecond, on the phase
+       latches: one STOP_F edge per STOP; with the replica on tdc_cbias_low, STOP_F - START_F
+       within 21, 31 and 22 ps of Δ at tt, ss and ff, over the 8 ps budget (listed in
+       signoff/pending, with the mismatch samples).
    * - DR2
      - The count depended on where STOP fell against the DIV edge and on the logic's read latency.
      - Breaks transfer and intervals
      - DIV divided from P0, DIVQ retimed by P2, two counter copies captured by STOP and picked by
-       slot; START sampled by P1.
-     - Bench ``transfer`` sweeps STOP across every slot of a DIV period, both phases, at every
-       corner (1.56 LSB, monotonic, no missing coarse code at typical). Bench ``divedge`` steps
+       slot; START sampled by P1. The DIVQ copy takes the DIV count over on each DIVQ edge rather
+       than counting on its own, because the line can leave reset with P2 high, DIVQ then misses
+       the first DIV pulse, and at ss half of the slots read 128 LSB high.
+     - Bench ``transfer`` sweeps STOP across every slot of a DIV period, both phases, and through
+       every fine code of one slot, at every corner. A logic case resets with DIVQ missing the
+       first DIV pulse and converts in all four slots, and a planted fault brings the separate
+       DIVQ counter back. Bench ``divedge`` steps
        STOP by 10 ps through 200 ps around the DIV edge in cycles of both DIV phases; it is written
        but was not run in this round (listed in signoff/pending).
    * - DR3
@@ -45,8 +50,10 @@ also by reading only, added the cases R1 to R5.
    * - DR4
      - Vernier mismatch adds up lap after lap (4 e1 + 4 e2 + 4 e3 + 3 e4 at stage 15).
      - Breaks model DNL and INL
-     - Starving devices of 48 um2, separate instances for every cell and arbiter.
-     - Planned with the mismatch work (10 samples of tdc_vernier at ss and ff) and the model.
+     - Separate instances for every cell and arbiter. Each cell's starving source is 6 um2 (W = 6 um,
+       L = 1 um), which the mismatch samples show is far too small.
+     - Ten fixed-seed samples at ss and ff (doc/mismatch.md): a cell's delay sigma is 8.0 ps at ss
+       and 3.3 ps at ff, far above 0.5 ps (signoff/pending); the model is planned.
    * - DR5
      - 63.9 ns coded into overflow with the first code formula.
      - Breaks intervals at the top of the range

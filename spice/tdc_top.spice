@@ -20,7 +20,7 @@ xd3 VDDA VSSA p3 tdc_load
 
 * selector, replica cells and launch cells
 xsel VDDA VSSA stopg p0 p1 p2 p3 s0 s1 s2 s3 armb sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select
-xbr VDDA VSSA VCTRL vpr tdc_cbias
+xbr VDDA VSSA VCTRL vpr tdc_cbias_low
 xr1 VDDA VSSA repq rep1 vpr tdc_dcell
 xr2 VDDA VSSA rep1 repin vpr tdc_dcell
 * replica cells carry a line cell's load (three small gates and wire), so they match its Td

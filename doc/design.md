@@ -51,6 +51,7 @@ then disagree by one for good (a 128 LSB error in half of the slots, seen at ss)
 | tdc_vcell | VDDA VSSA IN OUT VP | Vernier delay cell: tdc_dcell with its output held for 1.6 to 2.2 Td |
 | tdc_vcore | VDDA VSSA HEADS HEADF VPS VPF ENS S1..S4 F1..F4 ARB0..ARB3 | Drawn Vernier core: four slow and four fast tdc_vcell and the four arbiters |
 | tdc_cbias | VDDA VSSA VCTRL VP | Starving bias of a group of cells: VCTRL to the cells' PMOS gate voltage |
+| tdc_cbias_low | VDDA VSSA VCTRL VP | The same for the two replica cells and the launch cells, at a sixth of the current |
 | tdc_cbias_fast | VDDA VSSA VCTRL VP | The same for the Vernier's fast cells, with a larger current |
 | tdc_plat | VDDA VSSA S R OUT | Phase latch: set by one cell, cleared by the cell two slots later |
 | tdc_gload | VDDA VSSA IN | Dummy load of one small gate input |
@@ -84,6 +85,13 @@ switches. A rising IN pulls the go latch low, the dump lets go, and x rises at t
 0.6 V, and a 12 um PMOS drives OUT high. Three gate delays later the reset pulse pulls x back to
 ground, restores a and gb, and clears the arm latch, which is set again only once IN is low. The
 cell therefore fires once per rising edge, whatever the input width.
+
+The reference branch of each bias runs at the cells' own current, about 55 uA. The replica and launch
+cells take their VP from tdc_cbias_low, a copy at a sixth of that current, which saves 0.08 mW. Its
+NMOS keeps W = 4 um and takes the ratio in L, and its diode is five cell sources in series, so that
+VP follows the cells' threshold at every corner. The line keeps its full branch, because its VP lies
+inside the DLL loop and settled too slowly at a sixth of the current, and so do the Vernier's two
+biases, because the copy bent the fast/slow current ratio at ss (doc/failures.md).
 
 The ramp runs upward on purpose. A falling x, discharged through NMOS switches, slowed where it met
 the switches' source level near 0.8 V, and a PMOS detector cannot switch above that in sky130

@@ -307,3 +307,5 @@ select and follower at every corner.
   at ss. The Vernier keeps its full branches.
 - Smaller follower tail (80 to 60 uA), a smaller pump unit, and smaller phase-latch output
   inverters each broke or slowed lock at one corner and were reverted.
+
+Only the replica's bias moved to the low-current copy.

@@ -96,6 +96,10 @@ error averaged over the STOPs it scores (path_offset_ps) and the same average fo
 (path_offset_p0_ps to path_offset_p3_ps). Each next phase runs through its own sampler and
 selector flop, so the four per-phase figures are the four paths.
 
+These samples were run with the replica cells on the line's full-current bias. The replica has since
+moved to tdc_cbias_low, which shifts the nominal mean offset by about -7 to -10 ps (bench select,
+no mismatch), and the samples were not rerun.
+
 The mean offset is common to every conversion and goes out with the code of the 2 ns interval.
 What differs between the four paths of one sample does not, and lands in the codes of the slot
 concerned. The table gives both, and the worst error as the bench judges it against the 8 ps that
