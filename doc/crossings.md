@@ -62,9 +62,13 @@ tt 1.62 V -20 C and lies between 5.3 and 13.0 ps at the other eight.
 At ss 1.62 V -20 C with low res and cap the line did lock: from 145 to 172 ns P4 stays within 2 ps
 of the next P0 edge. At about 173 ns the line steps about 15 ps long and stays there, 6 to 18 ps
 long over the last 40 cycles. The last cycles still leave the 1 LSB band (15.625 ps), so the bench
-counts none of them as locked and prints no lock figure. What triggers the step is not known yet, because the bench
-saves only the phases, VCTRL and VC. The next step is a rerun of bench lock there with the PFD
-outputs, VC and the pump's switch nodes saved from 165 to 180 ns.
+counts none of them as locked and prints no lock figure. A copy of the same deck with the PFD outputs saved shows what
+holds the error. Before the step the PFD gives UP pulses of 124 ps and DN pulses of 158 ps every
+cycle, and after it UP pulses of 140 ps with DN unchanged, while VC stays at 1.062 V from 175 ns to
+the end. The pump therefore delivers no more net charge for 15 ps more of UP, so the loop has a
+second resting point 15 ps from lock at this crossing. UP's peak rises from 1.54 to 1.63 V at the
+step, which points at the UP switch's drive rather than at the PFD's timing. The pump's switch
+nodes were not saved, so the mechanism is not found yet.
 
 ## Delay cell
 

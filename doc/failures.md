@@ -309,3 +309,15 @@ select and follower at every corner.
   inverters each broke or slowed lock at one corner and were reverted.
 
 Only the replica's bias moved to the low-current copy.
+
+## The 2 ns reference sat on a lap-boundary jump at ss
+
+After the Vernier moved to the drawn core's netlist (no wire estimate on s1, s3, f1 and f3) and the
+replica to its low-current bias, the CI run read intervals at ss 4.88 LSB off and the transfer 4.26
+LSB off, against 2.84 and 2.74 LSB in single runs just before. Every interval's code was the same
+as before. Only the 2 ns reference moved, from 97 to 101 in all eight runs of both benches, so every
+error moved by four codes. At ss the Vernier's codes jump by four at a lap boundary (f from 15 to
+11, seen in the transfer's sweep through one slot), and the reference's STOP lies right at that
+jump, so a shift of a few picoseconds in the fine stage flips it. Not mended yet: the jump itself
+is the fault (tres-corners in signoff/pending), and a reference interval away from a lap boundary
+would only hide it.
