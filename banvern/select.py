@@ -26,10 +26,15 @@ def read_steps(path):
     return rows
 
 
+def one_stopf(stop, first, second):
+    """True when exactly one STOP_F edge follows this STOP."""
+    return sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS) == 1
+
+
 def scored(rows):
     """(next phase, signed path error in ps) for each STOP with one STOP_F edge, away from phase edges."""
     for stop, first, second, start, *phases in rows:
-        if sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS) != 1:
+        if not one_stopf(stop, first, second):
             continue
         ideal = min(phases) - stop
         if ideal < EDGE_GUARD_PS or ideal > SLOT_PS - EDGE_GUARD_PS:
@@ -43,8 +48,7 @@ def scored(rows):
 
 def judge(rows):
     """(worst path error in ps away from phase edges, STOPs without exactly one STOP_F edge)."""
-    bad_edges = sum(1 for stop, first, second, *_ in rows
-                    if sum(1 for t in (first, second) if stop < t < stop + WINDOW_PS) != 1)
+    bad_edges = sum(1 for stop, first, second, *_ in rows if not one_stopf(stop, first, second))
     worst = max((abs(error) for _, error in scored(rows)), default=0.0)
     return worst, bad_edges
 

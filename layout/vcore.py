@@ -290,21 +290,8 @@ ARBITER_PORTS = {"SLOW": 3.7, "FAST": 22.07, "RSTB": 13.0, "Q": 34.8}
 # The Vernier cell keeps the line cell's order up to the output stage. Its reset timer starts at a,
 # so the timer's first inverter sits next to x. The hold loop runs from XMN3 outwards, yd, u, y,
 # ob, and OUT comes back over it, because OUT has a strong driver and the loop nodes do not.
-VCELL = [
-    ("XMNGK", "n", False, 0.42, 1, "gb", "go", "VSSA"),
-    ("XMPGK", "p", False, 0.42, 1, "gb", "go", "VDDA"),
-    ("XMNGI", "n", False, 0.42, 0.15, "go", "gb", "VSSA"),
-    ("XMPGI", "p", False, 0.84, 0.15, "go", "gb", "VDDA"),
-    ("XMPG", "p", False, 1, 0.15, "gb", "rstb", "VDDA"),
-    ("XMNG1", "n", False, 2, 0.15, "gb", "IN", "g1"),
-    ("XMNG2", "n", False, 2, 0.15, "g1", "arm", "VSSA"),
-    ("XMPA", "p", False, 1, 0.15, "arm", "IN", "m1"),
-    ("XMPE", "p", False, 1, 0.15, "m1", "rst", "VDDA"),
-    ("XMNA", "n", False, 0.5, 0.15, "arm", "rst", "VSSA"),
-    ("XMNT3", "n", False, 1.5, 0.15, "rstb", "rst", "VSSA"),
-    ("XMPT3", "p", False, 3, 0.15, "rstb", "rst", "VDDA"),
-    ("XMPT2", "p", False, 2, 0.15, "rst", "t1", "VDDA"),
-    ("XMNT2", "n", False, 1, 0.15, "rst", "t1", "VSSA"),
+# The go and arm latches and the last two timer stages are the line cell's, in the same order.
+VCELL = DCELL[:14] + [
     ("XMNT1", "n", False, 0.42, 0.15, "t1", "ab", "VSSA"),
     ("XMPT1", "p", False, 0.84, 0.15, "t1", "ab", "VDDA"),
     ("XMPB", "p", False, 0.84, 0.15, "ab", "a", "VDDA"),
