@@ -1,0 +1,1 @@
+"""Model of errors and noise of the Banvern converter."""
