@@ -43,7 +43,12 @@ def deck(env, vctrl_v):
         f"vfb fsrc 0 {pulses(fb, vdd)}",
         "rref rsrc ref 50",
         "rfb fsrc fb 50",
-        "xpfd vdda 0 ref fb vdda up upb dn dnb tdc_pfd",
+        # EN holds the PFD cleared through the operating point. Left to itself, the dynamic PFD
+        # of a mismatch sample at ss started with a pump switch on, the buffer left vx 0.4 V off
+        # VC, and its slow return added charge to every cycle.
+        f"ven esrc 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+        "ren esrc en 50",
+        "xpfd vdda 0 ref fb en up upb dn dnb tdc_pfd",
         "xcp vdda 0 up upb dn dnb nbias vc vdda tdc_cp",
         # VC is held at the lock value through 50 ohm, which takes each cycle's charge within
         # about 35 ps, so the source's current integrates to the charge into VC
