@@ -3,20 +3,24 @@
 import json
 import os
 
-from model import arbiter, line, noise, paths, pump, vernier
+from model import arbiter, line, noise, paths, vernier
 
 
 def measure(env):
-    """Line, paths, Vernier and noise parameters, in ps, V and mV; also written to params.json."""
-    spe = pump.static_phase_error_near_lock(env)
-    line_params = line.measure(env, spe)
+    """Line, paths, Vernier and noise parameters, in ps, V and mV; also written to params.json.
+
+    The line servo aims P4 - P0 at one period plus the pump's static phase error, so that error is
+    P4 - P0 - 1000 ps of the phases it returns.
+    """
+    line_params = line.measure(env)
     vctrl = line_params["vctrl_v"]
     vernier_params = vernier.measure(env, vctrl)
     vernier_params["arbiter_offset_ps"] = arbiter.offsets(env, vctrl)
+    phase = line_params["phase_ps"]
     params = {
         "corner": env.get("corner", ""),
         "seed": env.get("seed", ""),
-        "static_phase_error_ps": spe,
+        "static_phase_error_ps": phase[4] - phase[0] - 1000.0,
         "line": line_params,
         "paths": paths.measure(env, vctrl),
         "vernier": vernier_params,
