@@ -190,3 +190,117 @@ also by reading only, added the cases R1 to R5.
      - Lock to two periods
      - tdc_dllen waits for VCTRL at its fast end.
      - Bench ``lock``: 4 Td when the PFD opens is 0.47 ns at tt, 0.67 ns at ss and 0.38 ns at ff.
+
+The corners work was reviewed the same way, by reading its netlists, benches and records and by
+runs at typical and slow, and the plan was revised after it (cases M1 to M8). A review of the
+revised plan added W1 to W5. Their figures come from the schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The Vernier's step is the ratio of two bias currents and each cell's delay rides on a 6 um2
+       source and a 0.9 um2 detector. At ff one sample's T_RES is 20.8 ps, its fine codes run a
+       third long and the last codes of every slot go missing.
+     - DNL and INL out of reach
+     - One shared bias for slow and fast cells, the step from a ΔC of the cell's own device,
+       sources in strong inversion at ss, and a budget for the widest code. Planned with the
+       matched fine stage.
+     - Bench ``model`` with 10 samples at each corner (rows model_dnl and model_inl), which prints
+       each term of the widest code; benches ``vcell`` and ``vernier`` with samples are planned
+       with the matched fine stage.
+   * - M2
+     - The selector's phase paths spread by 12.3 ps sigma at ss, the common offset u is 9.1 ps
+       there, and 2 of 9 ss samples launched STOP_F twice.
+     - Every f = 16 code 9 ps wide at ss
+     - u within 3 ps at every corner, each phase path within 1.5 ps sigma, replica cells matched
+       as the Vernier's. Planned with the matched fine stage.
+     - Bench ``model`` prints u and the phase-path term of the widest code in every sample; bench
+       ``select`` with 10 samples at ss and ff is planned.
+   * - M3
+     - The line cells spread as the Vernier cells do, and the static phase error is 10.1 ps at
+       ff. Both move slot boundaries.
+     - About 0.5 LSB of DNL at every slot boundary
+     - Line cell delay sigma under 2.3 ps and static phase error under 3 ps. Planned with the
+       matched fine stage.
+     - Bench ``model`` prints the slot and static-phase-error terms of the widest code; bench
+       ``lock`` with samples is planned.
+   * - M4
+     - The drawn core, ten cells in one 588 um row, puts 3.3 fF of its enable wire on every
+       arbiter's latch node; on its extraction the codes run 2, 5, 3, 1 and T_RES fits 22.9 ps.
+     - Breaks intervals_typical on the extraction
+     - Two folded rows of interleaved pairs with equal stage wires, control nets clear of stage
+       and latch nodes. Planned with the drawn matched core.
+     - Row tres_extracted of signoff/vcore.toml and intervals_typical on the extraction (planned).
+   * - M5
+     - At ss the 2 ns reference and the transfer's fine sweep sit on a jump of four codes at a lap
+       boundary (f from 15 to 11), and the first lap was read to gain 12.3 ps a stage at tt
+       against 16.3 ps later.
+     - Breaks intervals_corners and transfer_monotonic at ss
+     - Find the cause on the saved nodes of one ss conversion, then one shared bias and identical
+       loop-head paths. Planned with the matched fine stage.
+     - The model's Vernier run prints each stage's gain lap by lap. At tt it shows the first lap
+       gaining about 15 ps a stage like the later ones, so the lower first-lap gain was not seen
+       there. Bench ``vernier`` with the lap gains at every corner is planned.
+   * - M6
+     - CI took 5,677 of its 7,200 s, with 40 ns idle before every run's first START and a 200 ns
+       settling run in every bench.
+     - CI one bench away from its two hours
+     - First START where a short probe finds the line and logic ready, settling from a replica
+       estimate, conversions 13 ns after STOP, runs of about 100 ns, CPU logged by every bench.
+     - The README's CPU table from the CI log, and the CI time.
+   * - M7
+     - New seeded intervals and a new 22 ps sweep at ss: every error between -0.96 and -5.51 LSB,
+       one code held over three points and then five codes skipped.
+     - Confirms M5 in another slot
+     - As M5.
+     - As M5; the cases stay held out.
+   * - M8
+     - A 0.1 ps arbiter input resolves in 224 ps at tt and 296 ps at ss (359 to 472 ps drawn), and
+       the offset sigma is 3.2 ps at ss.
+     - Arbiter over its resolution and offset budgets
+     - Offset sigma under 1 ps and 0.1 ps resolved within 200 ps at every corner. Planned with the
+       matched fine stage.
+     - Bench ``arbiter`` with samples (planned); the model takes each arbiter's offset in every
+       sample.
+   * - W1
+     - With Td_s near 80 ps, arbiter 1 of lap 2 reads the lap count 80 ps after slow cell 4
+       clocks it, before the counter settles at ss.
+     - f = 1 instead of 5
+     - tdc_lapreg settles within one Td_s at every corner; this sets a floor on the Vernier
+       cell's delay. Planned with the matched fine stage.
+     - Bench ``vcell`` printing the three timing margins (planned).
+   * - W2
+     - With Td_f = 64 ps and Δ = 250 ps, the lap-1 pulse of fast cell 1 is still high at the
+       stage-5 slow edge.
+     - f = 5 instead of 16
+     - The fast pulse ends before the next lap's slow edge at the same stage; about 150 ps is the
+       floor with the present arbiter. Planned with the matched fine stage.
+     - Bench ``vcell`` margins (planned).
+   * - W3
+     - The slot-boundary budget added to 5.7 ps, not 5.2, and a common offset u was taken to go
+       out with the 2 ns reference; with u = +5 ps every f = 16 code is 20.3 ps wide.
+     - Most ten-sample runs over 1 LSB of DNL
+     - The budget of the widest code: 250 - 15 T_RES + abs(u) + static phase error + 3.2 sigma
+       under 31.25 ps.
+     - Bench ``model`` prints the width of the widest boundary code and each of its terms against
+       this budget in every run (doc/model.md).
+   * - W4
+     - With t_u at 15 and 25 ps the starved parts differ by 4.4%, the whole T_RES band.
+     - T_RES out of band at a corner
+     - t_u,line spreads by under 4 ps over corners and crossings, and k is a count of units.
+       Planned with the matched fine stage.
+     - Bench ``cell`` (t_u) and ``make crossings``.
+   * - W5
+     - 1,000 transistors cost 6.8 CPU-s per ns, 280 CPU-minutes for the converter runs of three
+       corners, and a 350 ns interval run takes 40 minutes on one core.
+     - CI over its time
+     - Budget 300 CPU-minutes (200 the goal), CI within 60 minutes, runs of at most about 130 ns
+       each with its own reference.
+     - The README's CPU table, which gives each bench's longest run.
