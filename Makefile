@@ -54,12 +54,25 @@ logic-bench: $(RTL) $(TB)
 	grep -E '^failures = [0-9]+$$' $(TB_DIR)/bench_verilator.log
 	grep -E '^reset_unknowns = [0-9]+$$' $(TB_DIR)/bench_icarus.log
 
-# what CI runs: unit tests of the measurement code, then the whole sign-off and the open items
+# what CI runs: unit tests of the measurement code, then the whole sign-off and the open items.
+# The converter's runs fill every core for most of CI, so the other configurations run beside it
+# and print their verdicts after it.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out signoff/banvern.toml,$(CONFIGS))
+
 test: rtl layout
 	python3 -m pytest -q tests
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config; done
-	@echo "CPU of the converter benches:"
-	@python3 -m banvern.cpu $(BUILD)/signoff/banvern
+	mkdir -p $(BUILD)/ci
+	status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > $(BUILD)/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/banvern.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat $(BUILD)/ci/$$(basename $$config .toml).log; done; \
+	exit $$status
+	@echo "CPU of every bench:"
+	@for config in $(CONFIGS); do python3 -m banvern.cpu $(BUILD)/signoff/$$(basename $$config .toml); done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -9,6 +9,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 LSB_PS = 15.625
+# Bench deadtime converts correctly from 13 ns after STOP at every corner, so the next START
+# takes the first clock edge from there. The tail leaves room for the last VALID and its readout.
+DEAD_NS = 13.0
+TAIL_NS = 15.0
+# A converter run costs 7 to 11 CPU-seconds a simulated ns, so 100 ns keeps a run near 15
+# CPU-minutes; the longest interval needs about that much on its own
+MAX_RUN_NS = 100.0
 CLOCK_NS = 1.0
 CLOCK_PHASE_NS = 0.5
 EDGE_NS = 0.05
@@ -81,64 +88,12 @@ def logic_level(folder):
     return path
 
 
-LOCK_RUN_NS = 200
-
 # A settled start runs with the PFD shut, because tdc_dllen waits for VCTRL at its fast end, so
 # the loop capacitor keeps whatever the reset leaves on it. While RSTB is low the pump pulls VC to
 # VDDA: a 50 ps reset with 50 ps edges raised VC by 43 mV at tt and 78 mV at ff, and 5 ps with
 # 5 ps edges raises it by 6 and 12 mV.
 RESET_NS = 0.005
 RESET_EDGE_NS = 0.005
-
-
-def dll_deck(env):
-    """A DLL-only run from power-up with the converter's phase loads, printing VC at the end."""
-    vdd = env["vdd"]
-    lines = ["* Banvern DLL settling, for the converter's starting VC", f".param vdd={vdd}"]
-    lines += [f'.include "{path}"' for path in [env["header"], env["netlist"]]
-              + [os.path.join(ROOT, level) for level in LEVELS[:2]]]
-    lines += [
-        f"vdda vdda 0 pwl(0 0 5n {vdd})",
-        "xbias vdda 0 nbias pbias tdc_bias",
-        f"vclk csrc 0 pulse(0 {vdd} {CLOCK_PHASE_NS}n {EDGE_NS}n {EDGE_NS}n "
-        f"{CLOCK_NS / 2 - EDGE_NS}n {CLOCK_NS}n)",
-        "rclk csrc clk 50",
-        f"vrst rsrc 0 pwl(0 0 20n 0 20.05n {vdd})",
-        "rrst rsrc rstb 50",
-        f"vreq qsrc 0 pwl(0 0 36n 0 36.05n {vdd})",
-        "rreq qsrc req 50",
-        "xen vdda 0 req nbias vctrl div rstb en tdc_dllen",
-        "xdll vdda 0 clk rstb en nbias p0 p1 p2 p3 div divq vctrl tdc_dll",
-    ]
-    for phase in range(4):
-        lines += [f"xs{phase} vdda 0 p{phase} stopg rstb sq{phase} tdc_sampler",
-                  f"xk{phase} vdda 0 p{phase} tdc_load", f"xm{phase} vdda 0 p{phase} tdc_load"]
-    lines += [
-        "vstop stopg 0 0",
-        ".control",
-        "set num_threads=1",
-        "save v(xdll.vc)",
-        f"tran 5p {LOCK_RUN_NS}n 0 20p",
-        "let vc = -1",
-        f"meas tran vc avg v(xdll.vc) from={LOCK_RUN_NS - 10}n to={LOCK_RUN_NS}n",
-        'echo "settled_vc $&vc"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def settled_vc(env):
-    """VC after the DLL has locked from power-up at this corner."""
-    output = run(env, dll_deck(env), "dll_settle")
-    for line in output.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == "settled_vc":
-            value = float(fields[1])
-            if not 0.2 < value < env["vdd"]:
-                raise RunError(f"the DLL settled at an implausible VC of {value} V")
-            return value
-    raise RunError("the DLL run printed no settled VC")
 
 
 def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=20,
@@ -308,7 +263,7 @@ def ideal_lsb(interval_ns):
     return interval_ns * 1000.0 / LSB_PS
 
 
-def schedule(intervals_ns, first_edge, gap_ns=14.0, parities=None):
+def schedule(intervals_ns, first_edge, gap_ns=DEAD_NS, parities=None):
     """START on clock edges and STOP after each interval, conversions apart by gap_ns.
 
     parities, if given, forces START on an even (0) or odd (1) clock edge for each conversion.
@@ -336,20 +291,58 @@ def assign(results, stops_ns):
     return assigned
 
 
+def run_plan(intervals_ns, first_edge, number, reference_ns=2.0):
+    """START and STOP edges of run number (from 0) of split_runs: the reference, then intervals_ns.
+
+    Runs alternate the parity of their first START, and every START takes the other parity from
+    the one before, so both DIV phases are visited.
+    """
+    intervals = [reference_ns] + list(intervals_ns)
+    parities = [(number + k) % 2 for k in range(len(intervals))]
+    return schedule(intervals, first_edge, parities=parities)
+
+
+def run_end_ns(intervals_ns, first_edge, reference_ns=2.0):
+    """Simulated time of a split run with these intervals, at the worse of the two parities."""
+    return max(run_plan(intervals_ns, first_edge, number, reference_ns)[1][-1] + TAIL_NS
+               for number in (0, 1))
+
+
+def pack_runs(intervals_ns, first_edge, max_ns=MAX_RUN_NS, reference_ns=2.0):
+    """Intervals in as few runs as fit within max_ns each: longest first, each into the first run
+    that still has room for it. An interval too long for max_ns even alone gets a run of its own."""
+    groups = []
+    for interval in sorted(intervals_ns, reverse=True):
+        for group in groups:
+            if run_end_ns(group + [interval], first_edge, reference_ns) <= max_ns:
+                group.append(interval)
+                break
+        else:
+            groups.append([interval])
+    return groups
+
+
+def strided_runs(points, first_edge, max_ns=MAX_RUN_NS, reference_ns=2.0):
+    """Points dealt in turn to the fewest runs that each fit within max_ns, so that neighbours in a
+    run lie as far apart in the list as the run count allows."""
+    for count in range(1, len(points)):
+        groups = [points[k::count] for k in range(count)]
+        if all(run_end_ns(group, first_edge, reference_ns) <= max_ns for group in groups):
+            return groups
+    return [[point] for point in points]
+
+
 def split_runs(env, title, name, groups, vc, first_edge, reference_ns=2.0, allow_missing=False):
     """One run per group of intervals, each opened by its own reference interval.
 
     Returns, for each group, the list of (time_ns, code, ovf) of its conversions, reference first.
-    Runs alternate the parity of their first START, so both DIV phases are visited.
     """
     jobs, expected = [], []
     for number, group in enumerate(groups):
-        intervals = [reference_ns] + list(group)
-        parities = [(number + k) % 2 for k in range(len(intervals))]
-        starts, stops = schedule(intervals, first_edge, parities=parities)
-        jobs.append((deck(env, f"{title}, run {number + 1}", starts, stops, stops[-1] + 15, vc=vc),
+        starts, stops = run_plan(group, first_edge, number, reference_ns)
+        jobs.append((deck(env, f"{title}, run {number + 1}", starts, stops, stops[-1] + TAIL_NS, vc=vc),
                      f"{name}{number + 1}"))
-        expected.append(len(intervals))
+        expected.append(len(starts))
     outputs = run_many(env, jobs, allow_missing=allow_missing)
     results = []
     for output, count, (_, run_name) in zip(outputs, expected, jobs):

@@ -1,14 +1,15 @@
 """Dead time: STOP, then START on ever earlier clock edges, until a conversion goes wrong."""
 
+import math
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 FIRST_INTERVAL_NS = 4.0
 SECOND_INTERVAL_NS = 5.37
-GAPS_NS = [6, 9, 12]
-PAIR_SPACING_NS = 30.0
-FIRST_START_EDGE = 40
+# START exactly this long after the first STOP; 13 ns is the gap that the other converter
+# benches use between conversions
+GAPS_NS = [7, 9, 13]
 TOLERANCE_LSB = 2
 
 
@@ -27,27 +28,30 @@ def dead_time(gaps_ns, correct):
     return dead
 
 
-def pair_run(env, vc, gap):
-    """Deck of a reference conversion, then a conversion whose STOP is followed by START on the
-    first clock edge at least gap later, and that second conversion; returns (text, stops, offset)."""
-    first_edge = FIRST_START_EDGE
+def pair_plan(first_edge, gap):
+    """START and STOP times of a reference conversion, a conversion whose STOP is followed by START
+    on the first clock edge at least gap later, and that second conversion."""
     reference = converter.clock_edge_ns(first_edge)
-    starts, stops = [reference], [reference + SECOND_INTERVAL_NS]
-    edge = round(stops[-1] + PAIR_SPACING_NS - converter.CLOCK_PHASE_NS)
-    first = converter.clock_edge_ns(edge)
-    starts.append(first)
-    stops.append(first + FIRST_INTERVAL_NS)
-    second = converter.clock_edge_ns(round(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS + 0.5))
-    starts.append(second)
-    stops.append(second + SECOND_INTERVAL_NS)
-    text = converter.deck(env, f"Banvern dead time, gap {gap} ns", starts, stops, stops[-1] + 15, vc=vc)
-    return text, stops, second - (first + FIRST_INTERVAL_NS)
+    first = converter.clock_edge_ns(math.ceil(reference + SECOND_INTERVAL_NS + converter.DEAD_NS
+                                              - converter.CLOCK_PHASE_NS - 1e-9))
+    second = converter.clock_edge_ns(math.ceil(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS - 1e-9))
+    starts = [reference, first, second]
+    stops = [reference + SECOND_INTERVAL_NS, first + FIRST_INTERVAL_NS, second + SECOND_INTERVAL_NS]
+    return starts, stops
+
+
+def pair_run(env, vc, first_edge, gap):
+    """Deck of one pair; returns (text, stops, START offset from the STOP before it)."""
+    starts, stops = pair_plan(first_edge, gap)
+    text = converter.deck(env, f"Banvern dead time, gap {gap} ns", starts, stops, stops[-1] + converter.TAIL_NS,
+                          vc=vc)
+    return text, stops, starts[2] - stops[1]
 
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    runs = [pair_run(env, vc, gap) for gap in GAPS_NS]
+    vc, first_edge = settle.prepare(env)
+    runs = [pair_run(env, vc, first_edge, gap) for gap in GAPS_NS]
     outputs = converter.run_many(env, [(text, f"deadtime{k + 1}") for k, (text, _, _) in enumerate(runs)],
                                  allow_missing=True)
     offsets, correct = [], []

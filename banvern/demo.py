@@ -2,17 +2,16 @@
 
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 INTERVAL_NS = 10.37
-START_EDGE = 40
 
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    start = converter.clock_edge_ns(START_EDGE)
-    text = converter.deck(env, "Banvern demo", [start], [start + INTERVAL_NS], start + INTERVAL_NS + 15,
+    vc, first_edge = settle.prepare(env)
+    start = converter.clock_edge_ns(first_edge)
+    text = converter.deck(env, "Banvern demo", [start], [start + INTERVAL_NS], start + INTERVAL_NS + converter.TAIL_NS,
                           vc=vc)
     results = converter.parse_conversions(converter.run(env, text, "demo"), env["vdd"])
     if len(results) != 1:

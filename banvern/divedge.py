@@ -2,14 +2,12 @@
 
 import sys
 
-from banvern import converter, intervals, transfer
+from banvern import converter, intervals, settle, transfer
 
 REFERENCE_NS = 2.0
 # DIV toggles about 400 ps after a clock edge at the pins (P0 about 300 ps, then the divider)
 WINDOW_NS = [0.30 + 0.01 * k for k in range(21)]
 CYCLES = [3, 4]
-FIRST_START_EDGE = 40
-POINTS_PER_RUN = 7
 
 
 def points():
@@ -19,10 +17,10 @@ def points():
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    sweep = points()
-    groups = [sweep[k:k + POINTS_PER_RUN] for k in range(0, len(sweep), POINTS_PER_RUN)]
-    runs = converter.split_runs(env, "Banvern DIV edge sweep", "divedge", groups, vc, FIRST_START_EDGE)
+    vc, first_edge = settle.prepare(env)
+    groups = converter.strided_runs(points(), first_edge, reference_ns=REFERENCE_NS)
+    runs = converter.split_runs(env, "Banvern DIV edge sweep", "divedge", groups, vc, first_edge,
+                                reference_ns=REFERENCE_NS)
     found, errs = intervals.fold(groups, runs, REFERENCE_NS)
     for interval, code in found:
         print(f"interval {interval:.3f} ns code {code}")

@@ -2,13 +2,10 @@
 
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 REFERENCE_NS = 2.0
 INTERVALS_NS = [3.73, 11.27, 18.94, 26.62, 35.18, 43.85, 52.46, 63.42]
-# four runs of two intervals, long with short, so that each run stays under ten minutes
-GROUPS = [(63.42, 3.73), (52.46, 11.27), (43.85, 18.94), (35.18, 26.62)]
-FIRST_START_EDGE = 40
 
 
 def errors(reference_code, codes, intervals_ns, reference_ns=REFERENCE_NS):
@@ -39,20 +36,31 @@ def worst(values):
     return max(abs(v) for v in values)
 
 
-def main():
-    env = converter.environment()
-    vc = converter.settled_vc(env)
-    runs = converter.split_runs(env, "Banvern intervals", "intervals", GROUPS, vc, FIRST_START_EDGE)
-    errs = []
-    for group, found in zip(GROUPS, runs):
-        codes = [code for _, code, _ in found]
+def convert(env, vc, first_edge):
+    """Codes of the eight intervals in short runs: for each run, its reference code and the
+    (interval, code) pairs that follow it."""
+    groups = converter.pack_runs(INTERVALS_NS, first_edge, reference_ns=REFERENCE_NS)
+    runs = converter.split_runs(env, "Banvern intervals", "intervals", groups, vc, first_edge,
+                                reference_ns=REFERENCE_NS)
+    converted = []
+    for group, found in zip(groups, runs):
         if any(ovf for _, _, ovf in found):
             raise converter.RunError("an interval inside the range overflowed")
-        group_errs = errors(codes[0], codes[1:], list(group))
-        print(f"reference {REFERENCE_NS:.2f} ns code {codes[0]}")
-        for interval, code, err in zip(group, codes[1:], group_errs):
+        codes = [code for _, code, _ in found]
+        converted.append((codes[0], list(zip(group, codes[1:]))))
+    return converted
+
+
+def main():
+    env = converter.environment()
+    vc, first_edge = settle.prepare(env)
+    errs = []
+    for reference, pairs in convert(env, vc, first_edge):
+        run_errs = errors(reference, [code for _, code in pairs], [interval for interval, _ in pairs])
+        print(f"reference {REFERENCE_NS:.2f} ns code {reference}")
+        for (interval, code), err in zip(pairs, run_errs):
             print(f"interval {interval:.2f} ns code {code} error {err:+.2f} LSB")
-        errs += group_errs
+        errs += run_errs
     print(f"err_max_lsb = {worst(errs):.3f}")
 
 

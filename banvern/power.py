@@ -3,11 +3,10 @@
 import os
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 PERIOD_NS = 100.0
 INTERVAL_NS = 32.4
-FIRST_START_EDGE = 40
 CONVERSIONS = 1
 
 DUT = "xdut"
@@ -185,8 +184,8 @@ def write_table(path, instances, charges, vdd):
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    starts = [converter.clock_edge_ns(FIRST_START_EDGE + round(k * PERIOD_NS)) for k in range(CONVERSIONS)]
+    vc, first_edge = settle.prepare(env)
+    starts = [converter.clock_edge_ns(first_edge + round(k * PERIOD_NS)) for k in range(CONVERSIONS)]
     stops = [s + INTERVAL_NS for s in starts]
     window_start = starts[-1] - 1.0
     window_end = window_start + PERIOD_NS

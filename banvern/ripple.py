@@ -2,15 +2,15 @@
 
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 INTERVAL_NS = 5.0
 RIPPLE_PERIOD_NS = 10.0
 RIPPLE_PP_V = 0.020
 RIPPLE_EDGE_NS = 1.0
 PHASES = 8
-SPACING_NS = 21.0
-FIRST_START_EDGE = 40
+# two ripple periods less 1 ns, so that each START lands 1 ns earlier in the period
+SPACING_NS = 19.0
 
 
 def ripple_supply(vdd, on_ns, stop_ns):
@@ -34,15 +34,29 @@ def shifts(quiet_code, ripple_codes):
     return [code - quiet_code for code in ripple_codes]
 
 
-def one_run(env, vc, phases, name):
+def rippled_starts(ripple_on, phases):
+    """START times at the given ripple phases (ns into the period), SPACING_NS apart where the
+    phases fall by 1 ns from one to the next."""
+    return [ripple_on + (phase + k) % RIPPLE_PERIOD_NS + k * SPACING_NS for k, phase in enumerate(phases)]
+
+
+def run_plan(first_edge, phases):
+    """(starts, ripple_on) of a run: a quiet conversion, then the rippled ones in falling phase order.
+
+    The ripple comes on once the quiet conversion is past its dead time, on a clock edge, so every
+    rippled START is on a clock edge too.
+    """
+    quiet = converter.clock_edge_ns(first_edge)
+    ripple_on = converter.clock_edge_ns(
+        converter.math.ceil(quiet + INTERVAL_NS + converter.DEAD_NS - converter.CLOCK_PHASE_NS))
+    return [quiet] + rippled_starts(ripple_on, sorted(phases, reverse=True)), ripple_on
+
+
+def one_run(env, vc, first_edge, phases, name):
     """A deck with a quiet 5 ns conversion, then one conversion at each given ripple phase (ns)."""
-    quiet_start = converter.clock_edge_ns(FIRST_START_EDGE)
-    ripple_on = quiet_start + SPACING_NS
-    # 21 ns apart on a 10 ns ripple: each START lands 1 ns later in the ripple period
-    starts = [quiet_start] + [ripple_on + (phase - k) % RIPPLE_PERIOD_NS + k * SPACING_NS
-                              for k, phase in enumerate(phases)]
+    starts, ripple_on = run_plan(first_edge, phases)
     stops = [s + INTERVAL_NS for s in starts]
-    stop_time = stops[-1] + 15
+    stop_time = stops[-1] + converter.TAIL_NS
     supply = ripple_supply(env["vdd"], ripple_on - converter.CLOCK_PHASE_NS, stop_time + 1)
     return converter.deck(env, f"Banvern supply ripple, {name}", starts, stops, stop_time,
                           supply=supply, vc=vc), len(starts)
@@ -50,9 +64,9 @@ def one_run(env, vc, phases, name):
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
+    vc, first_edge = settle.prepare(env)
     halves = [list(range(0, PHASES // 2)), list(range(PHASES // 2, PHASES))]
-    jobs = [one_run(env, vc, phases, f"ripple{k + 1}") for k, phases in enumerate(halves)]
+    jobs = [one_run(env, vc, first_edge, phases, f"ripple{k + 1}") for k, phases in enumerate(halves)]
     outputs = converter.run_many(env, [(text, f"ripple{k + 1}") for k, (text, _) in enumerate(jobs)])
     values = []
     for output, (_, count) in zip(outputs, jobs):

@@ -2,23 +2,23 @@
 
 import sys
 
-from banvern import converter
+from banvern import converter, settle
 
 INTERVAL_NS = 10.37
-FIRST_START_EDGE = 40
-STRAY_AFTER_VALID_NS = 8.0
 START_AFTER_STRAY_NS = 24.0
 SECOND_STOP_NS = 3.25
-CONVERSION_NS = 13.0
 
 
-def schedule():
-    """START and STOP edges of the run, and the times of the stray and the second STOP."""
-    clean = converter.clock_edge_ns(FIRST_START_EDGE)
-    stray = clean + INTERVAL_NS + CONVERSION_NS + STRAY_AFTER_VALID_NS
+def schedule(first_edge):
+    """START and STOP edges of the run, and the times of the stray and the second STOP.
+
+    The stray STOP comes once the clean conversion is past its dead time, after its VALID.
+    """
+    clean = converter.clock_edge_ns(first_edge)
+    stray = clean + INTERVAL_NS + converter.DEAD_NS
     # same START parity as the clean conversion, so both read the same DIV phase
     edge = round(stray + START_AFTER_STRAY_NS - converter.CLOCK_PHASE_NS)
-    if (edge - FIRST_START_EDGE) % 2:
+    if (edge - first_edge) % 2:
         edge += 1
     start = converter.clock_edge_ns(edge)
     stop = start + INTERVAL_NS
@@ -37,9 +37,9 @@ def shift(results, starts, stray, second):
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    starts, stops, stray, second = schedule()
-    text = converter.deck(env, "Banvern stray and second STOP", starts, stops, second + 15, vc=vc,
+    vc, first_edge = settle.prepare(env)
+    starts, stops, stray, second = schedule(first_edge)
+    text = converter.deck(env, "Banvern stray and second STOP", starts, stops, second + converter.TAIL_NS, vc=vc,
                           conversions=len(stops))
     # a VALID for a stray or a second STOP would be wrong, so the deck looks for one per STOP
     results = converter.parse_conversions(converter.run(env, text, "stops", allow_missing=True),

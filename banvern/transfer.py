@@ -3,7 +3,7 @@ slot, on the whole converter."""
 
 import sys
 
-from banvern import converter, intervals
+from banvern import converter, intervals, settle
 
 REFERENCE_NS = 2.0
 BASE_NS = 3.0
@@ -11,7 +11,6 @@ STEP_NS = 0.125
 POINTS = 16
 FINE_BASE_NS = 3.504
 FINE_STEP_NS = 0.015625
-FIRST_START_EDGE = 40
 
 
 def sweep_intervals():
@@ -40,13 +39,11 @@ def missing_coarse_codes(codes):
 
 def main():
     env = converter.environment()
-    vc = converter.settled_vc(env)
-    sweep = sweep_intervals()
-    fine = fine_intervals()
-    # four runs of four slot points, each two slots from its neighbour in the run, and four fine
-    # points 62.5 ps apart
-    groups = [sweep[k::4] + fine[k::4] for k in range(4)]
-    runs = converter.split_runs(env, "Banvern transfer sweep", "transfer", groups, vc, FIRST_START_EDGE)
+    vc, first_edge = settle.prepare(env)
+    # short runs, each with points from across the slot sweep and the fine sweep
+    groups = converter.strided_runs(sweep_intervals() + fine_intervals(), first_edge, reference_ns=REFERENCE_NS)
+    runs = converter.split_runs(env, "Banvern transfer sweep", "transfer", groups, vc, first_edge,
+                                reference_ns=REFERENCE_NS)
     points, errs = intervals.fold(groups, runs, REFERENCE_NS)
     codes = [code for _, code in points]
     for interval, code in points:

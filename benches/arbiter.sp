@@ -220,5 +220,8 @@ if roff < 0
 end
 let resolve_offset_ps = roff * 1e12
 echo "resolve_offset_ps = $&resolve_offset_ps"
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

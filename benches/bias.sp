@@ -108,5 +108,8 @@ if started = 1
     echo "iref_ua = $&iref_ua"
   end
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -160,5 +160,8 @@ if tdnear gt 0
   echo "pulse_ps = $&pulse_ps"
   echo "istarve_ua = $&istarve_ua"
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -40,5 +40,8 @@ if a0db > 10 & ugf > 0 & phase < 1000
   echo "ugf_mhz = $&ugf_mhz"
   echo "a0_db = $&a0db"
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -51,5 +51,8 @@ if vctrl_v > 0 and vc_v > 0
 else
   echo "lock: VCTRL or VC measure failed"
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -73,5 +73,8 @@ if valid_rise > 0 & valid_fall > valid_rise & dll_en_rise > 0
 else
   echo "logic_cosim: VALID or DLL_EN never switched"
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -126,5 +126,8 @@ echo "gain_ratio = $&gain_ratio"
 echo "wide_ratio = $&wide_ratio"
 echo "late_ratio = $&late_ratio"
 echo "offset_ps = $&offset_ps"
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -118,5 +118,8 @@ while i < 100
   echo "$&ts $&tf1 $&tf2 $&tr $&e0 $&e1 $&e2 $&e3" >> select_steps.txt
   let i = i + 1
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -132,5 +132,8 @@ if (npts ge 2) and (tdnear gt 0)
 else
   echo "vcell: fewer than two points with Td between 200 and 320 ps, or none firing"
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

@@ -154,5 +154,8 @@ while i < nconv
   echo "$&delta_ps $&stage $&la0v $&la1v $&lb0v $&lb1v $&cyv" >> vernier_steps.txt
   let i = i + 1
 end
+
+* CPU time of this run, for the CPU table
+shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
 .endc
 .end

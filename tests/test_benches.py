@@ -1,6 +1,6 @@
 import pytest
 
-from banvern import converter, cpu, deadtime, power, ripple, stops, transfer
+from banvern import converter, deadtime, power, ripple, stops, transfer
 
 
 def test_monotonic_steps_both_orders():
@@ -119,24 +119,32 @@ def test_power_charge_lines_must_be_measured():
 
 
 def test_stops_schedule_and_shift():
-    starts, stop_edges, stray, second = stops.schedule()
+    starts, stop_edges, stray, second = stops.schedule(6)
+    assert starts[0] == 6.5
+    assert stray == pytest.approx(starts[0] + 10.37 + converter.DEAD_NS)
     assert starts[0] < stop_edges[0] < stray < starts[1] < stop_edges[2] < second
+    assert starts[1] - stray >= stops.START_AFTER_STRAY_NS
     assert round(starts[1] - starts[0]) % 2 == 0
-    results = [(62.0, 645, 0), (118.0, 646, 0)]
+    results = [(25.0, 645, 0), (70.0, 646, 0)]
     assert stops.shift(results, starts, stray, second) == (645, 646, 2)
     with pytest.raises(converter.RunError):
         stops.shift([(118.0, 646, 0)], starts, stray, second)
 
 
-def test_cpu_table_reads_command_logs(tmp_path):
-    folder = tmp_path / "spec" / "intervals" / "tt_1v80_27C"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text("err_max_lsb = 1.2\ncpu_min = 30.50\ncpu_longest_run_min = 9.25\n")
-    other = tmp_path / "spec" / "logic" / "logic"
-    other.mkdir(parents=True)
-    (other / "command.log").write_text("failures = 0\n")
-    assert cpu.table(str(tmp_path)) == [("intervals", "tt_1v80_27C", (30.5, 9.25)),
-                                        ("logic", "logic", None)]
-    (folder / "command.log").write_text("cpu_min = 30.50\n")
-    with pytest.raises(ValueError):
-        cpu.table(str(tmp_path))
+def test_ripple_starts_land_on_their_phases_19_ns_apart():
+    starts, ripple_on = ripple.run_plan(6, [0, 1, 2, 3])
+    quiet_stop = starts[0] + ripple.INTERVAL_NS
+    assert ripple_on == pytest.approx(quiet_stop + converter.DEAD_NS)
+    assert [round((s - ripple_on) % 10, 6) for s in starts[1:]] == [3, 2, 1, 0]
+    assert [b - a for a, b in zip(starts[1:], starts[2:])] == pytest.approx([19.0, 19.0, 19.0])
+    assert all((s - converter.CLOCK_PHASE_NS) % 1 == pytest.approx(0) for s in starts)
+    later, _ = ripple.run_plan(6, [7, 4, 6, 5])
+    assert [round((s - ripple_on) % 10, 6) for s in later[1:]] == [7, 6, 5, 4]
+
+
+def test_dead_time_pairs_start_exactly_gap_after_stop():
+    for gap in deadtime.GAPS_NS:
+        starts, stop_edges = deadtime.pair_plan(6, gap)
+        assert starts[2] - stop_edges[1] == pytest.approx(gap)
+        assert starts[1] - stop_edges[0] >= converter.DEAD_NS
+        assert starts[1] - stop_edges[0] < converter.DEAD_NS + converter.CLOCK_NS

@@ -91,3 +91,41 @@ def test_fold_takes_each_run_against_its_own_reference():
     points, errs = intervals.fold([(5.0,), (4.0,)], runs, 2.0)
     assert points == [(4.0, 230), (5.0, 292)]
     assert errs == pytest.approx([0.0, 1.0])
+
+
+def test_runs_pack_longest_first_within_the_limit():
+    intervals_ns = [3.73, 11.27, 18.94, 26.62, 35.18, 43.85, 52.46, 63.42]
+    groups = converter.pack_runs(intervals_ns, 6, max_ns=120.0)
+    assert groups == [[63.42, 3.73], [52.46, 11.27], [43.85, 18.94], [35.18, 26.62]]
+    assert all(converter.run_end_ns(group, 6) <= 120.0 for group in groups)
+    assert sorted(sum(groups, [])) == sorted(intervals_ns)
+    assert converter.pack_runs(intervals_ns[::-1], 6, max_ns=120.0) == groups
+    assert converter.pack_runs([3.73, 150.0], 6, max_ns=120.0) == [[150.0], [3.73]]
+
+
+def test_run_end_counts_reference_gaps_parity_and_tail():
+    # even run: START at 6.5 ns, reference STOP 8.5 ns, next START on the first odd edge 13 ns on
+    # (21.5 ns), STOP 24.5 ns, 15 ns tail: 39.5 ns; the odd run starts one edge later
+    starts, stops = converter.run_plan([3.0], 6, 0)
+    assert starts == pytest.approx([6.5, 21.5])
+    assert stops[-1] + converter.TAIL_NS == pytest.approx(39.5)
+    starts, stops = converter.run_plan([3.0], 6, 1)
+    assert starts == pytest.approx([7.5, 22.5])
+    assert converter.run_end_ns([3.0], 6) == pytest.approx(40.5)
+
+
+def test_strided_runs_take_the_fewest_runs_that_fit():
+    points = [3.0 + 0.125 * k for k in range(16)]
+    groups = converter.strided_runs(points, 6, max_ns=120.0)
+    assert all(converter.run_end_ns(group, 6) <= 120.0 for group in groups)
+    fewer = [points[k::len(groups) - 1] for k in range(len(groups) - 1)]
+    assert any(converter.run_end_ns(group, 6) > 120.0 for group in fewer)
+    assert groups[0] == points[::len(groups)]
+    assert converter.strided_runs([130.0, 3.0], 6, max_ns=120.0) == [[130.0], [3.0]]
+
+
+def test_dense_schedule_starts_on_the_first_edge_13_ns_after_stop():
+    starts, stops = converter.schedule([2.0, 4.3], 6)
+    assert starts == pytest.approx([6.5, 21.5])
+    starts, stops = converter.schedule([2.0, 4.3], 6, parities=[0, 0])
+    assert starts == pytest.approx([6.5, 22.5])

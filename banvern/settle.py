@@ -1,0 +1,367 @@
+"""Starting point of the converter runs: the settled VC and the first START edge."""
+
+import math
+import os
+
+import numpy as np
+
+from banvern import converter, lock
+
+# replica line
+REPLICA_VC = [0.95, 1.05, 1.15]
+REPLICA_RUN_NS = 7.0
+REPLICA_EDGE = 5
+
+# settling run
+WINDOW_CYCLES = 16
+STILL_PS = 0.25
+MAX_CYCLES = 150
+PAUSE_PHASE_NS = 0.3
+
+# steady probe
+PROBE_NS = 10.0
+STEADY_PS = 1.0
+STEADY_CYCLES_AT_END = 3
+MARGIN_NS = converter.CLOCK_NS
+
+
+def dll_deck(env, title, vc, request, control, settle=False):
+    """A DLL-only run from VC with the converter's phase loads and the 5 ps reset.
+
+    request holds REQ high from the start (the loop closes) or low (the PFD stays shut).
+    """
+    vdd = env["vdd"]
+    lines = [f"* {title}", f".param vdd={vdd}"]
+    lines += [f'.include "{path}"' for path in [env["header"], env["netlist"]]
+              + [os.path.join(converter.ROOT, level) for level in converter.LEVELS[:2]]]
+    lines += [
+        f"vdda vdda 0 {vdd}",
+        "xbias vdda 0 nbias pbias tdc_bias",
+        f"vclk csrc 0 pulse(0 {vdd} {converter.CLOCK_PHASE_NS}n {converter.EDGE_NS}n "
+        f"{converter.EDGE_NS}n {converter.CLOCK_NS / 2 - converter.EDGE_NS}n {converter.CLOCK_NS}n)",
+        "rclk csrc clk 50",
+        f"vrst rsrc 0 pwl(0 0 {converter.RESET_NS}n 0 "
+        f"{converter.RESET_NS + converter.RESET_EDGE_NS}n {vdd})",
+        "rrst rsrc rstb 50",
+        f"vreq qsrc 0 {vdd if request else 0}",
+        "rreq qsrc req 50",
+        "xen vdda 0 req nbias vctrl div rstb en tdc_dllen",
+        "xdll vdda 0 clk rstb en nbias p0 p1 p2 p3 div divq vctrl tdc_dll",
+    ]
+    for phase in range(4):
+        lines += [f"xs{phase} vdda 0 p{phase} stopg rstb sq{phase} tdc_sampler",
+                  f"xk{phase} vdda 0 p{phase} tdc_load", f"xm{phase} vdda 0 p{phase} tdc_load"]
+    lines += ["vstop stopg 0 0", f".ic v(xdll.vc)={vc:.6f}"]
+
+    # The enable waits for VCTRL at its fast end, which a start near lock never shows. Its ready
+    # latch is therefore preset to the state that it holds after a power-up acquisition (held by
+    # REQ and the bias all the way down to lock), and the enable sampler itself still retimes it
+    # on DIV after the reset, so the PFD opens just after a P0 edge as it does in the product.
+    if settle:
+        lines.append(f".ic v(xen.rdyb)=0 v(xen.rdy)={vdd}")
+    lines += [".control", "set num_threads=1", control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# replica line
+
+def chained_delay_control(half, edge):
+    """Control lines that follow P0 edge number edge through P1 to P4 and echo 4 Td."""
+    lines = ["let t0 = -1", f"meas tran t0 when v(p0)={half} rise={edge}"]
+    previous = "t0"
+    for phase, node in enumerate(["p1", "p2", "p3", "xdll.p4"], start=1):
+        lines += [f"let t{phase} = -1", f"if {previous} > 0",
+                  f"  meas tran t{phase} when v({node})={half} rise=1 td=$&{previous}", "end"]
+        previous = f"t{phase}"
+    lines += ["if t4 > 0", "  let d = t4 - t0", "  let vcm = -1", "  meas tran vcm avg v(xdll.vc) from=$&t0 to=$&t4",
+              '  echo "replica_4td $&d"', '  echo "replica_vc $&vcm"', "end"]
+    return "\n".join(lines)
+
+
+def replica_deck(env, vc):
+    control = "\n".join(["save v(p0) v(p1) v(p2) v(p3) v(xdll.p4) v(xdll.vc)",
+                         f"tran 5p {REPLICA_RUN_NS}n 0 20p",
+                         chained_delay_control(env["vdd"] / 2, REPLICA_EDGE)])
+    return dll_deck(env, f"Banvern replica line at VC = {vc:.4f} V", vc, False, control)
+
+
+def parse_figure(output, name):
+    """The value of the one line 'name value' in a run's output."""
+    values = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            if len(fields) != 2:
+                raise converter.RunError(f"garbled {name} line: {line.strip()}")
+            values.append(float(fields[1]))
+    if len(values) != 1:
+        raise converter.RunError(f"{len(values)} {name} lines, one expected")
+    return values[0]
+
+
+def secant(v0, d0, v1, d1, target):
+    """VC at which the line delay reaches target, on the line through two points."""
+    if d1 == d0:
+        raise ValueError("two equal delays give no slope")
+    return v1 + (target - d1) * (v1 - v0) / (d1 - d0)
+
+
+def nearest_pair(points, target):
+    """The two (VC, delay, ...) points nearest the target delay, bracketing it where two do."""
+    if len(points) < 2:
+        raise ValueError("at least two points are needed")
+    ordered = sorted(points)
+    for low, high in zip(ordered, ordered[1:]):
+        if (low[1] - target) * (high[1] - target) <= 0:
+            return low, high
+    ranked = sorted(points, key=lambda point: abs(point[1] - target))
+    return ranked[0], ranked[1]
+
+
+def replica_vc(env):
+    """VC to start the settling run from: three replica points, then one secant step.
+
+    Returns (VC at which the replica line's 4 Td is one clock period, starting VC). The reset
+    raises VC by a few mV, so the points take the VC measured over the measured cycle, and the
+    starting VC is the estimate less the rise seen at the last point.
+    """
+    target = converter.CLOCK_NS * 1e-9
+
+    def measure(values, round_name):
+        jobs = [(replica_deck(env, vc), f"replica_{round_name}{k + 1}") for k, vc in enumerate(values)]
+        outputs = converter.run_many(env, jobs)
+        points = [(parse_figure(output, "replica_vc"), parse_figure(output, "replica_4td"), vc)
+                  for vc, output in zip(values, outputs)]
+        for measured, delay, _ in points:
+            if not (0 < measured < env["vdd"] and 0 < delay < 2 * target):
+                raise converter.RunError(f"replica point not measured: VC {measured} V, 4 Td {delay} s")
+        return points
+
+    points = measure(REPLICA_VC, "a")
+    low, high = nearest_pair(points, target)
+    estimate = secant(low[0], low[1], high[0], high[1], target)
+    start = estimate - (low[0] - low[2] + high[0] - high[2]) / 2
+    points += measure([start], "b")
+    low, high = nearest_pair(points, target)
+    estimate = secant(low[0], low[1], high[0], high[1], target)
+    return estimate, estimate - (points[-1][0] - points[-1][2])
+
+
+# settling run
+
+def settled_cycle(errors_ps, window=WINDOW_CYCLES, still_ps=STILL_PS):
+    """Number of cycles after which the phase error has stopped moving, or None.
+
+    The error has stopped moving once the mean of the last window cycles differs from the mean of
+    the window before by no more than still_ps.
+    """
+    for count in range(2 * window, len(errors_ps) + 1):
+        last = errors_ps[count - window:count]
+        before = errors_ps[count - 2 * window:count - window]
+        if abs(sum(last) - sum(before)) / window <= still_ps:
+            return count
+    return None
+
+
+def settle_control(vdd):
+    """Control lines that pause each cycle, echo the phase error and stop once it is still.
+
+    The same rule as settled_cycle, on a history of the last two windows of errors.
+    """
+    half = vdd / 2
+    history = 2 * WINDOW_CYCLES
+    lines = ["save v(p0) v(xdll.p4) v(xdll.vc) v(en)"]
+    lines += [f"let h{k} = 0" for k in range(1, history + 1)]
+    lines += [
+        "let n = 0",
+        "let settled = 0",
+        f"let tpause = {2 * converter.CLOCK_NS + PAUSE_PHASE_NS}e-9",
+        "stop when time > $&tpause",
+        f"tran 5p {MAX_CYCLES + 3}n 0 20p",
+        f"while n < {MAX_CYCLES}",
+        "  let ten = -1",
+        f"  meas tran ten when v(en)={half} rise=1",
+        "  let tp0 = -1",
+        "  let tp4 = -1",
+        f"  meas tran tp0 when v(p0)={half} rise=last",
+        f"  meas tran tp4 when v(xdll.p4)={half} rise=last",
+        "  if ten > 0 and tp0 > ten and tp4 > 0",
+        "    let e = (tp4 - tp0) * 1e12",
+        "    let vcnow = -1",
+        f"    let tfrom = tpause - {converter.CLOCK_NS}e-9",
+        "    meas tran vcnow avg v(xdll.vc) from=$&tfrom to=$&tpause",
+    ]
+    lines += [f"    let h{k} = h{k - 1}" for k in range(history, 1, -1)]
+    lines += [
+        "    let h1 = e",
+        "    let n = n + 1",
+        '    echo "settle_cycle $&n $&e $&vcnow"',
+        f"    if n >= {history}",
+        "      let moved = abs(" + " + ".join(f"h{k}" for k in range(1, WINDOW_CYCLES + 1)) + " - "
+        + "(" + " + ".join(f"h{k}" for k in range(WINDOW_CYCLES + 1, history + 1)) + f")) / {WINDOW_CYCLES}",
+        f"      if moved <= {STILL_PS}",
+        "        let settled = 1",
+        "        break",
+        "      end",
+        "    end",
+        "  end",
+        f"  let tpause = tpause + {converter.CLOCK_NS}e-9",
+        "  delete all",
+        "  stop when time > $&tpause",
+        "  resume",
+        "end",
+        "if settled > 0",
+        "  let vcset = -1",
+        f"  let tfrom = tpause - {WINDOW_CYCLES * converter.CLOCK_NS}e-9",
+        "  meas tran vcset avg v(xdll.vc) from=$&tfrom to=$&tpause",
+        '  echo "settle_done $&n $&vcset"',
+        "end",
+    ]
+    return "\n".join(lines)
+
+
+def parse_settle(output):
+    """Phase error (ps) and VC of each cycle, the cycle count and the settled VC of a settling run."""
+    errors, vcs, done = [], [], []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("settle_cycle", "settle_done"):
+            continue
+        try:
+            if fields[0] == "settle_cycle":
+                if len(fields) != 4 or int(fields[1]) != len(errors) + 1:
+                    raise ValueError
+                errors.append(float(fields[2]))
+                vcs.append(float(fields[3]))
+            else:
+                if len(fields) != 3:
+                    raise ValueError
+                done.append((int(fields[1]), float(fields[2])))
+        except ValueError:
+            raise converter.RunError(f"garbled settling line: {line.strip()}") from None
+    if len(done) != 1:
+        raise converter.RunError(f"the DLL did not settle within {MAX_CYCLES} cycles")
+    return errors, vcs, done[0][0], done[0][1]
+
+
+def settled_vc(env):
+    """VC of the locked DLL: a replica estimate, then the loop closed from there until it is still.
+
+    Returns (replica VC, settled VC, cycles, last phase error in ps).
+    """
+    estimate, start = replica_vc(env)
+    if not 0.2 < start < env["vdd"]:
+        raise converter.RunError(f"the replica line gave an implausible VC of {start} V")
+    control = settle_control(env["vdd"])
+    output = converter.run(env, dll_deck(env, "Banvern DLL settling from the replica's VC", start, True, control,
+                                         settle=True), "dll_settle")
+    errors, vcs, cycles, vc = parse_settle(output)
+    if settled_cycle(errors) != cycles:
+        raise converter.RunError(f"the run stopped after {cycles} cycles, the settling rule says "
+                                 f"{settled_cycle(errors)}")
+    if not 0.2 < vc < env["vdd"]:
+        raise converter.RunError(f"the DLL settled at an implausible VC of {vc} V")
+    error = sum(errors[-WINDOW_CYCLES:]) / WINDOW_CYCLES
+    return estimate, vc, cycles, error
+
+
+# steady probe
+
+def falling_edges(time, value, threshold):
+    """Times at which value falls through threshold, linearly interpolated."""
+    return lock.rising_edges(time, -np.asarray(value), -threshold)
+
+
+def cycles_of(phases):
+    """Rising edge times of P0 to P3 grouped by cycle: row k holds P0 edge k and the next P1 to P3 edges."""
+    p0 = np.asarray(phases[0], dtype=float)
+    rows = []
+    for launch in p0:
+        row = [launch]
+        for edges in phases[1:]:
+            later = np.asarray(edges, dtype=float)
+            later = later[later > row[-1]]
+            if len(later) == 0:
+                break
+            row.append(float(later[0]))
+        if len(row) == len(phases):
+            rows.append(row)
+    return np.array(rows)
+
+
+def steady_time(phases, period=converter.CLOCK_NS * 1e-9, tolerance=STEADY_PS * 1e-12,
+                at_end=STEADY_CYCLES_AT_END):
+    """Time of the first P0 edge from which every phase edge lies within tolerance of where it sits
+    at the end of the run, against the clock.
+
+    The divider loads P0 and the retimer P2 differently on alternate cycles, so each cycle is held
+    to the last cycle of its own DIV parity, which holds the periods and the phase spacing alike.
+    """
+    rows = cycles_of(phases)
+    if len(rows) < 2 + at_end:
+        raise ValueError(f"{len(rows)} whole cycles are too few to judge the line")
+    offsets = rows - period * np.arange(len(rows))[:, None]
+    final = np.array([offsets[-1 - (len(rows) - 1 - k) % 2] for k in range(len(rows))])
+    good = (np.abs(offsets - final) <= tolerance).all(axis=1)
+    first = len(good)
+    while first > 0 and good[first - 1]:
+        first -= 1
+    if len(good) - first < at_end:
+        raise ValueError(f"only {len(good) - first} steady cycles at the end of the run")
+    return float(rows[first, 0])
+
+
+def ready_time(div, divq, after=converter.CLOCK_PHASE_NS * 1e-9):
+    """When the logic can take a START: its DIVQ count copy is right from the first DIVQ rise that
+    follows a DIVQ fall, and GATE_CLRB has risen on the first DIV edge well before that.
+
+    Edges before the first clock edge belong to the reset and are left out.
+    """
+    div = np.asarray(div, dtype=float)
+    div = div[div > after]
+    rises, falls = np.asarray(divq[0], dtype=float), np.asarray(divq[1], dtype=float)
+    falls = falls[falls > after]
+    if len(div) == 0 or len(falls) == 0:
+        raise ValueError("DIV or DIVQ never toggled")
+    later = rises[rises > falls[0]]
+    if len(later) == 0:
+        raise ValueError("no DIVQ rise after its first fall")
+    return float(max(later[0], div[0]))
+
+
+def first_start_edge(steady_s, ready_s, margin_ns=MARGIN_NS):
+    """Index of the first clock edge at least margin_ns after both the line and the logic are ready."""
+    earliest = max(steady_s, ready_s) * 1e9 + margin_ns
+    return math.ceil((earliest - converter.CLOCK_PHASE_NS) / converter.CLOCK_NS - 1e-9)
+
+
+def probe(env, vc):
+    """A short converter run with no START: (steady time, ready time) in seconds."""
+    nodes = ["xdut.p0", "xdut.p1", "xdut.p2", "xdut.p3", "xdut.div", "xdut.divq"]
+    vectors = " ".join(f"v({node})" for node in nodes)
+    text = converter.deck(env, "Banvern steady probe", [], [], PROBE_NS, extra_save=vectors,
+                          extra_control=f"wrdata probe_edges.txt {vectors}", vc=vc)
+    converter.run(env, text, "probe")
+    time, columns = lock.read_wrdata(os.path.join(env["folder"], "probe_edges.txt"))
+    if len(columns) != len(nodes):
+        raise converter.RunError(f"the probe wrote {len(columns)} columns for {len(nodes)} nodes")
+    half = env["vdd"] / 2
+    phases = [lock.rising_edges(time, column, half) for column in columns[:4]]
+    div = lock.rising_edges(time, columns[4], half)
+    divq = (lock.rising_edges(time, columns[5], half), falling_edges(time, columns[5], half))
+    return steady_time(phases), ready_time(div, divq)
+
+
+def prepare(env):
+    """Settled VC and first START edge of this bench, printed as its figures."""
+    estimate, vc, cycles, error = settled_vc(env)
+    steady, ready = probe(env, vc)
+    edge = first_start_edge(steady, ready)
+    print(f"replica_vc = {estimate:.5f}")
+    print(f"settled_vc = {vc:.5f}")
+    print(f"settle_cycles = {cycles}")
+    print(f"settle_phase_error_ps = {error:.2f}")
+    print(f"steady_ns = {steady * 1e9:.3f}")
+    print(f"logic_ready_ns = {ready * 1e9:.3f}")
+    print(f"first_start_ns = {converter.clock_edge_ns(edge):.3f}")
+    return vc, edge
