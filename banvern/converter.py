@@ -129,7 +129,7 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
         ".control",
         "set num_threads=1",
         "save v(valid) v(ovf) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)) + " " + extra_save,
-        f"tran 5p {stop_time_ns}n 0 {max_step_ps}p",
+        f"tran 5p {stop_time_ns:.3f}n 0 {max_step_ps}p",
         "let k = 1",
         f"while k <= {conversions or len(starts_ns)}",
         "  let tv = -1",

@@ -19,13 +19,19 @@ MAX_CYCLES = 150
 PAUSE_PHASE_NS = 0.3
 
 # steady probe
-PROBE_NS = 10.0
+PROBE_NS = 40.0
 STEADY_PS = 1.0
 STEADY_CYCLES_AT_END = 3
 MARGIN_NS = converter.CLOCK_NS
+# The replica and launch cells' bias (tdc_cbias_low, at a sixth of the current) follows the reset's
+# step in VCTRL with a time constant of about 8 ns at tt. A demo conversion with START at 7.5 ns
+# read one code above the same conversion at 40.5 ns: VPR stood 2.4 mV from its final value and
+# STOP_F - START_F was 4.5 ps shorter. 0.5 mV therefore keeps that path within 1 ps.
+BIAS_MV = 0.5
+BIAS_FINAL_CYCLES = 4
 
 
-def dll_deck(env, title, vc, request, control, settle=False):
+def dll_deck(env, title, vc, request, control, settle=False, extra=()):
     """A DLL-only run from VC with the converter's phase loads and the 5 ps reset.
 
     request holds REQ high from the start (the loop closes) or low (the PFD stays shut).
@@ -51,7 +57,7 @@ def dll_deck(env, title, vc, request, control, settle=False):
     for phase in range(4):
         lines += [f"xs{phase} vdda 0 p{phase} stopg rstb sq{phase} tdc_sampler",
                   f"xk{phase} vdda 0 p{phase} tdc_load", f"xm{phase} vdda 0 p{phase} tdc_load"]
-    lines += ["vstop stopg 0 0", f".ic v(xdll.vc)={vc:.6f}"]
+    lines += ["vstop stopg 0 0", f".ic v(xdll.vc)={vc:.6f}"] + list(extra)
 
     # The enable waits for VCTRL at its fast end, which a start near lock never shows. Its ready
     # latch is therefore preset to the state that it holds after a power-up acquisition (held by
@@ -335,13 +341,52 @@ def first_start_edge(steady_s, ready_s, margin_ns=MARGIN_NS):
     return math.ceil((earliest - converter.CLOCK_PHASE_NS) / converter.CLOCK_NS - 1e-9)
 
 
+def cycle_means(time, value, first_ns, cycles, period_ns=converter.CLOCK_NS):
+    """Mean of value over each clock cycle from first_ns on."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    means = []
+    for k in range(cycles):
+        start, end = (first_ns + k * period_ns) * 1e-9, (first_ns + (k + 1) * period_ns) * 1e-9
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no samples in the cycle from {start * 1e9:.2f} ns")
+        means.append(float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])))
+    return np.array(means)
+
+
+def bias_steady_time(means, first_ns, tolerance_v=BIAS_MV * 1e-3, final=BIAS_FINAL_CYCLES,
+                     at_end=STEADY_CYCLES_AT_END, period_ns=converter.CLOCK_NS):
+    """Start (s) of the first cycle from which every cycle's mean bias lies within tolerance_v of the
+    mean of the last final cycles."""
+    means = np.asarray(means, dtype=float)
+    if len(means) < final + at_end:
+        raise ValueError(f"{len(means)} cycles are too few to judge the bias")
+    good = np.abs(means - means[-final:].mean()) <= tolerance_v
+    first = len(good)
+    while first > 0 and good[first - 1]:
+        first -= 1
+    if len(good) - first < final + at_end:
+        raise ValueError(f"the bias is steady for only {len(good) - first} cycles at the end of the probe")
+    return (first_ns + first * period_ns) * 1e-9
+
+
+# The converter's other loads on VCTRL (the replica and launch bias, whose four cells load VPR
+# with their gates, and the Vernier's two biases), so that VCTRL and VPR move as they do there
+PROBE_LOADS = [
+    "xbr vdda 0 vctrl vpr tdc_cbias_low",
+    "xbs vdda 0 vctrl vps tdc_cbias",
+    "xbf vdda 0 vctrl vpf tdc_cbias_fast",
+] + [f"xrl{k} vdda 0 0 rlout{k} vpr tdc_dcell" for k in range(4)]
+
+
 def probe(env, vc):
-    """A short converter run with no START: (steady time, ready time) in seconds."""
-    nodes = ["xdut.p0", "xdut.p1", "xdut.p2", "xdut.p3", "xdut.div", "xdut.divq"]
+    """A DLL-only run as the converter starts, with no START: (line steady, bias steady, logic ready)
+    in seconds."""
+    nodes = ["p0", "p1", "p2", "p3", "div", "divq", "vpr"]
     vectors = " ".join(f"v({node})" for node in nodes)
-    text = converter.deck(env, "Banvern steady probe", [], [], PROBE_NS, extra_save=vectors,
-                          extra_control=f"wrdata probe_edges.txt {vectors}", vc=vc)
-    converter.run(env, text, "probe")
+    # a 5 ps step keeps the edge times within about 0.1 ps, against about 2 ps at 20 ps
+    control = "\n".join([f"save {vectors}", f"tran 1p {PROBE_NS}n 0 5p", f"wrdata probe_edges.txt {vectors}"])
+    converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=PROBE_LOADS), "probe")
     time, columns = lock.read_wrdata(os.path.join(env["folder"], "probe_edges.txt"))
     if len(columns) != len(nodes):
         raise converter.RunError(f"the probe wrote {len(columns)} columns for {len(nodes)} nodes")
@@ -349,19 +394,23 @@ def probe(env, vc):
     phases = [lock.rising_edges(time, column, half) for column in columns[:4]]
     div = lock.rising_edges(time, columns[4], half)
     divq = (lock.rising_edges(time, columns[5], half), falling_edges(time, columns[5], half))
-    return steady_time(phases), ready_time(div, divq)
+    first = converter.CLOCK_PHASE_NS
+    cycles = int((PROBE_NS - first) / converter.CLOCK_NS)
+    bias = bias_steady_time(cycle_means(time, columns[6], first, cycles), first)
+    return steady_time(phases), bias, ready_time(div, divq)
 
 
 def prepare(env):
     """Settled VC and first START edge of this bench, printed as its figures."""
     estimate, vc, cycles, error = settled_vc(env)
-    steady, ready = probe(env, vc)
-    edge = first_start_edge(steady, ready)
+    steady, bias, ready = probe(env, vc)
+    edge = first_start_edge(max(steady, bias), ready)
     print(f"replica_vc = {estimate:.5f}")
     print(f"settled_vc = {vc:.5f}")
     print(f"settle_cycles = {cycles}")
     print(f"settle_phase_error_ps = {error:.2f}")
     print(f"steady_ns = {steady * 1e9:.3f}")
+    print(f"bias_steady_ns = {bias * 1e9:.3f}")
     print(f"logic_ready_ns = {ready * 1e9:.3f}")
     print(f"first_start_ns = {converter.clock_edge_ns(edge):.3f}")
     return vc, edge

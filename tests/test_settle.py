@@ -117,3 +117,24 @@ def test_first_start_on_the_clock_edge_after_the_later_of_both_plus_margin():
     assert settle.first_start_edge(4.63 * NS, 5.06 * NS) == 6
     assert settle.first_start_edge(5.5 * NS, 1.0 * NS) == 6
     assert settle.first_start_edge(5.51 * NS, 1.0 * NS) == 7
+
+
+def test_cycle_means_average_each_nanosecond():
+    time = np.linspace(0, 4e-9, 4001)
+    value = np.where(time < 2e-9, 0.8, 0.79)
+    means = settle.cycle_means(time, value, 0.0, 4)
+    assert means == pytest.approx([0.8, 0.8, 0.79, 0.79], abs=1e-5)
+    with pytest.raises(ValueError):
+        settle.cycle_means(time, value, 0.0, 5)
+
+
+def test_bias_steady_once_within_half_a_millivolt_of_its_end():
+    # 4 mV settling with a time constant of 1.7 cycles: 4, 2.2, 1.2, 0.69, 0.38 mV, within 0.5 mV from cycle 4
+    means = 0.79 + 4e-3 * np.exp(-np.arange(30) * 1.0 / 1.7)
+    assert settle.bias_steady_time(means, 0.5) == pytest.approx(4.5e-9)
+    rising = 0.79 - 4e-3 * np.exp(-np.arange(30) * 1.0 / 1.7)
+    assert settle.bias_steady_time(rising, 0.5) == pytest.approx(4.5e-9)
+    with pytest.raises(ValueError):
+        settle.bias_steady_time(0.79 + 1e-3 * np.arange(30), 0.5)
+    with pytest.raises(ValueError):
+        settle.bias_steady_time(means[:5], 0.5)

@@ -133,8 +133,8 @@ arbiter, lock) at the crossings of the supply and temperature box that the three
 not part of CI; doc/crossings.md records its results. `make layout` draws the Vernier core into
 build/layout/. `make test` is what CI runs: it builds the logic and the core's layout from source,
 runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/
-(banvern.toml for the converter, vcore.toml for the drawn core), prints the CPU time of every
-converter bench, and prints signoff/pending.
+(banvern.toml for the converter, with vcore.toml for the drawn core beside it), prints the CPU time
+of every bench run, and prints signoff/pending.
 
 ## Sign-off
 

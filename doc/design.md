@@ -386,14 +386,39 @@ the trapezoidal rule the DLL settling run at tt and bench lock at ss stopped on 
 at 131 and 212 ns, on nodes that only carried a constant source, and the same runs complete with
 Gear.
 
-Whole-converter benches first run the DLL alone from power-up for 200 ns at the same corner and then
-start the converter with its loop capacitor at that settled VC and a 5 ps reset, so the DLL starts
-at its locked delay. VCTRL stays below the threshold of tdc_dllen there, so EN stays low and the
-loop capacitor holds VC with the PFD shut. Over 150 ns it moves by under 1 mV at tt and by about
-6 mV at ff, where the reset switch leaks at 85 C. The reset is that short because the pump pulls VC up
-while RSTB is low, by 6 mV at tt and 12 mV at ff for 5 ps with 5 ps edges, against 43 and 78 mV for
-50 ps. Acquisition from power-up is the subject of bench lock. The converter, at about 1200
-transistors, costs about 4 s of CPU per simulated nanosecond at typical, and each of its runs holds
+Whole-converter benches start the converter with its loop capacitor at a settled VC and a 5 ps
+reset, so the DLL starts at its locked delay. VCTRL stays below the threshold of tdc_dllen there, so
+EN stays low and the loop capacitor holds VC with the PFD shut. Over 150 ns it moves by under 1 mV at
+tt and by about 6 mV at ff, where the reset switch leaks at 85 C. The reset is that short because the
+pump pulls VC up while RSTB is low, by 6 mV at tt and 12 mV at ff for 5 ps with 5 ps edges, against
+43 and 78 mV for 50 ps. Acquisition from power-up is the subject of bench lock.
+
+Each bench finds its own settled VC in three steps, all DLL-only runs with the converter's phase
+loads:
+
+1. A replica estimate. The DLL runs 7 ns with the PFD shut at VC = 0.95, 1.05 and 1.15 V, then once
+   more at a secant estimate, and 4 Td is followed edge by edge from the fifth P0 edge. The points
+   take the VC measured over that cycle, because the reset adds a few mV.
+2. A settling run from that estimate with the loop closed. tdc_dllen would wait for VCTRL at its
+   fast end, which a start near lock never reaches, so its ready latch is preset to the state it
+   holds after a power-up acquisition, and its own sampler retimes it onto DIV after the reset.
+   The run pauses every cycle, and stops once the mean phase error (P4 against P0) of the last 16
+   cycles is within 0.25 ps of that of the 16 before. At tt the loop settles into a limit cycle of
+   eight cycles, so shorter windows never agree. The settled VC is the mean over the last 16 cycles.
+3. A probe, 10 ns of the whole converter from the settled VC with no START. The line is steady from
+   the first cycle after which every phase edge stays within 1 ps of its place at the end of the
+   probe (held to a cycle of the same DIV parity, since the divider and the retimer load P0 and P2
+   differently on alternate cycles). The logic can take a START once its DIVQ count copy is right,
+   from the first DIVQ rise after a DIVQ fall. READY waits 128 DIV cycles for a power-up lock and
+   gates nothing in the logic, so it is not waited for. The first START goes on the first clock
+   edge at least one cycle after the later of the two.
+
+Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
+steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
+dead time allows: the next START takes the first clock edge 13 ns after STOP, which bench deadtime
+checks at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
+runs of up to about 100 ns, each opened by its own 2 ns reference. The converter, at about 1,440
+transistors, costs 7 to 11 s of CPU per simulated nanosecond at typical, and each of its runs holds
 about 1 GB of memory. A signoff run starts every bench at every corner at once, so the converter
 runs take machine-wide slots (one per core, and no more than the memory holds at 1.5 GB a run) and
 wait for a free one; the first whole run without them exhausted the memory.
@@ -404,7 +429,10 @@ pointing at a copy. Without them the same deck starts the line in another state 
 other codes.
 
 Each converter bench prints cpu_min, the CPU time of all its ngspice runs, and
-cpu_longest_run_min, and `make test` ends with a table of them from the run folders.
+cpu_longest_run_min. Every deck ends by printing the same two lines for its own ngspice process (read
+from /proc, because ngspice's own `rusage` reports elapsed time in this build), and the logic bench
+runs under `python3 -m banvern.cpu run`. `make test` ends with a table of them from the run folders,
+and fails if a bench run did not log its CPU time.
 
 The converter benches beyond the intervals and the transfer sweep:
 
