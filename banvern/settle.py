@@ -9,7 +9,7 @@ from banvern import converter, lock
 
 # replica line
 REPLICA_VC = [0.95, 1.05, 1.15]
-REPLICA_RUN_NS = 7.0
+REPLICA_RUN_NS = 9.0
 REPLICA_EDGE = 5
 
 # settling run
@@ -97,9 +97,12 @@ def parse_figure(output, name):
     for line in output.splitlines():
         fields = line.split()
         if fields and fields[0] == name:
-            if len(fields) != 2:
-                raise converter.RunError(f"garbled {name} line: {line.strip()}")
-            values.append(float(fields[1]))
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                values.append(float(fields[1]))
+            except ValueError:
+                raise converter.RunError(f"garbled {name} line: {line.strip()}") from None
     if len(values) != 1:
         raise converter.RunError(f"{len(values)} {name} lines, one expected")
     return values[0]

@@ -138,3 +138,8 @@ def test_bias_steady_once_within_half_a_millivolt_of_its_end():
         settle.bias_steady_time(0.79 + 1e-3 * np.arange(30), 0.5)
     with pytest.raises(ValueError):
         settle.bias_steady_time(means[:5], 0.5)
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    with pytest.raises(converter.RunError):
+        settle.parse_figure("replica_vc -1x\n", "replica_vc")

@@ -396,7 +396,7 @@ pump pulls VC up while RSTB is low, by 6 mV at tt and 12 mV at ff for 5 ps with 
 Each bench finds its own settled VC in three steps, all DLL-only runs with the converter's phase
 loads:
 
-1. A replica estimate. The DLL runs 7 ns with the PFD shut at VC = 0.95, 1.05 and 1.15 V, then once
+1. A replica estimate. The DLL runs 9 ns with the PFD shut at VC = 0.95, 1.05 and 1.15 V, then once
    more at a secant estimate, and 4 Td is followed edge by edge from the fifth P0 edge. The points
    take the VC measured over that cycle, because the reset adds a few mV.
 2. A settling run from that estimate with the loop closed. tdc_dllen would wait for VCTRL at its
