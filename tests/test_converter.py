@@ -129,3 +129,23 @@ def test_dense_schedule_starts_on_the_first_edge_13_ns_after_stop():
     assert starts == pytest.approx([6.5, 21.5])
     starts, stops = converter.schedule([2.0, 4.3], 6, parities=[0, 0])
     assert starts == pytest.approx([6.5, 22.5])
+
+
+def test_intervals_convert_gives_each_run_its_reference_and_pairs(monkeypatch):
+    def fake_runs(env, title, name, groups, vc, first_edge, reference_ns=2.0, allow_missing=False):
+        return [[(0.0, 102, 0)] + [(1.0, 102 + round(64 * (t - 2.0)), 0) for t in group] for group in groups]
+
+    monkeypatch.setattr(converter, "split_runs", fake_runs)
+    runs = intervals.convert({}, 1.0, 7)
+    assert sorted(interval for _, pairs in runs for interval, _ in pairs) == sorted(intervals.INTERVALS_NS)
+    for reference, pairs in runs:
+        assert reference == 102
+        assert all(code == 102 + round(64 * (t - 2.0)) for t, code in pairs)
+    assert dict(runs[0][1])[63.42] == 102 + round(64 * 61.42)
+
+
+def test_intervals_convert_refuses_an_overflow(monkeypatch):
+    monkeypatch.setattr(converter, "split_runs",
+                        lambda *args, **kwargs: [[(0.0, 102, 0), (1.0, 4095, 1)] for _ in args[3]])
+    with pytest.raises(converter.RunError):
+        intervals.convert({}, 1.0, 7)
