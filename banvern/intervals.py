@@ -1,8 +1,11 @@
 """Eight intervals across the range against a 2 ns reference, on the whole converter."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from banvern import converter, settle
+from model import agreement, parameters, sim
+from model.transfer import ModelError
 
 REFERENCE_NS = 2.0
 INTERVALS_NS = [3.73, 11.27, 18.94, 26.62, 35.18, 43.85, 52.46, 63.42]
@@ -54,8 +57,15 @@ def convert(env, vc, first_edge):
 def main():
     env = converter.environment()
     vc, first_edge = settle.prepare(env)
+
+    # the model's block simulations at this corner run beside the converter's own runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_params = pool.submit(parameters.measure, env)
+        runs = convert(env, vc, first_edge)
+        params = model_params.result()
+
     errs = []
-    for reference, pairs in convert(env, vc, first_edge):
+    for reference, pairs in runs:
         run_errs = errors(reference, [code for _, code in pairs], [interval for interval, _ in pairs])
         print(f"reference {REFERENCE_NS:.2f} ns code {reference}")
         for (interval, code), err in zip(pairs, run_errs):
@@ -63,10 +73,17 @@ def main():
         errs += run_errs
     print(f"err_max_lsb = {worst(errs):.3f}")
 
+    gaps = agreement.gaps_lsb(params, REFERENCE_NS, runs)
+    model = agreement.model_codes(params, [REFERENCE_NS] + INTERVALS_NS)
+    print(f"model codes (reference first): {' '.join(str(code) for code in model)}")
+    print("model gaps (model - transistors, each against its reference): "
+          + " ".join(f"{gap:+d}" for gap in gaps))
+    print(f"model_gap_lsb = {worst(gaps)}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (converter.RunError, ValueError, OSError) as error:
+    except (converter.RunError, sim.SimError, ModelError, KeyError, ValueError, OSError) as error:
         print(f"intervals: {error}", file=sys.stderr)
         sys.exit(1)
