@@ -24,7 +24,7 @@ VCTRL_STEP_V = 0.01
 EDGE_PS = 50.0
 # The second input edge is measured: at ff the Vernier cells missed the first one after the op.
 INPUT_NS = 0.1
-RUN_NS = 1.9
+RUN_NS = 1.55
 SECOND_EDGE_NS = 1.0
 FOLLOWER_LOOP_OHM = 1e7
 

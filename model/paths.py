@@ -19,7 +19,7 @@ DECISION_STEP_PS = 5
 
 # The phase latches start cleared, so every phase has a clean rising edge in the first cycle.
 EDGE_SEARCH_NS = 0.2
-EDGE_RUN_NS = 1.7
+EDGE_RUN_NS = 1.55
 
 # Each sampler is probed once a cycle, first widely and then around the first guess. The decision
 # lay between -9 ps at ff and +17 ps at ss in the first runs, and at ss the edges moved by
