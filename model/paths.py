@@ -29,7 +29,7 @@ COARSE_PROBES = (-12.0, 12.0, 4)
 FINE_PROBES = (-2.5, 2.5, 3)
 USABLE_FRACTION = 0.005
 LOGIT_PS = 1.0
-EVENT_SPACING_NS = 1.25
+EVENT_SPACING_NS = 2.25
 
 ARM_AFTER_EDGE_PS = 400.0
 ARM_LOW_PS = 50.0
@@ -229,8 +229,10 @@ def path_stops(edges_ps):
 
     The first STOP sits half a slot after the second cycle's P0 edge, so it falls in slot 0 and
     launches on P3. At ff the first cycle's P3 edge was missing in this deck, so the first cycle
-    carries no STOP. Each later STOP comes 1.25 ns on, one slot further round, so the four STOPs launch on P3,
-    P0, P1 and P2.
+    carries no STOP. Each later STOP comes 2.25 ns on, one slot further round, so the four STOPs launch on P3,
+    P0, P1 and P2. At 1.25 ns the next STOP came 130 ps after ARMB at ss, while a sampler's clear was
+    still falling, and launched from the wrong phase; in the converter a STOP comes nanoseconds
+    after ARMB.
     """
     if len(edges_ps) != PHASES or any(b <= a for a, b in zip(edges_ps, edges_ps[1:])):
         raise sim.SimError(f"phase edges out of order: {edges_ps}")

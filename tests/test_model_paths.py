@@ -72,7 +72,7 @@ def test_stops_cycle_through_every_phase_in_mid_slot():
     assert slot == pytest.approx(250.0)
     assert [phase for _, phase in stops] == [3, 0, 1, 2]
     assert stops[0][0] == pytest.approx(1675.0)
-    assert stops[1][0] - stops[0][0] == pytest.approx(1250.0)
+    assert stops[1][0] - stops[0][0] == pytest.approx(2250.0)
 
 
 def test_stops_refuse_edges_out_of_order():
