@@ -126,6 +126,7 @@ def deck(env, title, starts_ns, stops_ns, stop_time_ns, supply="", max_step_ps=2
         "xdut vdda 0 vddd 0 clk start stop rstb " + " ".join(f"code{k}" for k in range(CODE_BITS))
         + " valid ovf miss ready vctrl tdc_top",
         f".ic v(xdut.xdll.vc)={vc}" if vc is not None else "",
+        f".ic v(xdut.vpr)={env['vpr']:.6f}" if vc is not None and "vpr" in env else "",
         ".control",
         "set num_threads=1",
         "save v(valid) v(ovf) " + " ".join(f"v(code{k})" for k in range(CODE_BITS)) + " " + extra_save,

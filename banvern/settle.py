@@ -20,6 +20,7 @@ PAUSE_PHASE_NS = 0.3
 
 # steady probe
 PROBE_NS = 40.0
+PRESET_PROBE_NS = 20.0
 STEADY_PS = 1.0
 STEADY_CYCLES_AT_END = 3
 MARGIN_NS = converter.CLOCK_NS
@@ -382,15 +383,16 @@ PROBE_LOADS = [
 ] + [f"xrl{k} vdda 0 0 rlout{k} vpr tdc_dcell" for k in range(4)]
 
 
-def probe(env, vc):
+def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe"):
     """A DLL-only run as the converter starts, with no START: (line steady, bias steady, logic ready)
-    in seconds."""
+    in seconds, and VPR's settled level in V. With vpr given, VPR starts there."""
     nodes = ["p0", "p1", "p2", "p3", "div", "divq", "vpr"]
     vectors = " ".join(f"v({node})" for node in nodes)
     # a 5 ps step keeps the edge times within about 0.1 ps, against about 2 ps at 20 ps
-    control = "\n".join([f"save {vectors}", f"tran 1p {PROBE_NS}n 0 5p", f"wrdata probe_edges.txt {vectors}"])
-    converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=PROBE_LOADS), "probe")
-    time, columns = lock.read_wrdata(os.path.join(env["folder"], "probe_edges.txt"))
+    control = "\n".join([f"save {vectors}", f"tran 1p {length_ns}n 0 5p", f"wrdata {name}_edges.txt {vectors}"])
+    extra = PROBE_LOADS + ([f".ic v(vpr)={vpr:.6f}"] if vpr is not None else [])
+    converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=extra), name)
+    time, columns = lock.read_wrdata(os.path.join(env["folder"], f"{name}_edges.txt"))
     if len(columns) != len(nodes):
         raise converter.RunError(f"the probe wrote {len(columns)} columns for {len(nodes)} nodes")
     half = env["vdd"] / 2
@@ -398,22 +400,32 @@ def probe(env, vc):
     div = lock.rising_edges(time, columns[4], half)
     divq = (lock.rising_edges(time, columns[5], half), falling_edges(time, columns[5], half))
     first = converter.CLOCK_PHASE_NS
-    cycles = int((PROBE_NS - first) / converter.CLOCK_NS)
-    bias = bias_steady_time(cycle_means(time, columns[6], first, cycles), first)
-    return steady_time(phases), bias, ready_time(div, divq)
+    cycles = int((length_ns - first) / converter.CLOCK_NS)
+    means = cycle_means(time, columns[6], first, cycles)
+    bias = bias_steady_time(means, first)
+    return steady_time(phases), bias, ready_time(div, divq), float(means[-BIAS_FINAL_CYCLES:].mean())
 
 
 def prepare(env):
-    """Settled VC and first START edge of this bench, printed as its figures."""
+    """Settled VC and first START edge of this bench, printed as its figures; VPR's settled level goes
+    into env, where the converter's decks take it."""
     estimate, vc, cycles, error = settled_vc(env)
-    steady, bias, ready = probe(env, vc)
+
+    # VPR, at a sixth of the cells' current, takes about 17 ns at tt to settle from the operating
+    # point, longer than the line. A first probe finds its settled level, and the converter's runs
+    # start VPR there; a second probe measures the steady times with that start.
+    _, slow_bias, _, vpr = probe(env, vc)
+    steady, bias, ready, _ = probe(env, vc, vpr, PRESET_PROBE_NS, "preset_probe")
     edge = first_start_edge(max(steady, bias), ready)
     print(f"replica_vc = {estimate:.5f}")
     print(f"settled_vc = {vc:.5f}")
     print(f"settle_cycles = {cycles}")
     print(f"settle_phase_error_ps = {error:.2f}")
     print(f"steady_ns = {steady * 1e9:.3f}")
+    print(f"vpr_v = {vpr:.5f}")
+    print(f"bias_steady_unset_ns = {slow_bias * 1e9:.3f}")
     print(f"bias_steady_ns = {bias * 1e9:.3f}")
     print(f"logic_ready_ns = {ready * 1e9:.3f}")
     print(f"first_start_ns = {converter.clock_edge_ns(edge):.3f}")
+    env["vpr"] = vpr
     return vc, edge
