@@ -5,14 +5,28 @@ from model import pump, sim
 CLOCK_DELAY_NS = 0
 EDGE_PS = 50
 PERIOD_PS = 1000.0
-STARTS_V = (1.0, 1.08)
 STEPS = 8
-TOLERANCE_PS = 0.2
-# the step-to-step scatter of P4 - P0 at a 10 ps largest step reaches 0.3 ps at ss
+TOLERANCE_PS = 0.5
+# a two-chain P4 - P0 scatters by about 0.3 ps from step to step at a 10 ps largest step
 SCATTER_PS = 1.0
 RUN_NS = 8
 CLOSE_PS = 3
 MAX_STEP_PS = 10
+
+# first guess of VCTRL at lock: the nominal schematic locks at 1.051, 1.021 and 0.988 V at ss,
+# tt and ff, close to a line in the supply
+LOCK_V = 1.021
+LOCK_V_PER_SUPPLY_V = -0.175
+NOMINAL_SUPPLY_V = 1.8
+
+# P4 - P0 per volt of VCTRL near lock, -2800 to -3100 ps/V at the three corners
+LINE_PS_PER_V = -2900
+# the pump's static phase error per volt of VC, 42 ps/V at tt and 46 ps/V at ss
+PUMP_PS_PER_V = 45
+# secant partners and the delay slope come from steps at least this far apart
+SPACING_V = 0.002
+SLOPE_STEP_V = 0.004
+MOVE_V = 0.1
 
 # the clock edge that starts the measured period, at VDD/2 of the source
 MEASURED_EDGE_NS = CLOCK_DELAY_NS + EDGE_PS / 2000 + 1.0
@@ -82,22 +96,59 @@ def chain_block(half, out):
     return lines
 
 
-def deck(env, target_ps, slope_ps_per_v=0.0, starts_v=STARTS_V):
-    """A secant servo on P4 - P0, one short transient a step from the operating point.
+def first_point(vdd):
+    """VCTRL of the first servo step, SLOPE_STEP_V above the expected lock, so that this step
+    usually gives the delay slope as well."""
+    return LOCK_V + LOCK_V_PER_SUPPLY_V * (vdd - NOMINAL_SUPPLY_V) + SLOPE_STEP_V
 
-    The target may move with VCTRL (slope_ps_per_v, from starts_v[0]), as the pump's static
-    phase error does. Each step starts over, because the line's bias takes about a nanosecond to
-    follow a step of VCTRL, while from the operating point the edge of the second clock period is
-    already settled. Steps near the target also follow the third period's edge and take the
-    mean, so the two phases of the divider on P0 count alike.
+
+def step_block(half, both=False):
+    """One step at VCTRL = vnow: a transient from the operating point, the chain of the second
+    clock edge in dnow, and the mean with the third edge's chain once near the target (or always,
+    with both)."""
+    close = "1" if both else f"abs(dnow - target) lt {CLOSE_PS}e-12"
+    return [
+        "  alter vctl dc = vnow",
+        f"  let edge = {MEASURED_EDGE_NS}e-9",
+        "  let tstop = edge + 1.2e-9",
+        "  delete all",
+        "  stop when time = $&tstop",
+        f"  tran 5p {RUN_NS}n 0 {MAX_STEP_PS}p",
+        *chain_block(half, "dnow"),
+        "  if t4 > 0",
+        f"    if {close}",
+        "      let edge = edge + 1e-9",
+        *["  " + line for line in chain_block(half, "dtwo")],
+        "      if t4 < 0",
+        '        echo "line servo: no P0 to P4 edge after $&edge s at VCTRL $&vnow"',
+        "        quit 1",
+        "      end",
+        "      let dnow = (dnow + dtwo) / 2",
+        "    end",
+        "  end",
+    ]
+
+
+def deck(env, target_ps, slope_ps_per_v=0.0, first_v=None):
+    """A servo on P4 - P0, one short transient a step from the operating point.
+
+    The target may move with VCTRL (slope_ps_per_v, from first_v), as the pump's static phase
+    error does. Each step starts over, because the line's bias takes about a nanosecond to follow
+    a step of VCTRL, while from the operating point the edge of the second clock period is already
+    settled. The second step moves by the line's nominal gain, later steps take a secant on
+    1 / (P4 - P0), which is close to linear in VCTRL, through the latest step that lies at least
+    SPACING_V away, or through the latest step on the other side of the target if there is one.
+    If the servo ends with no step that far away, one more step, SLOPE_STEP_V above, gives the
+    delay slope.
     """
     vdd = env["vdd"]
     half = vdd / 2
+    first_v = first_point(vdd) if first_v is None else first_v
     lines = ["* Line servo: VCTRL at which P4 - P0 reaches its lock target", f".param vdd={vdd}"]
     lines += sim.includes(env, ["tdc_line"])
     lines += [
         f"vdda vdda 0 {vdd}",
-        f"vctl vctrl 0 {starts_v[0]}",
+        f"vctl vctrl 0 {first_v}",
         f"vclk csrc 0 pulse(0 {vdd} {CLOCK_DELAY_NS}n {EDGE_PS}p {EDGE_PS}p {500 - EDGE_PS}p 1n)",
         "rclk csrc clk 50",
         "xbuf clk 0 0 vdda vdda ck sky130_fd_sc_hd__buf_4",
@@ -107,79 +158,104 @@ def deck(env, target_ps, slope_ps_per_v=0.0, starts_v=STARTS_V):
     lines += [
         ".control",
         "set num_threads=1",
+        sim.OPERATING_POINT,
         "save " + " ".join(f"v({name})" for name in PHASES),
-        f"let target = {target_ps}e-12",
-        f"let va = {starts_v[0]}",
-        f"let vb = {starts_v[1]}",
-        "let ga = 0",
-        "let gb = 0",
+        f"let vstep = vector({STEPS})",
+        f"let hstep = vector({STEPS})",
+        "let target = 0",
         "let gnow = 0",
         "let dnow = 0",
         "let dtwo = 0",
-        f"let vnow = {starts_v[0]}",
+        f"let vnow = {first_v}",
+        "let vlast = 0",
+        "let vnext = 0",
         "let edge = 0",
         "let tstop = 0",
+        "let partner = -1",
+        "let j = 0",
         "let k = 0",
         "let retry = 0",
         "let done = 0",
         f"while k < {STEPS}",
-        "  alter vctl dc = vnow",
-        f"  let target = {target_ps}e-12 + {slope_ps_per_v}e-12 * (vnow - {starts_v[0]})",
-        f"  let edge = {MEASURED_EDGE_NS}e-9",
-        "  let tstop = edge + 1.2e-9",
-        "  delete all",
-        "  stop when time = $&tstop",
-        f"  tran 5p {RUN_NS}n 0 {MAX_STEP_PS}p",
-        *chain_block(half, "dnow"),
-        # A start point at which the line misses a clock edge moves both start points up by 0.1 V.
+        f"  let target = {target_ps}e-12 + {slope_ps_per_v}e-12 * (vnow - {first_v})",
+        *step_block(half),
+        # A first point at which the line misses a clock edge moves up by 0.1 V.
         "  if t4 < 0",
-        "    if k < 2 and retry < 2",
-        "      let va = va + 0.1",
-        "      let vb = vb + 0.1",
-        "      let vnow = va",
+        "    if k = 0 and retry < 2",
+        "      let vnow = vnow + 0.1",
         "      let retry = retry + 1",
-        "      let k = 0",
         "      continue",
         "    end",
         '    echo "line servo: no P0 to P4 edge after $&edge s at VCTRL $&vnow"',
         "    quit 1",
         "  end",
-        f"  if abs(dnow - target) lt {CLOSE_PS}e-12",
-        "    let edge = edge + 1e-9",
-        *chain_block(half, "dtwo"),
-        "    if t4 < 0",
-        '      echo "line servo: no P0 to P4 edge after $&edge s at VCTRL $&vnow"',
-        "      quit 1",
-        "    end",
-        "    let dnow = (dnow + dtwo) / 2",
-        "  end",
         "  let gnow = dnow - target",
         "  let tnow_ps = target * 1e12",
         '  echo "servo_step $&vnow $&dnow $&tnow_ps"',
-        "  if k = 0",
-        "    let ga = gnow",
-        "    let vnow = vb",
-        "  else",
-        "    if k = 1",
-        "      let gb = gnow",
-        "    else",
-        "      let va = vb",
-        "      let ga = gb",
-        "      let vb = vnow",
-        "      let gb = gnow",
-        "    end",
-        f"    if abs(gnow) lt {TOLERANCE_PS}e-12",
-        "      let done = 1",
+        "  let vlast = vnow",
+        f"  if abs(gnow) lt {TOLERANCE_PS}e-12",
+        "    let done = 1",
+        "    break",
+        "  end",
+        "  let vstep[k] = vnow",
+        "  let hstep[k] = 1 / dnow - 1 / target",
+        # secant partner: the latest earlier step on the other side of the target, else the
+        # latest at least SPACING_V away
+        "  let partner = -1",
+        "  let j = k - 1",
+        "  while j ge 0",
+        "    if hstep[j] * hstep[k] lt 0",
+        "      let partner = j",
         "      break",
         "    end",
-        "    let vnow = vb - gb * (vb - va) / (gb - ga)",
+        "    let j = j - 1",
         "  end",
+        "  let j = k - 1",
+        "  while j ge 0 and partner lt 0",
+        f"    if abs(vstep[j] - vnow) ge {SPACING_V}",
+        "      let partner = j",
+        "    end",
+        "    let j = j - 1",
+        "  end",
+        f"  let vnext = vnow - gnow / ({LINE_PS_PER_V}e-12)",
+        "  if partner ge 0",
+        # 1 / (P4 - P0) rises with VCTRL; a secant that says otherwise is noise, and the nominal
+        # gain is kept
+        "    if (hstep[k] - hstep[partner]) / (vnow - vstep[partner]) gt 0",
+        "      let vnext = vnow - hstep[k] * (vnow - vstep[partner]) / (hstep[k] - hstep[partner])",
+        "    end",
+        "  end",
+        f"  if vnext - vnow gt {MOVE_V}",
+        f"    let vnext = vnow + {MOVE_V}",
+        "  end",
+        f"  if vnow - vnext gt {MOVE_V}",
+        f"    let vnext = vnow - {MOVE_V}",
+        "  end",
+        "  let vnow = vnext",
         "  let k = k + 1",
         "end",
         # At the last step the servo stops within the integration's own scatter of the target.
         f"if done = 0 and abs(gnow) gt {SCATTER_PS}e-12",
         '  echo "line servo: not within the tolerance after the last step"',
         "  quit 1",
+        "end",
+        "let far = 0",
+        "let j = 0",
+        "while j < k",
+        f"  if abs(vstep[j] - vlast) ge {SPACING_V}",
+        "    let far = 1",
+        "  end",
+        "  let j = j + 1",
+        "end",
+        "if far = 0",
+        f"  let vnow = vlast + {SLOPE_STEP_V}",
+        "  let target = 0",
+        *step_block(half),
+        "  if t4 < 0",
+        '    echo "line servo: no P0 to P4 edge after $&edge s at VCTRL $&vnow"',
+        "    quit 1",
+        "  end",
+        '  echo "slope_step $&vnow $&dnow"',
         "end",
         ".endc",
         ".end",
@@ -199,19 +275,27 @@ def servo_steps(log_text):
                 steps.append((float(fields[1]), float(fields[2]) * 1e12, float(fields[3])))
             except ValueError:
                 raise sim.SimError(f"garbled servo line: {line.strip()}") from None
-    if len(steps) < 2:
-        raise sim.SimError("the line servo logged fewer than two steps")
+    if not steps:
+        raise sim.SimError("the line servo logged no step")
     return steps
 
 
-def slope_near_lock(steps, spacing_v=0.002):
-    """Mean cell delay change per volt (ps/V) between the last step and the latest step before it
-    that lies at least spacing_v away, so a converged secant's tiny last move does not set it."""
-    v_last, d_last = steps[-1][:2]
-    for v, d, *_ in reversed(steps[:-1]):
-        if abs(v - v_last) >= spacing_v:
-            return (d_last - d) / (v_last - v) / 4
-    raise sim.SimError("no two servo steps far enough apart for a delay slope")
+def delay_slope(chain_list, vctrl_v, spacing_v=SPACING_V):
+    """Mean cell delay change per volt (ps/V) between a chain at the final VCTRL and the latest
+    chain at least spacing_v away that followed a clock edge of the same divider phase.
+
+    Chains of the two divider phases differ by up to 3 ps at ff, as much as a few mV of VCTRL
+    moves P4 - P0, so only chains of one phase are compared.
+    """
+    finals = [chain for chain in chain_list if chain[1] == vctrl_v]
+    for edge, v, times in reversed(chain_list):
+        if abs(v - vctrl_v) < spacing_v:
+            continue
+        for final_edge, _, final_times in finals:
+            if round((edge - final_edge) / 1e-9) % 2 == 0:
+                change = (times[4] - times[0]) - (final_times[4] - final_times[0])
+                return change * 1e12 / (v - vctrl_v) / 4
+    raise sim.SimError("no two chains far enough apart for a delay slope")
 
 
 def chains(log_text):
@@ -241,33 +325,37 @@ def phases(chain_list):
     return [sum((times[k] - edge) * 1e12 for edge, _, times in chain_list) / 2 for k in range(5)]
 
 
-def servo(env, target_ps, slope_ps_per_v=0.0):
-    log = sim.run_deck(env, deck(env, target_ps, slope_ps_per_v), "line")
+def final_chains(chain_list, vctrl_v):
+    """The last two chains followed at the servo's final VCTRL."""
+    return [chain for chain in chain_list if chain[1] == vctrl_v][-2:]
+
+
+def servo(env, target_ps, slope_ps_per_v, first_v):
+    log = sim.run_deck(env, deck(env, target_ps, slope_ps_per_v, first_v), "line")
     steps = servo_steps(log)
-    if len(steps) < 3:
-        raise sim.SimError("the line servo stopped before its secant steps")
-    times = phases(chains(log)[-2:])
+    chain_list = chains(log)
+    times = phases(final_chains(chain_list, steps[-1][0]))
     if abs(times[4] - times[0] - steps[-1][2]) > SCATTER_PS:
         raise sim.SimError(f"line: P4 - P0 = {times[4] - times[0]:.3f} ps against {steps[-1][2]:.3f} ps")
-    return steps, times
+    return steps, chain_list, times
 
 
 def measure(env, static_phase_error_ps=None):
     """VCTRL at lock, the phase edges P0..P4 (ps from the clock edge at its source) and the line
     cell's delay change per volt of VCTRL.
 
-    Without a static phase error given, the pump's error is taken at the servo's two start
-    points, and the servo's target follows the line through them: the error moves by about
-    45 ps/V of VC at tt, too much to take it at a guessed VCTRL.
+    Without a static phase error given, the pump's error is taken at the servo's first point, and
+    the servo's target follows it at the pump's nominal 45 ps/V. Lock lies within about 10 mV of
+    that point, so a 10% error in that slope moves the target by less than 0.05 ps.
     """
+    first_v = first_point(env["vdd"])
     if static_phase_error_ps is None:
-        low, high = (pump.static_phase_error(env, v) for v in STARTS_V)
-        target_ps, slope = PERIOD_PS + low, (high - low) / (STARTS_V[1] - STARTS_V[0])
+        static_phase_error_ps, slope = pump.static_phase_error(env, first_v), PUMP_PS_PER_V
     else:
-        target_ps, slope = PERIOD_PS + static_phase_error_ps, 0.0
-    steps, times = servo(env, target_ps, slope)
+        slope = 0.0
+    steps, chain_list, times = servo(env, PERIOD_PS + static_phase_error_ps, slope, first_v)
     return {
         "vctrl_v": steps[-1][0],
         "phase_ps": times,
-        "dtd_dv_ps_per_v": slope_near_lock(steps),
+        "dtd_dv_ps_per_v": delay_slope(chain_list, steps[-1][0]),
     }

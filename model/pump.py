@@ -58,6 +58,7 @@ def deck(env, vctrl_v):
         "cwv vctrl 0 100f",
         ".control",
         "set num_threads=1",
+        sim.OPERATING_POINT,
         *edges.WRDATA_SETTINGS,
         "save i(vvc) v(nbias)",
         f"tran 5p {stop_ns}n 0 {MAX_STEP_PS}p",

@@ -8,6 +8,11 @@ from banvern import converter
 ROOT = converter.ROOT
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
+# The plain Newton operating point of the line and Vernier decks at tt took up to 150 iterations.
+# At ngspice's default limit of 100 it fell back to gmin stepping, which took four times as long,
+# so the block decks raise the limit. At ss it fails either way and costs the extra iterations.
+OPERATING_POINT = "option itl1=200"
+
 
 class SimError(RuntimeError):
     """A block simulation that did not run, or gave no usable figure."""
@@ -49,15 +54,29 @@ def header_without_klu(env):
     return path
 
 
+def control_errors(log_text):
+    """ngspice's error lines in a log, except the failed measures that the decks poll for.
+
+    A control line that ngspice cannot evaluate is reported and skipped, and the run goes on.
+    """
+    return [line.strip() for line in log_text.splitlines()
+            if line.startswith("Error:") and not line.startswith("Error: measure")]
+
+
 def run_decks(env, jobs):
     """Run (text, name) decks side by side; returns their logs. Any failed run raises SimError.
 
     Runs go through the converter's run slots, so the model's CPU time is logged with the others.
     """
     try:
-        return converter.run_many(env, jobs, allow_missing=True)
+        logs = converter.run_many(env, jobs, allow_missing=True)
     except converter.RunError as error:
         raise SimError(str(error)) from None
+    for (_, name), log in zip(jobs, logs):
+        errors = control_errors(log)
+        if errors:
+            raise SimError(f"{name}: {errors[0]}")
+    return logs
 
 
 def run_deck(env, text, name):

@@ -42,6 +42,7 @@ def deck(env, vctrl_v):
         "xv vdda 0 rstb vctrl startf stopf a0 a1 a2 a3 la0 la1 lb0 lb1 cy vdone armb tdc_vernier",
         ".control",
         "set num_threads=1",
+        sim.OPERATING_POINT,
         *edges.WRDATA_SETTINGS,
         f"save {nodes} v(vdone)",
         f"tran 5p {RUN_NS}n 0 {MAX_STEP_PS}p",

@@ -2,10 +2,19 @@ import os
 
 import pytest
 
-from model import arbiter, edges, line, vernier
+from model import arbiter, edges, line, sim, vernier
 from model.sim import SimError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# logs
+
+def test_control_errors_skip_polled_measures():
+    log = ("Error: measure  t3  when(WHEN) : out of interval\nchain 1 2\n"
+           "Error: no function as sgn with that arity.\n")
+    assert sim.control_errors(log) == ["Error: no function as sgn with that arity."]
+    assert sim.control_errors("Error: measure  t4  when(WHEN) : out of interval\n") == []
 
 
 # edges
@@ -135,13 +144,34 @@ def test_arbiter_events_parse_and_garbled_lines_fail():
 
 # line
 
-def test_slope_near_lock_skips_a_tiny_last_move():
-    steps = [(1.0, 1065.0, 995.0), (1.08, 845.0, 995.0), (1.025, 985.0, 995.0),
-             (1.0222, 995.4, 995.0), (1.0223, 995.1, 995.0)]
-    # from (1.025, 985) to (1.0223, 995.1), over four cells
-    assert line.slope_near_lock(steps) == pytest.approx((995.1 - 985.0) / (1.0223 - 1.025) / 4)
+def chain(edge_ns, vctrl, p0_ps, span_ps):
+    edge = edge_ns * 1e-9
+    times = [edge + (p0_ps + span_ps * k / 4) * 1e-12 for k in range(5)]
+    return (edge, vctrl, times)
+
+
+def test_delay_slope_compares_chains_of_one_divider_phase():
+    # the final VCTRL's two chains differ by 2 ps; the far chain shares the first one's phase
+    chains = [chain(1.025, 1.024, 500, 988.0), chain(1.025, 1.0205, 500, 998.0),
+              chain(1.025, 1.02, 500, 1000.0), chain(2.025, 1.02, 500, 1002.0)]
+    assert line.delay_slope(chains, 1.02) == pytest.approx((988.0 - 1000.0) / 0.004 / 4)
+    # a far chain a clock edge later pairs with the final's other phase
+    later = [chain(2.025, 1.024, 500, 990.0)] + chains[2:]
+    assert line.delay_slope(later, 1.02) == pytest.approx((990.0 - 1002.0) / 0.004 / 4)
     with pytest.raises(SimError):
-        line.slope_near_lock([(1.0, 1000.0, 1000.0), (1.0001, 999.0, 1000.0)])
+        line.delay_slope(chains[1:], 1.02)
+
+
+def test_final_chains_are_the_last_two_at_the_final_vctrl():
+    chains = [chain(1.025, 1.02, 500, 999.0), chain(1.025, 1.021, 500, 998.0),
+              chain(2.025, 1.021, 500, 997.0), chain(1.025, 1.025, 500, 985.0)]
+    assert line.final_chains(chains, 1.021) == chains[1:3]
+
+
+def test_first_point_lies_above_the_lock_expected_at_the_supply():
+    assert line.first_point(1.8) == pytest.approx(1.025)
+    assert line.first_point(1.62) == pytest.approx(1.0565)
+    assert line.first_point(1.98) == pytest.approx(0.9935)
 
 
 def test_phases_average_two_chains_from_their_clock_edges():
@@ -161,7 +191,8 @@ def test_servo_log_lines_parse_and_garbled_lines_fail():
     assert line.chains(log) == [(1e-9, 1.0, [1.0, 2.0, 3.0, 4.0, 5.0])]
     with pytest.raises(SimError):
         line.servo_steps("servo_step 1.0 1e-9\nservo_step 1.1 1e-9 995\n")
+    assert line.servo_steps("servo_step 1.0 1e-9 995\n") == [(1.0, pytest.approx(1000.0), 995.0)]
     with pytest.raises(SimError):
-        line.servo_steps("servo_step 1.0 1e-9 995\n")
+        line.servo_steps("chain 1E-09 1.0 1 2 3 4 5\n")
     with pytest.raises(SimError):
         line.chains("chain 1E-09 1.0 1 2 3 4\n")

@@ -21,6 +21,18 @@ that corner (`python3 -m model`, bench `model`). Nothing is carried over from an
 Each cell, arbiter and sampler is its own instance, so a mismatch sample draws each one apart, as
 in the converter. The parameters of a run are written to params.json in its run folder.
 
+The line's VCTRL comes from a servo on P4 - P0 in one ngspice run. Each step is a transient from
+the operating point that follows the chain of the second clock edge, and near the target the
+third edge's chain as well, so that both phases of the divider on P0 count. The first step lies
+4 mV above the lock expected at the corner's supply, the second moves by the line's nominal
+-2900 ps/V, and later steps take a secant on 1 / (P4 - P0). The servo stops within 0.5 ps of its
+target, one period plus the static phase error. We take that error from one pump run at the first
+step's VCTRL and let it follow VCTRL at 45 ps/V. The delay slope compares two chains of the same
+divider phase at least 2 mV apart, because the two phases differ by up to 3 ps at ff.
+
+Each arbiter's search tries coincident edges first, then a 1.25 ps step towards its flip point,
+and then halves the bracket down to 0.3125 ps.
+
 ## Transfer function
 
 Times run from START's clock edge at its source. Phase edge k is phase k mod 4 of clock cycle
