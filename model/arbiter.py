@@ -1,15 +1,11 @@
-"""Offsets of the four stage arbiters, each found by a search on its own FAST edge."""
+"""Offsets of the four stage arbiters, each found by bisection on its own FAST edge."""
 
 from model import sim
 
 ARBITERS = 4
 WINDOW_PS = 10
-# The first run tries coincident edges and the second a step of COARSE_PS towards the flip
-# point, which brackets the offsets of most samples. Halving then stops at RESOLUTION_PS, which
-# leaves the flip point within 0.16 ps.
-COARSE_PS = 1.25
-RESOLUTION_PS = 0.3125
-RUNS = 8
+# six halvings of the 20 ps window leave the flip point within 0.16 ps
+ITERATIONS = 6
 MAX_STEP_PS = 10
 
 # one run: RSTB arms, a lap in which SLOW wins by 250 ps, then the lap under test
@@ -52,7 +48,7 @@ def pulse_args(name, lap2_ps):
 def deck(env):
     vdd = env["vdd"]
     half = vdd / 2
-    lines = ["* Arbiters: offset of each, search on the FAST edge of the lap under test", f".param vdd={vdd}"]
+    lines = ["* Arbiters: offset of each, bisection on the FAST edge of the lap under test", f".param vdd={vdd}"]
     lines += sim.includes(env)
     lines += [f"vdda vdda 0 {vdd}", f"vrst rsrc 0 pwl(0 0 {ARM_NS}n 0 {ARM_NS + 0.02}n {vdd})",
               "rrst rsrc rstb 50"]
@@ -85,7 +81,6 @@ def deck(env):
         "while j < 4",
         f"  let lo[j] = {-WINDOW_PS}e-12",
         f"  let hi[j] = {WINDOW_PS}e-12",
-        "  let x[j] = 0",
         "  let j = j + 1",
         "end",
         "let ts = -1",
@@ -94,12 +89,12 @@ def deck(env):
         "let xa = 0",
         "let second = 0",
         "let n = 0",
-        "let wide = 1",
-        f"while n < {RUNS} and wide > 0",
+        f"while n < {ITERATIONS}",
     ]
     for j in range(1, ARBITERS + 1):
         first_ps = LAP1_NS * 1000 + 250
         lines += [
+            f"  let x[{j - 1}] = (lo[{j - 1}] + hi[{j - 1}]) / 2",
             f"  let second = {LAP2_NS}e-9 + x[{j - 1}] - {first_ps}e-12",
             f"  alter @vf{j}[pulse] = [ {vdd} 0 {first_ps}e-12 {EDGE_PS}e-12 {EDGE_PS}e-12 "
             f"{PULSE_PS - EDGE_PS}e-12 $&second ]",
@@ -131,24 +126,7 @@ def deck(env):
             f"    let hi[{j - 1}] = x[{j - 1}]",
             "  end",
         ]
-    lines += ["  let wide = 0", "  let j = 0", "  while j < 4", "    let x[j] = (lo[j] + hi[j]) / 2",
-              "    if n = 0",
-              f"      let x[j] = {-COARSE_PS}e-12",
-              "      if lo[j] + hi[j] > 0",
-              f"        let x[j] = {COARSE_PS}e-12",
-              "      end",
-              "    end",
-              f"    if hi[j] - lo[j] > {RESOLUTION_PS + 0.001}e-12",
-              "      let wide = 1",
-              "    end",
-              "    let j = j + 1",
-              "  end",
-              "  let n = n + 1", "end",
-              "if wide > 0",
-              '  echo "arbiters: an offset is not resolved after the last run"',
-              "  quit 1",
-              "end",
-              ".endc", ".end"]
+    lines += ["  let n = n + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -30,8 +30,9 @@ target, one period plus the static phase error. We take that error from one pump
 step's VCTRL and let it follow VCTRL at 45 ps/V. The delay slope compares two chains of the same
 divider phase at least 2 mV apart, because the two phases differ by up to 3 ps at ff.
 
-Each arbiter's search tries coincident edges first, then a 1.25 ps step towards its flip point,
-and then halves the bracket down to 0.3125 ps.
+Each arbiter's offset comes from six halvings of a 20 ps window on its FAST edge, which leaves it
+within 0.16 ps. A first step shorter than the window did not pay, because the offsets of the
+mismatch samples at ss reached 5 ps.
 
 ## Transfer function
 
