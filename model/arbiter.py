@@ -4,7 +4,8 @@ from model import sim
 
 ARBITERS = 4
 WINDOW_PS = 10
-ITERATIONS = 7
+# six halvings of the 20 ps window leave the flip point within 0.16 ps
+ITERATIONS = 6
 MAX_STEP_PS = 10
 
 # one run: RSTB arms, a lap in which SLOW wins by 250 ps, then the lap under test
@@ -71,6 +72,7 @@ def deck(env):
     lines += [
         ".control",
         "set num_threads=1",
+        sim.OPERATING_POINT,
         f"save {saved}",
         "let lo = vector(4)",
         "let hi = vector(4)",
