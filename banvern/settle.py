@@ -383,13 +383,13 @@ PROBE_LOADS = [
 ] + [f"xrl{k} vdda 0 0 rlout{k} vpr tdc_dcell" for k in range(4)]
 
 
-def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe"):
+def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe", step_ps=5):
     """A DLL-only run as the converter starts, with no START: (line steady, bias steady, logic ready)
     in seconds, and VPR's settled level in V. With vpr given, VPR starts there."""
     nodes = ["p0", "p1", "p2", "p3", "div", "divq", "vpr"]
     vectors = " ".join(f"v({node})" for node in nodes)
     # a 5 ps step keeps the edge times within about 0.1 ps, against about 2 ps at 20 ps
-    control = "\n".join([f"save {vectors}", f"tran 1p {length_ns}n 0 5p", f"wrdata {name}_edges.txt {vectors}"])
+    control = "\n".join([f"save {vectors}", f"tran 1p {length_ns}n 0 {step_ps}p", f"wrdata {name}_edges.txt {vectors}"])
     extra = PROBE_LOADS + ([f".ic v(vpr)={vpr:.6f}"] if vpr is not None else [])
     converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=extra), name)
     time, columns = lock.read_wrdata(os.path.join(env["folder"], f"{name}_edges.txt"))
@@ -403,7 +403,9 @@ def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe"):
     cycles = int((length_ns - first) / converter.CLOCK_NS)
     means = cycle_means(time, columns[6], first, cycles)
     bias = bias_steady_time(means, first)
-    return steady_time(phases), bias, ready_time(div, divq), float(means[-BIAS_FINAL_CYCLES:].mean())
+    # edges at a 20 ps step scatter by about 2 ps, too much to judge the line's steady time
+    steady = steady_time(phases) if step_ps <= 5 else float("nan")
+    return steady, bias, ready_time(div, divq), float(means[-BIAS_FINAL_CYCLES:].mean())
 
 
 def prepare(env):
@@ -413,8 +415,9 @@ def prepare(env):
 
     # VPR, at a sixth of the cells' current, takes about 17 ns at tt to settle from the operating
     # point, longer than the line. A first probe finds its settled level, and the converter's runs
-    # start VPR there; a second probe measures the steady times with that start.
-    _, slow_bias, _, vpr = probe(env, vc)
+    # start VPR there; a second probe measures the steady times with that start. The first needs
+    # only VPR's level, so it runs at the converter's own 20 ps step.
+    _, slow_bias, _, vpr = probe(env, vc, step_ps=20)
     steady, bias, ready, _ = probe(env, vc, vpr, PRESET_PROBE_NS, "preset_probe")
     edge = first_start_edge(max(steady, bias), ready)
     print(f"replica_vc = {estimate:.5f}")
