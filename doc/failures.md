@@ -321,3 +321,45 @@ error moved by four codes. At ss the Vernier's codes jump by four at a lap bound
 jump, so a shift of a few picoseconds in the fine stage flips it. Not mended yet: the jump itself
 is the fault (tres-corners in signoff/pending), and a reference interval away from a lap boundary
 would only hide it.
+
+## The model's INL was the histogram's own random walk
+
+The first code density drew 2^20 intervals uniformly over the range. An ideal converter then read
+0.22 LSB of DNL and 2.2 LSB of INL, because each code's count scatters by one over the square root
+of its 256 hits and the INL sums that scatter over 4,000 codes. The intervals are now drawn one
+inside each of 2^20 equal steps of the range, so a code's count is off by one interval at most,
+and the ideal converter reads 0.004 LSB of both (tests/test_model.py).
+
+## Block runs at a 20 ps step put a starved cell about 4 ps early
+
+The model's first path and line runs used the converter's 20 ps largest step. In a block run only
+one cell switches at a time, so the step grows to its limit along the starved ramp, and a line
+cell's delay read about 4 ps early (2 ps at 10 ps, within 0.3 ps of a 2 ps step at 5 ps). The
+model's path runs now use 5 ps and its line servo and Vernier run 10 ps. The converter's own runs
+keep 20 ps, but with the line switching every few tens of picoseconds they average about 5 ps a
+step (205 points a simulated ns at tt). Bench select still runs at 20 ps, and that may be why it
+read the common offset u as -2 ps at tt where the model reads about +28 ps.
+
+## Path STOPs 1.25 ns apart launched from the wrong phase at ss
+
+In one ss mismatch sample the model's path run gave no STOP_F for its second STOP. On the saved
+nodes, ARMB rose 130 ps before that STOP while sampler 3's output was still falling from its
+clear, s3 glitched high, and selector flop 2 fired, a slot early. Its launch cell had not re-armed
+yet, so nothing came out. In the converter a STOP comes nanoseconds after ARMB, so this was the
+bench's spacing. The STOPs are now 2.25 ns apart.
+
+## An early first START moved two codes
+
+With the first START on the first clock edge after the line was steady (7.5 ns at tt), the demo
+read 638 against 637 and one interval moved by a code. On the saved nodes of that conversion, the
+short reset raises VCTRL by about 4 mV and VPR, the replica and launch cells' low-current bias,
+follows it with a time constant of about 8 ns. At 7.5 ns VPR was still 2.4 mV off, which moved
+START_F by +2.9 ps and STOP_F by -1.6 ps. The converter's runs now start VPR at the level that a
+first probe settles to, a second probe measures when the line and VPR are steady from there
+(9.5 ns at tt), and the first START comes one clock later (10.5 ns, code 637 again).
+
+## Short runs cost more than they saved in the transfer
+
+Splitting the transfer into runs of at most 100 ns gave 11 runs, each with its own reference and
+first-START wait, 947 simulated ns against 820 before. The earlier first START (10.5 ns rather
+than 17.5 ns) lets four sweep points share a run, so the sweep takes 8 runs.
