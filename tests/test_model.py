@@ -147,3 +147,21 @@ def test_agreement_takes_each_run_against_its_own_reference():
     assert agreement.gaps_lsb(params, 2.0, runs) == [0, -2]
     with pytest.raises(ValueError):
         agreement.gaps_lsb(params, 2.0, [])
+
+
+def test_summary_gives_nominal_and_sample_spreads():
+    from model import summary
+    corners = summary.collect("tests/cases/model/spec/model")
+    assert corners["tt_1v80_27C"]["nominal"]["base"] == 20.0
+    text = summary.table(corners)
+    assert "| tt_1v80_27C | nominal | 1.50 | 1.20 | 0.80 | 15.30 | +20.0 | +0.5 |" in text
+    # samples in either order give the same range and sigma
+    assert "| tt_1v80_27C | 2 samples | 0.90 to 3.10 | 0.70 to 2.50 | 0.60 to 1.00 | 14.60 to 16.00 | +20.0, sigma 14.1 | +0.0, sigma 2.8 |" in text
+
+
+def test_summary_fails_on_a_missing_term():
+    from model import summary
+    with pytest.raises(ValueError):
+        summary.collect("tests/cases/model_garbled/spec/model")
+    with pytest.raises(ValueError):
+        summary.collect("tests/cases/no_such_folder")
