@@ -221,8 +221,10 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - Every f = 16 code 9 ps wide at ss
      - u within 3 ps at every corner, each phase path within 1.5 ps sigma, replica cells matched
        as the Vernier's. Planned with the matched fine stage.
-     - Bench ``model`` prints u and the phase-path term of the widest code in every sample; bench
-       ``select`` with 10 samples at ss and ff is planned.
+     - Bench ``model`` prints u and the phase-path term of the widest code in every sample. Its
+       nominal runs read u at about +28, +53 and +24 ps at tt, ss and ff, far from bench select's
+       figures, which run at a 20 ps step. At ss that offset is the 60 ps seen in the transfer's
+       fine sweep. Bench ``select`` with 10 samples at ss and ff is planned.
    * - M3
      - The line cells spread as the Vernier cells do, and the static phase error is 10.1 ps at
        ff. Both move slot boundaries.
