@@ -128,7 +128,10 @@ transfer bench grew by its sweep through every fine code of one slot. The conver
 ## Use
 
 `make demo` converts one 10.37 ns interval through the whole converter at the typical corner and
-prints the code. `make crossings` runs the short block benches (cell, vcell, bias, follower, pump,
+prints the code. Bench model (`signoff sim signoff/banvern.toml model --corner CORNER`, with
+`--samples 10` for mismatch) runs the model of errors and noise (doc/model.md) at one corner, and
+`python3 -m model.summary build/signoff/banvern` tabulates its figures and the widest code's terms
+after a signoff run. `make crossings` runs the short block benches (cell, vcell, bias, follower, pump,
 arbiter, lock) at the crossings of the supply and temperature box that the three corners leave out, with the configuration in crossings/, and is
 not part of CI; doc/crossings.md records its results. `make layout` draws the Vernier core into
 build/layout/. `make test` is what CI runs: it builds the logic and the core's layout from source,
