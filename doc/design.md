@@ -405,16 +405,23 @@ loads:
    The run pauses every cycle, and stops once the mean phase error (P4 against P0) of the last 16
    cycles is within 0.25 ps of that of the 16 before. At tt the loop settles into a limit cycle of
    eight cycles, so shorter windows never agree. The settled VC is the mean over the last 16 cycles.
-3. A probe, 10 ns of the whole converter from the settled VC with no START. The line is steady from
-   the first cycle after which every phase edge stays within 1 ps of its place at the end of the
-   probe (held to a cycle of the same DIV parity, since the divider and the retimer load P0 and P2
-   differently on alternate cycles). The logic can take a START once its DIVQ count copy is right,
-   from the first DIVQ rise after a DIVQ fall. READY waits 128 DIV cycles for a power-up lock and
-   gates nothing in the logic, so it is not waited for. The first START goes on the first clock
-   edge at least one cycle after the later of the two.
+3. Two probes, DLL-only runs from the settled VC with the converter's loads on VCTRL (the replica
+   and launch bias with its four cells, and the Vernier's two biases) and no START. VPR, the
+   replica and launch cells' bias at a sixth of the cells' current, follows the few mV that the
+   reset adds to VCTRL with a time constant of about 8 ns and is the last node to settle (16.5 ns
+   at tt). The first probe, 40 ns at the converter's 20 ps step, finds VPR's settled level, and
+   every converter run starts VPR there with an `.ic`. The second, 20 ns at a 5 ps step, starts
+   VPR there too and measures when the line and VPR are steady. The line is steady from the first
+   cycle after which every phase edge stays within 1 ps of its place at the end of the probe (held
+   to a cycle of the same DIV parity, since the divider and the retimer load P0 and P2 differently
+   on alternate cycles), and VPR once every cycle's mean stays within 0.5 mV of its final level.
+   The logic can take a START once its DIVQ count copy is right, from the first DIVQ rise after a
+   DIVQ fall. READY waits 128 DIV cycles for a power-up lock and gates nothing in the logic, so it
+   is not waited for. The first START goes on the first clock edge at least one cycle after the
+   latest of the three (10.5 ns at tt, against 17.5 ns without the VPR start).
 
 Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
-steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
+steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
 dead time allows: the next START takes the first clock edge 13 ns after STOP, which bench deadtime
 checks at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
 runs of up to about 100 ns, each opened by its own 2 ns reference. The converter, at about 1,440
@@ -442,3 +449,11 @@ The converter benches beyond the intervals and the transfer sweep:
 | stops | a 10.37 ns interval converted clean, then again between a stray STOP 24 ns before START and a second STOP 3.25 ns after the first (tt) |
 | divedge | STOP stepped by 10 ps through the 200 ps around the DIV edge, in cycles of both DIV phases |
 | deadtime | a conversion, then START on ever earlier clock edges after its STOP |
+
+## Model of errors and noise
+
+The model (doc/model.md) predicts the code of any interval from the block figures that its own
+short runs measure at the corner and mismatch sample: the phase edges at lock, the samplers'
+decision points, the selector and replica paths, each Vernier stage's gain lap by lap, the
+arbiters' offsets, and each cell's jitter from .noise. Bench model gives DNL, INL and precision from
+it, and bench intervals compares its codes with the transistors'.
