@@ -154,6 +154,26 @@ raised when f never reached 15. The print now leaves the figure out in that case
 row comes from the figures it printed before the error and from its decision record. Samples 7 and
 8 were stopped while running, and 9 and 10 never started.
 
+## The model's samples
+
+Bench model draws its own blocks once for each sample and turns them into DNL, INL and the widest
+code (doc/model.md). Ten samples at tt, from a single run of bench model before the CI run (on
+commit 3b5ed7a, with the path STOPs still 1.25 ns apart), gave:
+
+| Figure (model, tt, 10 samples) | Lowest | Highest | Sigma |
+|---|---|---|---|
+| T_RES (mean gain of the 16 stages) | 10.69 ps | 19.87 ps | 3.4 ps |
+| Worst DNL | 1.00 LSB | 8.34 LSB | 2.75 LSB |
+| Worst INL | 1.20 LSB | 5.12 LSB | 1.24 LSB |
+| Widest code | 19.9 ps | 145.9 ps | 45.9 ps |
+| Precision at 60 ns | 0.66 LSB | 2.40 LSB | 0.60 LSB |
+
+Seven of the ten samples have T_RES below 15.8 ps, so their f = 16 codes are 40 to 90 ps too
+wide, and the three above 16.67 ps miss codes (a DNL of -1). The widest boundary code's terms
+spread by 4.0 ps sigma for the fine threshold, 5.3 ps for the slots, 3.4 ps for the phase paths
+and 8.7 ps for u, against 2.6, 2 and 1.5 ps in the budget of the widest code. One ss sample of the
+model's Vernier run gained -2.8 ps at stage 1 in laps 3 and 4, so the fast edge lost ground there.
+
 ## Budgets
 
 | Figure | Budget | ss 1.62 V -20 C | ff 1.98 V 85 C |
@@ -163,3 +183,4 @@ row comes from the figures it printed before the error and from its decision rec
 | Vernier cell pulse | 350 to 650 ps | 657 ps in 1 of 10, missed | met |
 | Stage 15 threshold, sigma | none set | not run | 32 ps over 5 of 6 finished samples, one never reaching 15 |
 | Selector and replica paths, worst error | 8 ps | 27 to 67 ps, missed; a second STOP_F edge in 2 of 9 samples | 16 to 42 ps, missed |
+| Widest code, model, worst of 10 samples | 31.25 ps | not run | not run (tt: 145.9 ps, missed) |
