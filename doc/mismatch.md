@@ -168,7 +168,7 @@ commit 3b5ed7a, with the path STOPs still 1.25 ns apart), gave:
 | Widest code | 19.9 ps | 145.9 ps | 45.9 ps |
 | Precision at 60 ns | 0.66 LSB | 2.40 LSB | 0.60 LSB |
 
-Seven of the ten samples have T_RES below 15.8 ps, so their f = 16 codes are 40 to 90 ps too
+Six of the ten samples have T_RES below 15.8 ps, so their f = 16 codes are 40 to 90 ps too
 wide, and the three above 16.67 ps miss codes (a DNL of -1). The widest boundary code's terms
 spread by 4.0 ps sigma for the fine threshold, 5.3 ps for the slots, 3.4 ps for the phase paths
 and 8.7 ps for u, against 2.6, 2 and 1.5 ps in the budget of the widest code. One ss sample of the
