@@ -137,7 +137,7 @@ and the longest single run, schematic):
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | intervals, 6 runs and the model's block runs | | 92.5, longest 16.8 | |
-| transfer, 8 runs at tt, 11 at ss and ff | 151.4, longest 18.9 | | |
+| transfer, 8 runs at tt and ss, 11 at ff | 151.4, longest 18.9 | | |
 | ripple, 2 runs | 43.3, longest 20.3 | | |
 | deadtime, 3 runs | 40.4, longest 12.8 | | |
 | power, 1 run | 25.0, longest 20.7 | | |
