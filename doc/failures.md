@@ -361,5 +361,7 @@ first probe settles to, a second probe measures when the line and VPR are steady
 ## Short runs cost more than they saved in the transfer
 
 Splitting the transfer into runs of at most 100 ns gave 11 runs, each with its own reference and
-first-START wait, 947 simulated ns against 820 before. The earlier first START (10.5 ns rather
-than 17.5 ns) lets four sweep points share a run, so the sweep takes 8 runs.
+first-START wait, 947 simulated ns against 820 before. The earlier first START (10.5 ns at tt and
+8.5 ns at ss, rather than 17.5 ns) lets four sweep points share a run, so the sweep takes 8 runs
+there. At ff the first START comes at 12.5 ns and four points no longer fit in 100 ns, so it still
+takes 11. Not mended yet.
