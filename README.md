@@ -45,8 +45,8 @@ Rows not met stand in signoff/pending with their best figure and reason.
 |---|---|---|---|---|---|
 | Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
 | Model against transistors, eight intervals, each against its reference | 1 LSB | TBD_GAP_TT | 9 LSB, CI (not met) | TBD_GAP_FF | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | 4.26 LSB (not met) | 2.26 LSB | transfer |
-| Transfer sweep, backward steps | 0 | 0, CI | 1 (not met) | 0 | transfer |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB | transfer |
+| Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0 | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0 | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
 | DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0, CI | lock |
