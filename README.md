@@ -75,7 +75,9 @@ Rows not met stand in signoff/pending with their best figure and reason.
 
 The model's figures come from single runs of bench model before the CI run: the 10 samples at tt
 on 3b5ed7a, and the nominal runs at the three corners, all on 3b5ed7a; doc/mismatch.md gives the
-samples. At ss the transistors read every interval 1.2 to 4.7 LSB low against a reference code of
+samples. They came before the CPU trims of the model's block runs (stage gains moved by up to
+1.4 ps) and before its path STOPs went 2.25 ns apart (which can move the ss paths by several ps),
+so the final tree's model figures can differ by that much in the terms below. At ss the transistors read every interval 1.2 to 4.7 LSB low against a reference code of
 101, and the model reads its own reference 5 codes low against the rest, which is most of its gap
 there. Both sit on the same fault. The model puts the common offset u between the samplers'
 decision point and the Vernier's zero at +28, +53 and +24 ps at tt, ss and ff, so every f = 16
