@@ -256,7 +256,10 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - CI one bench away from its two hours
      - First START where a short probe finds the line and logic ready, settling from a replica
        estimate, conversions 13 ns after STOP, runs of about 100 ns, CPU logged by every bench.
-     - The README's CPU table from the CI log, and the CI time.
+       Not enough: the floor is the conversions at 1,585 transistors, so leaner cells are planned.
+     - The README's CPU table from the CI log, and the CI time. The CI run on a clean clone of
+       364df59 had not finished after 105 minutes (about 150 estimated); listed in signoff/pending
+       (cpu-budget).
    * - M7
      - New seeded intervals and a new 22 ps sweep at ss: every error between -0.96 and -5.51 LSB,
        one code held over three points and then five codes skipped.
