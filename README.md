@@ -45,15 +45,15 @@ Rows not met stand in signoff/pending with their best figure and reason.
 |---|---|---|---|---|---|
 | Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
 | Model against transistors, eight intervals, each against its reference | 1 LSB | TBD_GAP_TT | 9 LSB, CI (not met) | TBD_GAP_FF | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB | transfer |
-| Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0 | transfer |
-| Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0 | transfer |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
+| Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0, CI | transfer |
+| Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
 | DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0, CI | lock |
 | DLL static phase error (not a row) | 3 ps budget | 4.0 ps, CI | 1.4 ps, CI | 10.1 ps, CI | lock |
 | Follower phase margin | 60 deg | 86.7, CI | 87.8, CI | 86.2, CI | follower |
 | Bias start-up | 200 ns | 49.2 ns, CI | 90.1 ns, CI | 33.5 ns, CI | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, CI | 0 LSB | | ripple |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, CI | 0 LSB, CI | | ripple |
 | Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.92 mW, CI | | | power |
 | Dead time (stretch) | 10 ns | 13 ns, CI (not met) | 13 ns (not met) | 13 ns (not met) | deadtime |
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
@@ -133,14 +133,14 @@ running 200 ns from power-up, starts VPR at its settled level and puts its first
 about 100 ns, each with its own 2 ns reference.
 
 That did not bring the sign-off inside CI. In the CI run on a clean clone of 364df59 (started
-06:46 UTC), after 98 minutes only these benches had finished (CPU-minutes, all runs of the bench
+06:46 UTC), after 116 minutes only these benches had finished (CPU-minutes, all runs of the bench
 and the longest single run, schematic):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | intervals, 6 runs and the model's block runs | | 92.5, longest 16.8 | |
-| transfer, 8 runs at tt and ss, 11 at ff | 151.4, longest 18.9 | | |
-| ripple, 2 runs | 43.3, longest 20.3 | | |
+| transfer, 8 runs at tt and ss, 11 at ff | 151.4, longest 18.9 | | 193.0 |
+| ripple, 2 runs | 43.3, longest 20.3 | 41.4 | |
 | deadtime, 3 runs | 40.4, longest 12.8 | | |
 | power, 1 run | 25.0, longest 20.7 | | |
 | lock | 4.9 | 3.9 | 4.6 |
