@@ -133,16 +133,7 @@ def deck(env):
 def events(log_text):
     """{arbiter: [(fast - slow at the pins in ps, fired)]} from the log."""
     found = {}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if fields[:1] != ["arbiter_event"]:
-            continue
-        if len(fields) != 4:
-            raise sim.SimError(f"garbled arbiter line: {line.strip()}")
-        try:
-            number, lead, level = int(fields[1]), float(fields[2]), float(fields[3])
-        except ValueError:
-            raise sim.SimError(f"garbled arbiter line: {line.strip()}") from None
+    for number, lead, level in sim.tagged_rows(log_text, "arbiter_event", 3):
         found.setdefault(number, []).append((lead, level))
     return found
 

@@ -162,18 +162,9 @@ def decision_deck(env, vctrl_v, starts_ps, step_ps, count, edges_ps=None):
 def read_probes(log_text, vdd):
     """{sampler: [(STOP - edge in ps, sampler output in V), ...]} from the probe lines of a log."""
     probes = {phase: [] for phase in range(PHASES)}
-    for line in log_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "probe":
-            continue
-        if len(fields) != 6:
-            raise sim.SimError(f"garbled probe line: {line.strip()}")
-        try:
-            phase, stop, edge, level = int(fields[1]), float(fields[3]), float(fields[4]), float(fields[5])
-        except ValueError:
-            raise sim.SimError(f"garbled probe line: {line.strip()}") from None
+    for phase, _, stop, edge, level in sim.tagged_rows(log_text, "probe", 5, whole=(0, 1)):
         if phase not in probes or stop <= 0 or edge <= 0 or not -0.2 * vdd < level < 1.2 * vdd:
-            raise sim.SimError(f"a probe was not measured: {line.strip()}")
+            raise sim.SimError(f"a probe was not measured: probe {phase} {stop:g} {edge:g} {level:g}")
         probes[phase].append(((stop - edge) * 1e12, level))
     return probes
 
@@ -289,20 +280,8 @@ def path_deck(env, vctrl_v, edges_ps):
 
 def read_events(log_text):
     """[(phase, stop, edge, first STOP_F, second STOP_F, START_F), ...] in ps from the event lines of a log."""
-    events = []
-    for line in log_text.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "event":
-            continue
-        if len(fields) != 8:
-            raise sim.SimError(f"garbled event line: {line.strip()}")
-        try:
-            phase = int(fields[2])
-            stop, edge, first, second, start = (float(x) * 1e12 for x in fields[3:])
-        except ValueError:
-            raise sim.SimError(f"garbled event line: {line.strip()}") from None
-        events.append((phase, stop, edge, first, second, start))
-    return events
+    return [(phase, *(value * 1e12 for value in times))
+            for _, phase, *times in sim.tagged_rows(log_text, "event", 7, whole=(0, 1))]
 
 
 def path_offset(stop, edge, stop_f, start_f):

@@ -100,3 +100,23 @@ def figures(log_text, names):
     if bad:
         raise SimError("figure not finite: " + ", ".join(bad))
     return found
+
+
+def tagged_rows(log_text, tag, count, whole=(0,)):
+    """The numbers after the tag of every log line that starts with it; each line must hold count of
+    them, and those at the positions in whole must be integers (indices, phases)."""
+    rows = []
+    for line in log_text.splitlines():
+        fields = line.split()
+        if fields[:1] != [tag]:
+            continue
+        if len(fields) != count + 1:
+            raise SimError(f"garbled {tag} line: {line.strip()}")
+        try:
+            row = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise SimError(f"garbled {tag} line: {line.strip()}") from None
+        if not all(row[k].is_integer() for k in whole):
+            raise SimError(f"garbled {tag} line: {line.strip()}")
+        rows.append([int(value) if k in whole else value for k, value in enumerate(row)])
+    return rows

@@ -165,3 +165,12 @@ def test_summary_fails_on_a_missing_term():
         summary.collect("tests/cases/model_garbled/spec/model")
     with pytest.raises(ValueError):
         summary.collect("tests/cases/no_such_folder")
+
+
+def test_tagged_rows_read_numbers_and_fail_on_garbled_lines():
+    from model import sim
+    log = "noise\nevent 0 3 1e-9 2e-9\nevent 1 0 3e-9 4e-9\n"
+    assert sim.tagged_rows(log, "event", 4, whole=(0, 1)) == [[0, 3, 1e-9, 2e-9], [1, 0, 3e-9, 4e-9]]
+    for bad in ("event 0 3 1e-9\n", "event 0 3 1e-9 x\n", "event 0 2.5 1e-9 2e-9\n"):
+        with pytest.raises(sim.SimError):
+            sim.tagged_rows(bad, "event", 4, whole=(0, 1))
