@@ -13,10 +13,9 @@ LSB_PS = 15.625
 # takes the first clock edge from there. The tail leaves room for the last VALID and its readout.
 DEAD_NS = 13.0
 TAIL_NS = 15.0
-# A converter run costs about 4 CPU-seconds a simulated ns (with the step control's charge
-# tolerance of the configuration) and about 1.5 CPU-minutes to read the kit's models, so 130 ns
-# keeps a run under 10 CPU-minutes; the longest interval needs about 105 ns on its own
-MAX_RUN_NS = 130.0
+# A converter run costs 7 to 11 CPU-seconds a simulated ns, so 100 ns keeps a run near 15
+# CPU-minutes; the longest interval needs about that much on its own
+MAX_RUN_NS = 100.0
 CLOCK_NS = 1.0
 CLOCK_PHASE_NS = 0.5
 EDGE_NS = 0.05
