@@ -44,7 +44,7 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | TBD_GAP_TT | 9 LSB, CI (not met) | TBD_GAP_FF | intervals and the model |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | not yet run to the end | 9 LSB, CI (not met) | not yet run to the end | intervals and the model |
 | Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
@@ -154,6 +154,15 @@ whole run comes to an estimated 1,200 CPU-minutes, about 150 minutes on eight co
 hours, and four times the 300 CPU-minutes budgeted. The floor is the conversions themselves (the
 transfer's 32 points cost 17.5 ns each) at the converter's 1,585 transistors, so the cut has to
 come from leaner cells; cpu-budget in signoff/pending has the figures.
+
+Looser simulator tolerances are not the way out. ngspice's charge tolerance at ten times its default
+(chgtol=1e-13 C) cut a converter run's analysis about three times, and a whole sign-off on a clean
+clone of b396af8 with it came to an estimated 500 to 600 CPU-minutes from the benches that finished, but there bench lock read a static
+phase error of 10.5 ps at ss against 1.4 ps, stopped at ff on a time step too small, and the ss
+codes moved by up to 12 LSB at the Vernier's lap-boundary jumps (that run was stopped after 47
+minutes). Device bypass saved about 25% and moved the ss phase error to 0.75 ps. Each converter run
+also spends about 65 CPU-s reading the kit's models. The trials are in doc/design.md (Simulation
+notes).
 
 ## Use
 

@@ -381,6 +381,34 @@ every node leaks under 2 nA, far below any bias current here, and lets the opera
 in seconds instead of half a minute through source stepping. Starting a transient with `uic` is not
 usable here, because the starving devices' drains jump to several volts at t = 0.
 
+Every run keeps ngspice's default tolerances. Looser ones were tried to bring the sign-off inside
+CI, and none is used, because the DLL's equilibrium and the codes next to the Vernier's lap-boundary
+jumps move with them:
+
+- 30 ns of the demo deck at tt (single runs, one conversion, the same code in each): chgtol=1e-13 C
+  (ten times the default) cut the time points from 6,168 to 2,224 (rejected 1,663 to 199) and the
+  analysis from about 265 to 89 CPU-s, and 3e-14 to 3,935 points. The trapezoidal rule saved 30%,
+  device bypass 20%, reltol=2e-3 20%, abstol=1e-10 and vntol=1e-5 alone 5%, and trtol=20 nothing.
+  The step control's charge term is reltol times the larger of a device charge and chgtol, over the
+  step, and the kit's device charges are a few fC, so chgtol sets that term.
+- Bench lock at ss (single runs): the static phase error read 1.39 ps at the default, 1.27 ps at
+  chgtol=1e-15, 0.75 ps with bypass and 10.47 ps at chgtol=1e-13, and at ff bench lock stopped on
+  a time step too small at 1e-13. The DLL settles where the pump's UP and DN charges cancel, a small
+  difference of two large charges, so the default is within about 0.1 ps of the tighter setting
+  and a loose charge tolerance is not usable.
+- The whole sign-off at chgtol=1e-13 (a CI run on a clean clone of b396af8, stopped after about
+  47 minutes once its ss figures were in): at ss the 5 ns interval of bench ripple read codes 289 to
+  301 (a shift of 12 LSB, against 0 at the default), the transfer 11.7 LSB and the intervals 2.48 LSB
+  (4.68 at the default). The jumps are the four-code steps at the Vernier's lap boundaries.
+- Bench vernier at tt (single runs, 6 ps steps of Δ) read T_RES 15.65 ps at the default, 16.37 ps
+  at chgtol=1e-13, 14.92 ps at 3e-14 and 15.92 ps with bypass, and a stage threshold moved by one
+  step at 10 to 14 of the 45 points between any two of these. The transfer sweep at tt at
+  chgtol=1e-13, in the same eight runs as the CI run on 364df59, moved 18 of its 32 codes, 4 of them
+  by two LSB.
+
+Each converter run also spends about 65 CPU-s reading the kit's models before it starts (the
+deck expands to about 337,000 lines, about 230 for each transistor), and a DLL-only run about 6 s.
+
 Every run integrates with Gear's method (`method=gear` in the configuration's spice options). With
 the trapezoidal rule the DLL settling run at tt and bench lock at ss stopped on "timestep too small"
 at 131 and 212 ns, on nodes that only carried a constant source, and the same runs complete with
@@ -424,9 +452,9 @@ Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settl
 steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
 dead time allows: the next START takes the first clock edge 13 ns after STOP, which bench deadtime
 checks at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
-runs of up to about 100 ns, each opened by its own 2 ns reference. The converter, at about 1,440
-transistors, costs 7 to 11 s of CPU per simulated nanosecond at typical, and each of its runs holds
-about 1 GB of memory. A signoff run starts every bench at every corner at once, so the converter
+runs of up to about 100 ns, each opened by its own 2 ns reference. The converter, at about 1,470
+transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical on this machine, and each
+of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter
 runs take machine-wide slots (one per core, and no more than the memory holds at 1.5 GB a run) and
 wait for a free one; the first whole run without them exhausted the memory.
 

@@ -365,3 +365,15 @@ first-START wait, 947 simulated ns against 820 before. The earlier first START (
 8.5 ns at ss, rather than 17.5 ns) lets four sweep points share a run, so the sweep takes 8 runs
 there. At ff the first START comes at 12.5 ns and four points no longer fit in 100 ns, so it still
 takes 11. Not mended yet.
+
+## A looser charge tolerance moved the DLL and the slow corner's codes
+
+To bring the sign-off inside CI, every run was given chgtol=1e-13 C, ten times ngspice's default,
+which cut a converter run's analysis by about three times. In the whole sign-off on a clean clone of
+b396af8, bench lock read a static phase error of 10.5 ps at ss against 1.4 ps and stopped on a time
+step too small at ff, and at ss the ripple bench's 5 ns interval read codes 289 to 301 (12 LSB,
+against 0). Cause: the DLL settles where the pump's UP and DN charges cancel, a small difference of
+two large charges, and a loose charge tolerance shifts it; the converter's codes next to the
+Vernier's lap-boundary jumps follow a few ps of numerical change. Fix: the default tolerances again
+(at chgtol=1e-15 bench lock at ss reads 1.27 ps, against 1.39 ps at the default). The CPU has to come
+out of the circuit (Banvern design, Simulation notes).
