@@ -23,6 +23,11 @@ def report(params):
     print(f"model: worst DNL {dnl[worst_dnl]:+.3f} LSB at code {first + worst_dnl}, "
           f"worst INL {inl[worst_inl]:+.3f} LSB at code {first + worst_inl}")
     print(f"model: widest code {density.widths_ps(dnl).max():.2f} ps against {budget.WIDEST_CODE_PS} ps")
+    double = params["paths"].get("double_launch", [])
+    if double:
+        print("model: the STOP launched on " + ", ".join(f"P{phase}" for phase in double)
+              + " also launched a second STOP_F; the model takes the first, and does not model what "
+              "the second does in the Vernier")
 
     phase, width, terms, jitter = budget.widest_boundary(converter, params["noise"])
     print(f"model: widest slot-boundary code after P{phase}: {width:.2f} ps, terms in ps:")
@@ -42,6 +47,7 @@ def report(params):
     print(f"ssp_60ns_lsb = {ssp:.4f}")
     print(f"widest_code_ps = {density.widths_ps(dnl).max():.3f}")
     print(f"tres_ps = {converter.t_res():.3f}")
+    print(f"double_launches = {len(double)}")
 
 
 def main():

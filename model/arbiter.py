@@ -3,9 +3,10 @@
 from model import sim
 
 ARBITERS = 4
-WINDOW_PS = 10
-# six halvings of the 20 ps window leave the flip point within 0.16 ps
-ITERATIONS = 6
+# An arbiter's offset sigma is 3.2 ps at ss, and one of ten ss samples put an offset beyond 10 ps,
+# so the window is 30 ps each way; eight halvings of it leave the flip point within 0.12 ps
+WINDOW_PS = 30
+ITERATIONS = 8
 MAX_STEP_PS = 10
 
 # one run: RSTB arms, a lap in which SLOW wins by 250 ps, then the lap under test

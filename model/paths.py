@@ -22,10 +22,11 @@ EDGE_SEARCH_NS = 0.2
 EDGE_RUN_NS = 1.55
 
 # Each sampler is probed once a cycle, first widely and then around the first guess. The decision
-# lay between -9 ps at ff and +17 ps at ss in the first runs, and at ss the edges moved by
-# about 8 ps between the first cycle, which places the probes, and the later ones.
+# lay between -9 ps at ff and +17 ps at ss in the first runs, beyond +18 ps in one of ten ss
+# mismatch samples, and at ss the edges moved by about 8 ps between the first cycle, which places
+# the probes, and the later ones.
 DECISION_READ_PS = 200.0
-COARSE_PROBES = (-12.0, 12.0, 4)
+COARSE_PROBES = (-24.0, 12.0, 6)
 FINE_PROBES = (-2.5, 2.5, 3)
 USABLE_FRACTION = 0.005
 LOGIT_PS = 1.0
@@ -290,14 +291,18 @@ def path_offset(stop, edge, stop_f, start_f):
 
 
 def check_event(event, window_ps, slot_ps):
-    """Raise unless the event launched exactly one STOP_F and START_F from the chosen edge."""
+    """Raise unless the event launched a STOP_F and a START_F from the chosen edge; True when it
+    launched a second STOP_F within the window.
+
+    A second STOP_F is the circuit's own fault, seen in mismatch samples at ss for STOPs near a
+    phase edge, not a failed simulation, so the caller records it and goes on with the first.
+    """
     phase, stop, edge, first, second, start = event
     if not 1.5 * slot_ps < edge - stop < 3.5 * slot_ps:
         raise sim.SimError(f"P{phase} edge {edge - stop:.1f} ps after STOP is not two slots past the next edge")
     if not stop < first < stop + window_ps or not stop < start < stop + window_ps:
         raise sim.SimError(f"no STOP_F or START_F within {window_ps:.0f} ps of the STOP launched on P{phase}")
-    if stop < second < stop + window_ps:
-        raise sim.SimError(f"two STOP_F edges for the STOP launched on P{phase}")
+    return stop < second < stop + window_ps
 
 
 def measure(env, vctrl_v):
@@ -305,7 +310,8 @@ def measure(env, vctrl_v):
 
     decision_ps[s]: sampler s reads 1 when STOP at the samplers' node rises more than this after
     the rising edge of P<s> (both at VDD/2). path_ps[j]: (STOP_F - START_F) - (E - STOP) for a STOP
-    in the middle of a slot that launches on P<j>, with E that edge.
+    in the middle of a slot that launches on P<j>, with E that edge, from the first STOP_F.
+    double_launch: the phases whose STOP launched a second STOP_F.
     """
     vdd = env["vdd"]
     start, step, count = COARSE_PROBES
@@ -326,8 +332,10 @@ def measure(env, vctrl_v):
         raise sim.SimError(f"expected events on phases {[p for _, p in stops]}, got {len(events)}")
     slot = (edges[3] - edges[0]) / 3
     paths = [None] * PHASES
+    double = []
     for event in events:
-        check_event(event, EVENT_SPACING_NS * 1e3, slot)
+        if check_event(event, EVENT_SPACING_NS * 1e3, slot):
+            double.append(event[0])
         phase, stop, edge, first, _, start = event
         paths[phase] = path_offset(stop, edge, first, start)
-    return {"decision_ps": decisions, "path_ps": paths}
+    return {"decision_ps": decisions, "path_ps": paths, "double_launch": double}

@@ -6,7 +6,9 @@ from model import edges, sim
 
 FIRST_EDGE_NS = 0.5
 SETTLE_CYCLES = 2
-OFFSETS_PS = [-20, -10, 0, 10, 20]
+# Mismatch at ss put the static phase error beyond 20 ps in one of ten samples (bench model with
+# samples), so the offsets span 40 ps each way
+OFFSETS_PS = [-40, -30, -20, -10, 0, 10, 20, 30, 40]
 WIDTH_PS = 370
 EDGE_PS = 50
 MAX_STEP_PS = 10
@@ -33,7 +35,9 @@ def schedule():
 def deck(env, vctrl_v):
     vdd = env["vdd"]
     ref, fb = schedule()
-    stop_ns = (ref[-1] + 1000) / 1000 - 0.3
+    # the last cycle's charge runs to 700 ps after its REF edge; 50 ps more keeps the waveform's
+    # last point past it
+    stop_ns = (ref[-1] + 1000) / 1000 - 0.25
     lines = ["* PFD and pump: net charge into VC per cycle at stepped FB - REF offsets", f".param vdd={vdd}"]
     lines += sim.includes(env)
     lines += [

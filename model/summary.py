@@ -13,7 +13,8 @@ SAMPLE = re.compile(r"^(.+?)(?:_sample_(\d+))?$")
 
 
 def read(log_path):
-    """Figures and widest-code terms that one model run printed."""
+    """Figures and widest-code terms that one model run printed: none for a run that failed before
+    its figures, and an error for one that printed only some."""
     found = {}
     with open(log_path) as handle:
         for line in handle:
@@ -23,7 +24,7 @@ def read(log_path):
                     found[match.group(1)] = float(match.group(2))
     missing = [name for name, _ in BUDGET if name not in found] + [
         name for name in ("dnl_max_lsb", "inl_max_lsb", "ssp_60ns_lsb") if name not in found]
-    if missing:
+    if found and missing:
         raise ValueError(f"{log_path}: no {', '.join(missing)}")
     return found
 
@@ -38,14 +39,28 @@ def collect(bench_folder):
         if not os.path.isfile(log):
             continue
         corner, sample = SAMPLE.match(run).groups()
-        entry = corners.setdefault(corner, {"nominal": None, "samples": []})
+        entry = corners.setdefault(corner, {"nominal": None, "samples": [], "failed": []})
+        figures = read(log)
+        if not figures:
+            # a run that printed no figures at all is listed with the model's own words, never dropped
+            entry["failed"].append((run, first_words(log)))
+            continue
         if sample is None:
-            entry["nominal"] = read(log)
+            entry["nominal"] = figures
         else:
-            entry["samples"].append(read(log))
+            entry["samples"].append(figures)
     if not corners:
         raise ValueError(f"{bench_folder}: no model runs")
     return corners
+
+
+def first_words(log_path):
+    """The model's error line in a run that failed, or a note that there is none."""
+    with open(log_path) as handle:
+        for line in handle:
+            if line.startswith("model: "):
+                return line[len("model: "):].strip()
+    return "no error line in its log"
 
 
 def spread(values):
@@ -74,7 +89,8 @@ def table(corners):
                 mean = statistics.mean(run[name] for run in samples)
                 cells.append(f"{mean:+.1f}, sigma {sigma:.1f}")
             lines.append(f"| {corner} | {len(samples)} samples | " + " | ".join(cells) + " |")
-    return "\n".join(lines)
+    notes = [f"{run} gave no figures: {words}" for entry in corners.values() for run, words in entry["failed"]]
+    return "\n".join(lines + ([""] + notes if notes else []))
 
 
 def main():

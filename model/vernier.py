@@ -58,8 +58,13 @@ def chain_edges(table, names, half, laps=LAPS):
     time = edges.column(table, "time")
     lists = [edges.crossings(time, edges.column(table, f"v({name})"), half) for name in names]
     found = edges.follow(lists[:1], 0.0)
-    for _ in range(laps):
-        found += edges.follow(lists[1:], found[-1])
+    for lap in range(1, laps + 1):
+        for name, crossings in zip(names[1:], lists[1:]):
+            try:
+                found += edges.follow([crossings], found[-1])
+            except sim.SimError:
+                raise sim.SimError(f"{name} has no edge in lap {lap} after {found[-1] * 1e12:.0f} ps: the loop "
+                                   "stopped, so this sample does not convert") from None
     return found
 
 

@@ -174,3 +174,11 @@ def test_tagged_rows_read_numbers_and_fail_on_garbled_lines():
     for bad in ("event 0 3 1e-9\n", "event 0 3 1e-9 x\n", "event 0 2.5 1e-9 2e-9\n"):
         with pytest.raises(sim.SimError):
             sim.tagged_rows(bad, "event", 4, whole=(0, 1))
+
+
+def test_summary_lists_a_sample_that_gave_no_figures():
+    from model import summary
+    corners = summary.collect("tests/cases/model_failed/spec/model")
+    assert corners["tt_1v80_27C"]["failed"] == [
+        ("tt_1v80_27C_sample_3", "xv.s1 has no edge in lap 1 after 472 ps: the loop stopped, so this sample does not convert")]
+    assert "tt_1v80_27C_sample_3 gave no figures: xv.s1 has no edge" in summary.table(corners)

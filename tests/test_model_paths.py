@@ -82,11 +82,10 @@ def test_stops_refuse_edges_out_of_order():
         paths.path_stops([550.0, 800.0, 1050.0])
 
 
-def test_event_with_a_second_stop_f_fails():
+def test_event_with_a_second_stop_f_is_flagged():
     good = (3, 1000.0, 1625.0, 2030.0, 3300.0, 1905.0)
-    paths.check_event(good, 1250.0, 250.0)
-    with pytest.raises(sim.SimError):
-        paths.check_event((3, 1000.0, 1625.0, 2030.0, 2100.0, 1905.0), 1250.0, 250.0)
+    assert paths.check_event(good, 1250.0, 250.0) is False
+    assert paths.check_event((3, 1000.0, 1625.0, 2030.0, 2100.0, 1905.0), 1250.0, 250.0) is True
     with pytest.raises(sim.SimError):
         paths.check_event((3, 1000.0, 1625.0, -1e12, -1e12, 1905.0), 1250.0, 250.0)
     with pytest.raises(sim.SimError):

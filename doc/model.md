@@ -30,9 +30,17 @@ target, one period plus the static phase error. We take that error from one pump
 step's VCTRL and let it follow VCTRL at 45 ps/V. The delay slope compares two chains of the same
 divider phase at least 2 mV apart, because the two phases differ by up to 3 ps at ff.
 
-Each arbiter's offset comes from six halvings of a 20 ps window on its FAST edge, which leaves it
-within 0.16 ps. A first step shorter than the window did not pay, because the offsets of the
-mismatch samples at ss reached 5 ps.
+Each arbiter's offset comes from eight halvings of a 60 ps window on its FAST edge, which leaves
+it within 0.12 ps. A first step shorter than the window did not pay, because the offsets of the
+mismatch samples at ss reached 5 ps, and one of ten ss samples put an offset beyond the 10 ps of
+the first window. For the same reason the pump's offsets span 40 ps each way (one ss sample's
+static phase error lay beyond 20 ps), and the samplers' first probes run from -24 to +36 ps (one ss
+sample's decision lay beyond +18 ps).
+
+In some mismatch samples at ss a STOP near a phase edge launches a second STOP_F about 1.25 ns
+after the first. That is the selector's own fault, not a failed simulation: the model takes the
+first edge, names the phase in its output and prints double_launches, the count of such phases,
+and it does not model what the second edge does in the Vernier.
 
 ## Transfer function
 
