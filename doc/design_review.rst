@@ -222,7 +222,7 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - u within 3 ps at every corner, each phase path within 1.5 ps sigma, replica cells matched
        as the Vernier's. Planned with the matched fine stage.
      - Bench ``model`` prints u and the phase-path term of the widest code in every sample. Its
-       nominal runs read u at about +28, +53 and +24 ps at tt, ss and ff, far from bench select's
+       nominal runs on 962288f read u at about +28, +58 and +24 ps at tt, ss and ff, far from bench select's
        figures, which run at a 20 ps step. At ss that offset is the 60 ps seen in the transfer's
        fine sweep. Bench ``select`` with 10 samples at ss and ff is planned.
    * - M3

@@ -37,14 +37,15 @@ from the model, as its line says. "CI" marks a figure from the whole `signoff ru
 clone of 364df59, started with an empty HOME and a read-only copy of shared/ beside the clone.
 That run had not finished when these lines were written (see CPU time), so lines without the mark
 come from the CI run on a clean clone of 3cf38e9, before the starting point, the schedule and the
-model of this tree, and are not yet confirmed on it. The Vernier core is drawn, passes DRC and LVS,
+model of this tree, and are not yet confirmed on it; "single run" marks one bench run at one corner on
+the commit it names, and the model's lines name theirs below. The Vernier core is drawn, passes DRC and LVS,
 and tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml).
 Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | not yet run to the end | 9 LSB, CI (not met) | not yet run to the end | intervals and the model |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB, single run on c73810e | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 2 LSB, single run on c73810e (not met) | 9 LSB, CI (not met) | not yet run on this tree | intervals and the model |
 | Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
@@ -59,10 +60,10 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
-| DNL, worst of 10 samples (model) | 1 LSB | 1.0 to 8.3 LSB over the samples (not met) | | | model |
-| INL, worst of 10 samples (model) | 2 LSB | 1.2 to 5.1 LSB over the samples (not met) | | | model |
-| DNL and INL without mismatch (model, not a row) | | 2.62, 2.00 LSB | 4.91, 3.44 LSB | 3.11, 2.30 LSB | model |
-| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.93 LSB | 1.21 LSB | 0.87 LSB | model |
+| DNL, worst of 10 samples (model) | 1 LSB | 1.0 to 8.4 LSB over the samples (not met) | 1.0 to 14.7 LSB (not met) | 1.0 to 15.0 LSB over 9 samples; sample 10 does not convert (not met) | model |
+| INL, worst of 10 samples (model) | 2 LSB | 1.2 to 5.1 LSB over the samples (not met) | 2.2 to 7.7 LSB (not met) | 0.8 to 11.9 LSB over 9 samples (not met) | model |
+| DNL and INL without mismatch (model, not a row) | | 2.71, 1.97 LSB | 5.31, 3.69 LSB | 3.24, 2.36 LSB | model |
+| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.92 LSB | 1.34 LSB | 0.90 LSB | model |
 | Line cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
 | Line cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
 | Line cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
@@ -73,16 +74,16 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
 | Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 22.93 ps, codes not monotonic (not met) | no fit (not met) | 12.97 ps (not met) | vernier in vcore configuration |
 
-The model's figures come from single runs of bench model before the CI run: the 10 samples at tt
-on 3b5ed7a, and the nominal runs at the three corners, all on 3b5ed7a; doc/mismatch.md gives the
-samples. They came before the CPU trims of the model's block runs (stage gains moved by up to
-1.4 ps) and before its path STOPs went 2.25 ns apart (which can move the ss paths by several ps),
-so the final tree's model figures can differ by that much in the terms below. At ss the transistors read every interval 1.2 to 4.7 LSB low against a reference code of
-101, and the model reads its own reference 5 codes low against the rest, which is most of its gap
-there. Both sit on the same fault. The model puts the common offset u between the samplers'
-decision point and the Vernier's zero at +28, +53 and +24 ps at tt, ss and ff, so every f = 16
-code at a slot boundary is that much wider, and at ss it is the 60 ps that the transfer's fine
-sweep had shown. Bench select, at a 20 ps step, had read -2, 9 and -7 ps.
+The model's figures come from single runs of bench model on 962288f, without mismatch and with 10
+fixed-seed samples at each corner (33 runs); doc/mismatch.md gives the samples. In ff sample 10
+the model's Vernier run never fires the slow loop after START_F, so that sample does not convert
+and gives no figure. At ss the transistors read every interval 1.2 to 4.7 LSB low against a
+reference code of 101 (CI run on 364df59), and the model reads its own reference 5 codes low
+against the rest, which is most of its gap there. Both sit on the same fault. The model puts the
+common offset u between the samplers' decision point and the Vernier's zero at +28, +58 and +24 ps
+at tt, ss and ff, so every f = 16 code at a slot boundary is that much wider, and at ss it is the
+60 ps that the transfer's fine sweep had shown. Bench select, at a 20 ps step, had read -2, 9 and
+-7 ps.
 
 ### What sets the widest code
 
@@ -90,20 +91,21 @@ The model prints, for the widest f = 16 code at a slot boundary, each term of it
 the budget of the widest code (doc/model.md). Nominal runs (model, no mismatch) and the 10 samples
 at tt:
 
-| Term (ps) | Budget | tt | ss | ff | tt, 10 samples: mean, sigma |
-|---|---|---|---|---|---|
-| 250 - 15 T_RES | 13 (T_RES at least 15.8 ps) | +21.1 (T_RES 15.26) | +32.8 (T_RES 14.48) | +32.0 (T_RES 14.53) | +32.7, 51.6 |
-| Fine threshold of code 15 | 2.6 sigma | -0.1 | -0.8 | +0.2 | +0.2, 4.0 |
-| Slot widths | 2 sigma | -1.3 | -0.7 | -0.2 | +2.0, 5.3 |
-| Phase paths | 1.5 sigma | +7.8 | +8.7 | +6.1 | +7.7, 3.4 |
-| Common offset u | 3 | +28.2 | +52.9 | +23.9 | +25.5, 8.7 |
-| Static phase error | 3 | +0.7 | -0.8 | +2.1 | +0.5, 1.9 |
-| Widest code | 31.25 | 56.5 | 92.4 | 64.2 | 19.9 to 145.9 |
+| Term (ps) | Budget | tt | ss | ff | tt, 10 samples: mean, sigma | ss, 10 samples | ff, 9 samples |
+|---|---|---|---|---|---|---|---|
+| 250 - 15 T_RES | 13 (T_RES at least 15.8 ps) | +22.4 (T_RES 15.17) | +31.7 (T_RES 14.55) | +33.2 (T_RES 14.45) | +33.8, 52.7 | +50.1, 62.9 | +33.9, 43.3 |
+| Fine threshold of code 15 | 2.6 sigma | -0.6 | +0.0 | +1.0 | +0.3, 3.7 | +1.0, 4.9 | +0.1, 3.5 |
+| Slot widths | 2 sigma | -0.9 | -0.6 | -0.3 | +2.0, 5.3 | +4.9, 9.3 | +1.7, 4.2 |
+| Phase paths | 1.5 sigma | +7.6 | +10.2 | +5.9 | +7.6, 3.4 | +9.0, 9.7 | +49.2, 86.1 |
+| Common offset u | 3 | +28.4 | +57.5 | +24.1 | +25.6, 8.3 | +54.5, 13.6 | +37.5, 30.1 |
+| Static phase error | 3 | +1.0 | -0.4 | +2.2 | +0.7, 2.1 | +2.3, 4.9 | -0.1, 5.4 |
+| Widest code | 31.25 | 57.9 | 98.7 | 66.2 | 20.1 to 147.4 | 30.1 to 245.8 | 21.9 to 250.4 |
 
 The common offset and T_RES set the nominal widest code at every corner, and under mismatch the
-spread of T_RES (10.7 to 19.9 ps at tt) sets it. The jitter is an estimate from .noise: 1.5 to
-2.0 ps rms at 60 ns, about 0.1 LSB, so the precision is mostly the quantization and the code widths
-near 60 ns. The model's run costs about 2.1 CPU-minutes at tt, against one.
+spread of T_RES (10.3 to 19.8 ps at tt, 6.9 to 20.3 ps at ss) sets it; at ff two samples' phase
+paths add about 200 ps. The jitter is an estimate from .noise: 1.53, 1.59 and 2.05 ps rms at 60 ns at tt,
+ss and ff, about 0.1 LSB, so the precision is mostly the quantization and the code widths
+near 60 ns. A model run costs about 2 CPU-minutes (1.95 at tt, 1.98 at ss, 2.11 at ff), against one.
 
 ## Design runs
 

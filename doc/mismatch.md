@@ -157,22 +157,27 @@ row comes from the figures it printed before the error and from its decision rec
 ## The model's samples
 
 Bench model draws its own blocks once for each sample and turns them into DNL, INL and the widest
-code (doc/model.md). Ten samples at tt, from a single run of bench model before the CI run (on
-commit 3b5ed7a, with the path STOPs still 1.25 ns apart), gave:
+code (doc/model.md). Ten samples at each corner, from single runs of bench model on 962288f,
+gave (model; ff over the nine samples that convert):
 
-| Figure (model, tt, 10 samples) | Lowest | Highest | Sigma |
+| Figure (model, 10 samples) | tt: lowest to highest, sigma | ss | ff |
 |---|---|---|---|
-| T_RES (mean gain of the 16 stages) | 10.69 ps | 19.87 ps | 3.4 ps |
-| Worst DNL | 1.00 LSB | 8.34 LSB | 2.75 LSB |
-| Worst INL | 1.20 LSB | 5.12 LSB | 1.24 LSB |
-| Widest code | 19.9 ps | 145.9 ps | 45.9 ps |
-| Precision at 60 ns | 0.66 LSB | 2.40 LSB | 0.60 LSB |
+| T_RES (mean gain of the 16 stages) | 10.30 to 19.78 ps, 3.52 ps | 6.86 to 20.33 ps, 4.19 ps | 11.09 to 18.57 ps, 2.89 ps |
+| Worst DNL | 1.00 to 8.44 LSB, 2.83 LSB | 1.00 to 14.73 LSB, 4.29 LSB | 1.00 to 15.03 LSB, 5.49 LSB |
+| Worst INL | 1.20 to 5.14 LSB, 1.28 LSB | 2.18 to 7.73 LSB, 1.84 LSB | 0.82 to 11.85 LSB, 4.14 LSB |
+| Widest code | 20.1 to 147.4 ps, 47.2 ps | 30.1 to 245.8 ps, 67.1 ps | 21.9 to 250.4 ps, 87.7 ps |
+| Precision at 60 ns | 0.65 to 2.40 LSB, 0.63 LSB | 0.58 to 2.31 LSB, 0.77 LSB | 0.57 to 1.84 LSB, 0.48 LSB |
 
-Six of the ten samples have T_RES below 15.8 ps, so their f = 16 codes are 40 to 90 ps too
-wide, and the three above 16.67 ps miss codes (a DNL of -1). The widest boundary code's terms
-spread by 4.0 ps sigma for the fine threshold, 5.3 ps for the slots, 3.4 ps for the phase paths
-and 8.7 ps for u, against 2.6, 2 and 1.5 ps in the budget of the widest code. One ss sample of the
-model's Vernier run gained -2.8 ps at stage 1 in laps 3 and 4, so the fast edge lost ground there.
+T_RES is below 15.8 ps in 6, 8 and 6 of the samples at tt, ss and ff, so their f = 16 codes are
+tens of ps too wide, and above 16.67 ps in 3, 2 and 2, which miss codes (a DNL of -1). At tt the
+widest boundary code's terms spread by 3.7 ps sigma for the fine threshold, 5.3 ps for the slots,
+3.4 ps for the phase paths and 8.3 ps for u, against 2.6, 2 and 1.5 ps in the budget of the widest
+code; at ss by 4.9, 9.3, 9.7 and 13.6 ps. At ff samples 2 and 6 put the phase paths' term near
+200 ps, and sample 10 does not convert: in its Vernier run the slow loop's first stage never fires
+after START_F, and fast stage 3 rises before any STOP_F (read from the run's saved edges). In ss
+samples 6 and 8 the STOP launched on P3 also launched a second STOP_F, which the model records and
+does not model. One ss sample of an earlier run of the model's Vernier gained -2.8 ps at stage 1 in
+laps 3 and 4, so the fast edge lost ground there.
 
 ## Budgets
 
@@ -183,4 +188,4 @@ model's Vernier run gained -2.8 ps at stage 1 in laps 3 and 4, so the fast edge 
 | Vernier cell pulse | 350 to 650 ps | 657 ps in 1 of 10, missed | met |
 | Stage 15 threshold, sigma | none set | not run | 32 ps over 5 of 6 finished samples, one never reaching 15 |
 | Selector and replica paths, worst error | 8 ps | 27 to 67 ps, missed; a second STOP_F edge in 2 of 9 samples | 16 to 42 ps, missed |
-| Widest code, model, worst of 10 samples | 31.25 ps | not run | not run (tt: 145.9 ps, missed) |
+| Widest code, model, worst of 10 samples | 31.25 ps | 245.8 ps, missed | 250.4 ps over 9 samples, missed (tt: 147.4 ps, missed) |
