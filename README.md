@@ -136,16 +136,18 @@ about 100 ns, each with its own 2 ns reference.
 
 That did not bring the sign-off inside CI. In the CI run on a clean clone of 364df59 (started
 06:46 UTC), after 116 minutes only these benches had finished (CPU-minutes, all runs of the bench
-and the longest single run, schematic):
+and the longest single run, schematic; the cells marked "single run" come from one bench run at
+one corner on the commit named):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 6 runs and the model's block runs | | 92.5, longest 16.8 | |
+| intervals, 6 runs and the model's block runs | 96.6, longest 17.4 (single run on c73810e) | 92.5, longest 16.8 | |
 | transfer, 8 runs at tt and ss, 11 at ff | 151.4, longest 18.9 | | 193.0 |
 | ripple, 2 runs | 43.3, longest 20.3 | 41.4 | |
 | deadtime, 3 runs | 40.4, longest 12.8 | | |
 | power, 1 run | 25.0, longest 20.7 | | |
 | lock | 4.9 | 3.9 | 4.6 |
+| model, without mismatch (single runs on 962288f; 2.2 on average over 10 samples at each corner) | 1.95 | 1.98 | 2.11 |
 
 A converter run costs 10 to 12 CPU-seconds per simulated ns on this machine, against the 6.4 to
 7 that the CI run on 3cf38e9 measured, and every conversion now runs rather than idles. The
