@@ -388,7 +388,8 @@ jumps move with them:
 - 30 ns of the demo deck at tt (single runs, one conversion, the same code in each): chgtol=1e-13 C
   (ten times the default) cut the time points from 6,168 to 2,224 (rejected 1,663 to 199) and the
   analysis from about 265 to 89 CPU-s, and 3e-14 to 3,935 points. The trapezoidal rule saved 30%,
-  device bypass 20%, reltol=2e-3 20%, abstol=1e-10 and vntol=1e-5 alone 5%, and trtol=20 nothing.
+  device bypass 20%, reltol=2e-3 20%, abstol=1e-10 and vntol=1e-5 alone 5%, and trtol=20 and Gear
+  orders up to 3 or 4 (maxord) nothing.
   The step control's charge term is reltol times the larger of a device charge and chgtol, over the
   step, and the kit's device charges are a few fC, so chgtol sets that term.
 - Bench lock at ss (single runs): the static phase error read 1.39 ps at the default, 1.27 ps at
