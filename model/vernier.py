@@ -61,7 +61,7 @@ def chain_edges(table, names, half, laps=LAPS):
     for lap in range(1, laps + 1):
         for name, crossings in zip(names[1:], lists[1:]):
             try:
-                found += edges.follow([crossings], found[-1])
+                found.append(edges.first_after(crossings, found[-1]))
             except sim.SimError:
                 raise sim.SimError(f"{name} has no edge in lap {lap} after {found[-1] * 1e12:.0f} ps: the loop "
                                    "stopped, so this sample does not convert") from None
