@@ -1,4 +1,4 @@
-"""Fine code and resolution of the Vernier from its per-conversion decision records."""
+"""Fine code, resolution and lap-by-lap stage gains of the Vernier from bench vernier's records."""
 
 import os
 import sys
@@ -6,6 +6,8 @@ import sys
 import numpy as np
 
 LOGIC_HIGH = 0.9
+LAPS = 4
+STAGES = 4
 
 
 def fine_code(stage, lapa, lapb, carry):
@@ -75,12 +77,64 @@ def threshold(rows, code):
     raise ValueError(f"the fine code never steps up to {code}")
 
 
+def read_laps(path):
+    """Slow and fast edge times in ps: the injected edges, then each stage of each lap in order.
+
+    Each row is lap, stage, slow edge and fast edge (s); the injection is lap 0, stage 4.
+    """
+    expected = [(0, STAGES)] + [(lap, stage) for lap in range(1, LAPS + 1) for stage in range(1, STAGES + 1)]
+    slow, fast, seen = [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
+            lap, stage = int(float(fields[0])), int(float(fields[1]))
+            t_slow, t_fast = float(fields[2]), float(fields[3])
+            if t_slow <= 0 or t_fast <= 0:
+                raise ValueError(f"{path}:{number}: lap {lap} stage {stage} has an edge that was not measured")
+            seen.append((lap, stage))
+            slow.append(t_slow * 1e12)
+            fast.append(t_fast * 1e12)
+    if seen != expected:
+        raise ValueError(f"{path}: expected the injection and {LAPS} laps of {STAGES} stages in order")
+    for name, edges in (("slow", slow), ("fast", fast)):
+        if any(after <= before for before, after in zip(edges, edges[1:])):
+            raise ValueError(f"{path}: the {name} edges do not follow each other round the loop")
+    return slow, fast
+
+
+def stage_gains(slow, fast):
+    """gains[L][n]: how much the fast edge gained on the slow edge across stage n + 1 of lap L + 1.
+
+    Stage 1 of each lap counts from the edges that entered the loop heads (the injected edges in
+    lap 1, stage 4's in later laps), so it includes the head.
+    """
+    lead = [s - f for s, f in zip(slow, fast)]
+    steps = [after - before for before, after in zip(lead, lead[1:])]
+    return [steps[k:k + STAGES] for k in range(0, len(steps), STAGES)]
+
+
+def first_lap_offset(gains):
+    """Largest gap between a stage's lap-1 gain and its mean over the later laps, in ps."""
+    later = np.mean(np.array(gains[1:]), axis=0)
+    return float(np.max(np.abs(np.array(gains[0]) - later)))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     rows = read_steps(os.path.join(folder, "vernier_steps.txt"))
     print(f"tres_ps = {fit_resolution(rows):.3f}")
     print(f"delta_decided_ps = {largest_decided(rows):.1f}")
     print(f"fine_backsteps = {backsteps(rows)}")
+
+    gains = stage_gains(*read_laps(os.path.join(folder, "vernier_laps.txt")))
+    for lap, row in enumerate(gains, 1):
+        for stage, gain in enumerate(row, 1):
+            print(f"gain_lap{lap}_stage{stage}_ps = {gain:.2f}")
+    print(f"gain_lap1_ps = {np.mean(gains[0]):.2f}")
+    print(f"gain_later_laps_ps = {np.mean(gains[1:]):.2f}")
+    print(f"first_lap_offset_ps = {first_lap_offset(gains):.2f}")
 
     # No row judges stage15_ps, so a sweep whose code stays below 15 must not void the figures above.
     try:

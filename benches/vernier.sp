@@ -1,4 +1,4 @@
-* Vernier transfer: STOP_F - START_F stepped from 0 to 270 ps, fitted T_RES
+* Vernier transfer: STOP_F - START_F stepped from 0 to 270 ps, fitted T_RES, stage gains lap by lap
 .include spice/tdc_line.spice
 .include spice/tdc_vernier.spice
 * Conversions are 6.5 ns apart: near the top of the range the decision, the clear of the arbiters
@@ -153,6 +153,43 @@ while i < nconv
   let delta_ps = i * tstep_ps
   echo "$&delta_ps $&stage $&la0v $&la1v $&lb0v $&lb1v $&cyv" >> vernier_steps.txt
   let i = i + 1
+end
+
+* stage gains, lap by lap, from one conversion at Delta = 290 ps
+* Delta lies above 16 T_RES at every corner, so no arbiter fires and the carry ends the conversion
+* after all four laps. At the sweep's tolerance and 20 ps step each edge moves by up to about 1 ps
+* and the gains scatter by 1.5 ps, so this run takes a tenfold tighter reltol and a 2 ps step.
+save v(startf) v(stopf) v(xv.s1) v(xv.s2) v(xv.s3) v(xv.s4) v(xv.f1) v(xv.f2) v(xv.f3) v(xv.f4)
+* START_F comes 1 ns in, half a nanosecond after the reset, because each idle nanosecond at the
+* 2 ps step costs about half a CPU-minute at ss.
+let pstop = @vstop[pulse]
+let vhigh = pstop[1]
+let tstart = pstart[6]
+let tstop = pstop[6]
+alter @vstart[pulse] = [ 0 $&vhigh 1n 50p 50p 1n $&tstart ]
+alter @vstop[pulse] = [ 0 $&vhigh 1.29n 50p 50p 1n $&tstop ]
+let tend = 6.5e-9
+option reltol=1e-4
+tran 1p $&tend 0 2p
+let pstop = @vstop[pulse]
+let vmid = pstop[1] / 2
+shell rm -f vernier_laps.txt
+let ts = -1
+let tf = -1
+meas tran ts when v(startf)=$&vmid rise=1
+meas tran tf when v(stopf)=$&vmid rise=1
+echo "0 4 $&ts $&tf" >> vernier_laps.txt
+let tinject = ts
+let lap = 1
+while lap <= 4
+  foreach n 1 2 3 4
+    let ts = -1
+    let tf = -1
+    meas tran ts when v(xv.s$n)=$&vmid rise=$&lap td=$&tinject
+    meas tran tf when v(xv.f$n)=$&vmid rise=$&lap td=$&tinject
+    echo "$&lap $n $&ts $&tf" >> vernier_laps.txt
+  end
+  let lap = lap + 1
 end
 
 * CPU time of this run, for the CPU table

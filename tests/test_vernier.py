@@ -83,3 +83,46 @@ def test_stage15_threshold(tmp_path):
     assert vernier.threshold([(0, 13), (6, 15), (12, 14), (18, 15)], 15) == pytest.approx(3.0)
     with pytest.raises(ValueError):
         vernier.threshold([(0, 1), (6, 2)], 15)
+
+
+def lap_rows(gains, delta=290.0, head=85.0, cell=250.0):
+    """Edge records of one four-lap conversion whose fast edge gains gains[L][n] at each stage."""
+    slow, fast = 2000.0, 2000.0 + delta
+    rows = [(0, 4, slow * 1e-12, fast * 1e-12)]
+    for lap, row in enumerate(gains, 1):
+        for stage, gain in enumerate(row, 1):
+            step = cell + (head if stage == 1 else 0.0)
+            slow += step
+            fast += step - gain
+            rows.append((lap, stage, slow * 1e-12, fast * 1e-12))
+    return rows
+
+
+def test_known_stage_gains(tmp_path):
+    known = [[12.0, 12.5, 13.0, 13.5]] + [[16.0, 16.5, 16.0, 15.5]] * 3
+    gains = vernier.stage_gains(*vernier.read_laps(record(tmp_path / "laps.txt", lap_rows(known))))
+    assert gains == [pytest.approx(row, abs=1e-6) for row in known]
+    assert vernier.first_lap_offset(gains) == pytest.approx(4.0)
+
+
+def test_missing_lap_fails(tmp_path):
+    rows = lap_rows([[16.0] * 4] * 4)
+    with pytest.raises(ValueError):
+        vernier.read_laps(record(tmp_path / "laps.txt", rows[:-4]))
+    with pytest.raises(ValueError):
+        vernier.read_laps(record(tmp_path / "laps.txt", rows[:5] + rows[6:]))
+    with pytest.raises(OSError):
+        vernier.read_laps(tmp_path / "absent.txt")
+
+
+def test_unmeasured_or_garbled_edge_fails(tmp_path):
+    rows = lap_rows([[16.0] * 4] * 4)
+    unmeasured = rows[:7] + [rows[7][:3] + (-1,)] + rows[8:]
+    with pytest.raises(ValueError):
+        vernier.read_laps(record(tmp_path / "laps.txt", unmeasured))
+    with pytest.raises(ValueError):
+        vernier.read_laps(record(tmp_path / "laps.txt", [row[:3] for row in rows]))
+    # an edge taken from the wrong lap puts the slow loop out of order
+    swapped = rows[:3] + [rows[3][:2] + (rows[2][2] - 1e-12, rows[3][3])] + rows[4:]
+    with pytest.raises(ValueError):
+        vernier.read_laps(record(tmp_path / "laps.txt", swapped))
