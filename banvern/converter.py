@@ -9,10 +9,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 LSB_PS = 15.625
-# Bench deadtime converts correctly from 13 ns after STOP at every corner, so the next START
-# takes the first clock edge from there. The tail leaves room for the last VALID and its readout.
-DEAD_NS = 13.0
+# Bench deadtime converts correctly from 5 ns after STOP at every corner, so the next START
+# takes the first clock edge from 6 ns. The tail leaves room for the last VALID and its readout.
+DEAD_NS = 6.0
 TAIL_NS = 15.0
+# VALID rises three DIV edges after the Vernier's decision has crossed into the DIV domain, at
+# least 6.8 ns after STOP, so a VALID can follow the next conversion's STOP when they are close
+VALID_LATENCY_NS = 6.0
 # A converter run costs 7 to 11 CPU-seconds a simulated ns, so 100 ns keeps a run near 15
 # CPU-minutes; the longest interval needs about that much on its own
 MAX_RUN_NS = 100.0
@@ -282,12 +285,13 @@ def schedule(intervals_ns, first_edge, gap_ns=DEAD_NS, parities=None):
 
 
 def assign(results, stops_ns):
-    """Map each conversion to the last STOP before its VALID; returns {stop index: (code, ovf)}."""
+    """Map each conversion to the last STOP at least VALID_LATENCY_NS before its VALID; returns
+    {stop index: (code, ovf)}."""
     assigned = {}
     for time_ns, code, ovf in results:
-        earlier = [k for k, stop in enumerate(stops_ns) if stop < time_ns]
+        earlier = [k for k, stop in enumerate(stops_ns) if stop <= time_ns - VALID_LATENCY_NS]
         if not earlier:
-            raise RunError(f"VALID at {time_ns:.2f} ns comes before any STOP")
+            raise RunError(f"VALID at {time_ns:.2f} ns comes too soon after every STOP")
         assigned[earlier[-1]] = (code, ovf)
     return assigned
 

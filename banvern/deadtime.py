@@ -7,9 +7,8 @@ from banvern import converter, settle
 
 FIRST_INTERVAL_NS = 4.0
 SECOND_INTERVAL_NS = 5.37
-# START exactly this long after the first STOP; 13 ns is the gap that the other converter
-# benches use between conversions
-GAPS_NS = [7, 9, 13]
+# START exactly this long after the first STOP; the other converter benches use 6 ns
+GAPS_NS = [4, 5, 7]
 TOLERANCE_LSB = 2
 
 

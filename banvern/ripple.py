@@ -9,8 +9,8 @@ RIPPLE_PERIOD_NS = 10.0
 RIPPLE_PP_V = 0.020
 RIPPLE_EDGE_NS = 1.0
 PHASES = 8
-# two ripple periods less 1 ns, so that each START lands 1 ns earlier in the period
-SPACING_NS = 19.0
+# one ripple period and 1 ns, so that each START lands 1 ns later in the period
+SPACING_NS = 11.0
 
 
 def ripple_supply(vdd, on_ns, stop_ns):
@@ -36,12 +36,12 @@ def shifts(quiet_code, ripple_codes):
 
 def rippled_starts(ripple_on, phases):
     """START times at the given ripple phases (ns into the period), SPACING_NS apart where the
-    phases fall by 1 ns from one to the next."""
-    return [ripple_on + (phase + k) % RIPPLE_PERIOD_NS + k * SPACING_NS for k, phase in enumerate(phases)]
+    phases rise by 1 ns from one to the next."""
+    return [ripple_on + (phase - k) % RIPPLE_PERIOD_NS + k * SPACING_NS for k, phase in enumerate(phases)]
 
 
 def run_plan(first_edge, phases):
-    """(starts, ripple_on) of a run: a quiet conversion, then the rippled ones in falling phase order.
+    """(starts, ripple_on) of a run: a quiet conversion, then the rippled ones in rising phase order.
 
     The ripple comes on once the quiet conversion is past its dead time, on a clock edge, so every
     rippled START is on a clock edge too.
@@ -49,7 +49,7 @@ def run_plan(first_edge, phases):
     quiet = converter.clock_edge_ns(first_edge)
     ripple_on = converter.clock_edge_ns(
         converter.math.ceil(quiet + INTERVAL_NS + converter.DEAD_NS - converter.CLOCK_PHASE_NS))
-    return [quiet] + rippled_starts(ripple_on, sorted(phases, reverse=True)), ripple_on
+    return [quiet] + rippled_starts(ripple_on, sorted(phases)), ripple_on
 
 
 def one_run(env, vc, first_edge, phases, name):

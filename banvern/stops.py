@@ -12,10 +12,10 @@ SECOND_STOP_NS = 3.25
 def schedule(first_edge):
     """START and STOP edges of the run, and the times of the stray and the second STOP.
 
-    The stray STOP comes once the clean conversion is past its dead time, after its VALID.
+    The stray STOP comes once the clean conversion has given its VALID.
     """
     clean = converter.clock_edge_ns(first_edge)
-    stray = clean + INTERVAL_NS + converter.DEAD_NS
+    stray = clean + INTERVAL_NS + converter.TAIL_NS
     # same START parity as the clean conversion, so both read the same DIV phase
     edge = round(stray + START_AFTER_STRAY_NS - converter.CLOCK_PHASE_NS)
     if (edge - first_edge) % 2:

@@ -94,6 +94,8 @@ module tdc_ctrl_tb;
   logic [11:0] got_code;
   logic   got_ovf, got_miss;
   longint valid_time;
+  logic [11:0] code_log[16];
+  logic        ovf_log[16], miss_log[16];
 
   // Every output bit that is ever unknown after the first reset is counted once.
   function automatic void note_unknowns();
@@ -114,6 +116,9 @@ module tdc_ctrl_tb;
     end
     if (valid === 1'b1) begin
       if (last_valid) valid_long = valid_long + 1;
+      code_log[valid_count % 16] = code;
+      ovf_log[valid_count % 16]  = ovf;
+      miss_log[valid_count % 16] = miss;
       valid_count = valid_count + 1;
       got_code    = code;
       got_ovf     = ovf;
@@ -328,6 +333,37 @@ module tdc_ctrl_tb;
     check_one(name, raw, 1'b0, valids);
   endtask
 
+  // A conversion, then a second START on the first clock edge at least gap after its STOP, with
+  // the second STOP interval2 later. Both must give their own code and OVF, without MISS.
+  task automatic back_to_back(input longint interval1, input longint gap, input longint interval2,
+                              output bit ok, output string detail);
+    int     valids, slot, fine, raw1, raw2, want1, want2;
+    longint edge1, edge2, stop_p0, last_event;
+    valids = valid_count;
+    edge1  = next_edge(20_000);
+    ev_clear();
+    add_start(edge1);
+    add_stop(edge1 + interval1, 1'b1, slot, fine, stop_p0);
+    raw1  = expected_raw(edge1, stop_p0, slot, fine);
+    edge2 = ((edge1 + interval1 + gap - P0Delay - Slot - FlopDelay - GateDelay) / Period + 1) * Period;
+    last_event = ev_time[ev_count-1];
+    if (edge2 + P0Delay + Slot + FlopDelay <= last_event)
+      $fatal(1, "back_to_back: second START_Q before the first conversion's last event");
+    add_start(edge2);
+    add_stop(edge2 + interval2, 1'b1, slot, fine, stop_p0);
+    raw2 = expected_raw(edge2, stop_p0, slot, fine);
+    ev_play();
+    wait_quiet(12 * DivPeriod);
+    want1 = clip(raw1);
+    want2 = clip(raw2);
+    ok = valid_count == valids + 2
+         && code_log[valids % 16] == 12'(want1) && ovf_log[valids % 16] == (raw1 != want1)
+         && !miss_log[valids % 16] && code_log[(valids + 1) % 16] == 12'(want2)
+         && ovf_log[(valids + 1) % 16] == (raw2 != want2) && !miss_log[(valids + 1) % 16];
+    detail = $sformatf("codes %0d %0d, expected %0d %0d, %0d VALID", code_log[valids % 16],
+                       code_log[(valids + 1) % 16], want1, want2, valid_count - valids);
+  endtask
+
   // Start edge whose P0 edge is the odd (div rises) or even P0 edge since reset
   function automatic longint edge_of_parity(input bit odd);
     longint edge_time;
@@ -470,13 +506,15 @@ module tdc_ctrl_tb;
               valids);
     interval_case("MISS cleared on the next conversion", 20_120);
 
-    // A START whose START_Q lands in the cycle that clears the flags of the last conversion
+    // A START right after a conversion is taken, and a START while it still waits for its STOP
+    // is a miss: that STOP then ends the first of the two
     valids = valid_count;
     edge_time = edge_of_parity(1'b1);
     ev_clear();
     add_start(edge_time);
     add_stop(edge_time + 10_370, 1'b1, slot, fine, stop_p0);
-    add_start((edge_time + valid_offset - 1650) / Period * Period);
+    start_q_time = (edge_time + valid_offset - 1650) / Period * Period;
+    add_start(start_q_time);
     ev_play();
     wait_quiet(12 * DivPeriod);
     check_one("START in the flag clear, conversion before it",
@@ -488,8 +526,25 @@ module tdc_ctrl_tb;
     add_stop(edge_time + 9_999, 1'b1, slot, fine, stop_p0);
     ev_play();
     wait_quiet(12 * DivPeriod);
-    check_one("START in the flag clear, MISS on the next VALID",
-              expected_raw(edge_time, stop_p0, slot, fine), 1'b1, valids);
+    check_one("START while the START in the flag clear waits, MISS on the next VALID",
+              expected_raw(start_q_time, stop_p0, slot, fine), 1'b1, valids);
+
+    // Conversions back to back: the next START a few ns after STOP, with short and long intervals
+    for (int g = 4; g <= 8; g++)
+      for (int t = 0; t < 3; t++) begin
+        longint second;
+        bit     ok;
+        string  detail;
+        second = (t == 0) ? 2_000 : (t == 1) ? 3_300 : 5_370;
+        back_to_back(10_370, longint'(g) * Period, second, ok, detail);
+        report(ok, $sformatf("START %0d ns after STOP, then T = %0d ps", g, second), detail);
+      end
+    begin
+      bit    ok;
+      string detail;
+      back_to_back(7 * Period + P0Delay + Slot - 3, 5 * Period, 2_000, ok, detail);
+      report(ok, "START 5 ns after a four-lap STOP", detail);
+    end
 
     // No STOP: range timeout
     valids = valid_count;
@@ -593,6 +648,31 @@ module tdc_ctrl_tb;
       report(misses == 0, $sformatf("sweep of %0d intervals, half with a late second STOP",
                                     SweepCount),
              $sformatf("%0d wrong codes", misses));
+    end
+
+    // Fixed-seed pairs back to back: any interval, the next START 5.5 to 9.5 ns after STOP
+    begin
+      int misses;
+      misses = 0;
+      for (int n = 0; n < SweepCount / 2; n++) begin
+        longint      first, gap, second;
+        bit          ok;
+        string       detail;
+        int unsigned draw;
+        draw   = lcg_next() % 32'd66_000;
+        first  = 200 + longint'(draw);
+        draw   = lcg_next() % 32'd4_000;
+        gap    = 5_500 + longint'(draw);
+        draw   = lcg_next() % 32'd62_000;
+        second = 2_000 + longint'(draw);
+        back_to_back(first, gap, second, ok, detail);
+        if (!ok) begin
+          misses = misses + 1;
+          $display("  pair miss: T = %0d ps, gap %0d ps, T = %0d ps: %s", first, gap, second, detail);
+        end
+      end
+      report(misses == 0, $sformatf("sweep of %0d pairs back to back", SweepCount / 2),
+             $sformatf("%0d wrong pairs", misses));
     end
 
     report(unknown_mask == 0 && valid_long == 0 && startup_errors == 0, "whole run",

@@ -67,8 +67,13 @@ def test_dead_time_is_the_gap_from_which_all_pass():
 def test_assign_conversions_to_stops():
     found = converter.assign([(20.0, 5, 0), (60.0, 7, 0)], [10.0, 30.0, 50.0])
     assert found == {0: (5, 0), 2: (7, 0)}
+    # the first VALID comes after the second STOP, within the latency of its own
+    found = converter.assign([(23.0, 5, 0), (27.5, 7, 1)], [10.0, 19.0])
+    assert found == {0: (5, 0), 1: (7, 1)}
     with pytest.raises(converter.RunError):
         converter.assign([(5.0, 1, 0)], [10.0])
+    with pytest.raises(converter.RunError):
+        converter.assign([(14.0, 1, 0)], [10.0])
 
 
 def test_environment_needs_signoff(monkeypatch):
@@ -121,7 +126,7 @@ def test_power_charge_lines_must_be_measured():
 def test_stops_schedule_and_shift():
     starts, stop_edges, stray, second = stops.schedule(6)
     assert starts[0] == 6.5
-    assert stray == pytest.approx(starts[0] + 10.37 + converter.DEAD_NS)
+    assert stray == pytest.approx(starts[0] + 10.37 + converter.TAIL_NS)
     assert starts[0] < stop_edges[0] < stray < starts[1] < stop_edges[2] < second
     assert starts[1] - stray >= stops.START_AFTER_STRAY_NS
     assert round(starts[1] - starts[0]) % 2 == 0
@@ -131,15 +136,16 @@ def test_stops_schedule_and_shift():
         stops.shift([(118.0, 646, 0)], starts, stray, second)
 
 
-def test_ripple_starts_land_on_their_phases_19_ns_apart():
+def test_ripple_starts_land_on_their_phases_11_ns_apart():
     starts, ripple_on = ripple.run_plan(6, [0, 1, 2, 3])
     quiet_stop = starts[0] + ripple.INTERVAL_NS
     assert ripple_on == pytest.approx(quiet_stop + converter.DEAD_NS)
-    assert [round((s - ripple_on) % 10, 6) for s in starts[1:]] == [3, 2, 1, 0]
-    assert [b - a for a, b in zip(starts[1:], starts[2:])] == pytest.approx([19.0, 19.0, 19.0])
+    assert [round((s - ripple_on) % 10, 6) for s in starts[1:]] == [0, 1, 2, 3]
+    assert [b - a for a, b in zip(starts[1:], starts[2:])] == pytest.approx([11.0, 11.0, 11.0])
     assert all((s - converter.CLOCK_PHASE_NS) % 1 == pytest.approx(0) for s in starts)
+    assert all(b - a >= ripple.INTERVAL_NS + converter.DEAD_NS for a, b in zip(starts, starts[1:]))
     later, _ = ripple.run_plan(6, [7, 4, 6, 5])
-    assert [round((s - ripple_on) % 10, 6) for s in later[1:]] == [7, 6, 5, 4]
+    assert [round((s - ripple_on) % 10, 6) for s in later[1:]] == [4, 5, 6, 7]
 
 
 def test_dead_time_pairs_start_exactly_gap_after_stop():

@@ -96,7 +96,7 @@ def test_fold_takes_each_run_against_its_own_reference():
 def test_runs_pack_longest_first_within_the_limit():
     intervals_ns = [3.73, 11.27, 18.94, 26.62, 35.18, 43.85, 52.46, 63.42]
     groups = converter.pack_runs(intervals_ns, 6, max_ns=120.0)
-    assert groups == [[63.42, 3.73], [52.46, 11.27], [43.85, 18.94], [35.18, 26.62]]
+    assert groups == [[63.42, 11.27], [52.46, 26.62], [43.85, 35.18], [18.94, 3.73]]
     assert all(converter.run_end_ns(group, 6) <= 120.0 for group in groups)
     assert sorted(sum(groups, [])) == sorted(intervals_ns)
     assert converter.pack_runs(intervals_ns[::-1], 6, max_ns=120.0) == groups
@@ -104,14 +104,14 @@ def test_runs_pack_longest_first_within_the_limit():
 
 
 def test_run_end_counts_reference_gaps_parity_and_tail():
-    # even run: START at 6.5 ns, reference STOP 8.5 ns, next START on the first odd edge 13 ns on
-    # (21.5 ns), STOP 24.5 ns, 15 ns tail: 39.5 ns; the odd run starts one edge later
+    # even run: START at 6.5 ns, reference STOP 8.5 ns, next START on the first odd edge 6 ns on
+    # (15.5 ns), STOP 18.5 ns, 15 ns tail: 33.5 ns; the odd run starts one edge later
     starts, stops = converter.run_plan([3.0], 6, 0)
-    assert starts == pytest.approx([6.5, 21.5])
-    assert stops[-1] + converter.TAIL_NS == pytest.approx(39.5)
+    assert starts == pytest.approx([6.5, 15.5])
+    assert stops[-1] + converter.TAIL_NS == pytest.approx(33.5)
     starts, stops = converter.run_plan([3.0], 6, 1)
-    assert starts == pytest.approx([7.5, 22.5])
-    assert converter.run_end_ns([3.0], 6) == pytest.approx(40.5)
+    assert starts == pytest.approx([7.5, 16.5])
+    assert converter.run_end_ns([3.0], 6) == pytest.approx(34.5)
 
 
 def test_strided_runs_take_the_fewest_runs_that_fit():
@@ -124,11 +124,11 @@ def test_strided_runs_take_the_fewest_runs_that_fit():
     assert converter.strided_runs([130.0, 3.0], 6, max_ns=120.0) == [[130.0], [3.0]]
 
 
-def test_dense_schedule_starts_on_the_first_edge_13_ns_after_stop():
+def test_dense_schedule_starts_on_the_first_edge_6_ns_after_stop():
     starts, stops = converter.schedule([2.0, 4.3], 6)
-    assert starts == pytest.approx([6.5, 21.5])
-    starts, stops = converter.schedule([2.0, 4.3], 6, parities=[0, 0])
-    assert starts == pytest.approx([6.5, 22.5])
+    assert starts == pytest.approx([6.5, 14.5])
+    starts, stops = converter.schedule([2.0, 4.3], 6, parities=[0, 1])
+    assert starts == pytest.approx([6.5, 15.5])
 
 
 def test_intervals_convert_gives_each_run_its_reference_and_pairs(monkeypatch):

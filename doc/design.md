@@ -38,6 +38,17 @@ The logic forms
 where m is the P0 count from the trusted counter copy. The code clips at 0 and 4095 with OVF set.
 An interval T reads about T / 15.625 ps - 19, so 64 ns lands near 4077.
 
+The logic keeps two records of a conversion. A START goes to the free record and a STOP to the
+record that waits for one, and the selector and Vernier edges follow their STOP's record. The
+DIV-domain control needs two DIV edges to bring a record's flags across and one more cycle to clear
+it, about 11 ns after STOP in the worst case, and with a single record a START inside that time was
+lost (bench deadtime read 13 ns). With two, the next START can come as soon as the Vernier has
+decided and ARMB has re-armed the front end. A START that comes while the last one still waits for
+its STOP, or while both records are full, is lost and flagged with MISS on the next VALID, and the
+STOP that follows then ends the earlier conversion. A STOP that comes when no record waits goes to
+the free record: it belongs either to a START whose START_Q it beats (intervals under about 0.6 ns)
+or to nothing, and the stray count drops it after four DIV cycles.
+
 The DIV copy counts rising DIV edges. The DIVQ copy does not count on its own: on each rising DIVQ
 edge it takes the DIV count that was read on the falling DIVQ edge before, plus one. The line can
 leave reset with P2 high, so that DIVQ misses the first DIV pulse, and two separate counters would
@@ -451,8 +462,8 @@ loads:
 
 Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
 steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
-dead time allows: the next START takes the first clock edge 13 ns after STOP, which bench deadtime
-checks at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
+dead time allows: the next START takes the first clock edge 6 ns after STOP, 1 ns more than bench
+deadtime converts correctly at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
 runs of up to about 100 ns, each opened by its own 2 ns reference. The converter, at about 1,470
 transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical on this machine, and each
 of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter
