@@ -16,9 +16,9 @@ TAIL_NS = 15.0
 # VALID rises three DIV edges after the Vernier's decision has crossed into the DIV domain, at
 # least 6.8 ns after STOP, so a VALID can follow the next conversion's STOP when they are close
 VALID_LATENCY_NS = 6.0
-# A converter run costs 7 to 11 CPU-seconds a simulated ns, so 100 ns keeps a run near 15
-# CPU-minutes; the longest interval needs about that much on its own
-MAX_RUN_NS = 100.0
+# Every run pays about 30 ns of settling, reference and tail, so runs go up to 130 ns. At 10 to 12
+# CPU-seconds a simulated ns that is 22 to 26 CPU-minutes for the longest run.
+MAX_RUN_NS = 130.0
 CLOCK_NS = 1.0
 CLOCK_PHASE_NS = 0.5
 EDGE_NS = 0.05

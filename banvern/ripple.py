@@ -65,17 +65,13 @@ def one_run(env, vc, first_edge, phases, name):
 def main():
     env = converter.environment()
     vc, first_edge = settle.prepare(env)
-    halves = [list(range(0, PHASES // 2)), list(range(PHASES // 2, PHASES))]
-    jobs = [one_run(env, vc, first_edge, phases, f"ripple{k + 1}") for k, phases in enumerate(halves)]
-    outputs = converter.run_many(env, [(text, f"ripple{k + 1}") for k, (text, _) in enumerate(jobs)])
-    values = []
-    for output, (_, count) in zip(outputs, jobs):
-        found = converter.parse_conversions(output, env["vdd"])
-        if len(found) != count:
-            raise converter.RunError(f"{len(found)} conversions for {count} STOPs")
-        codes = [code for _, code, _ in found]
-        print(f"quiet code {codes[0]}, rippled codes {' '.join(str(c) for c in codes[1:])}")
-        values += shifts(codes[0], codes[1:])
+    text, count = one_run(env, vc, first_edge, list(range(PHASES)), "ripple")
+    found = converter.parse_conversions(converter.run(env, text, "ripple"), env["vdd"])
+    if len(found) != count:
+        raise converter.RunError(f"{len(found)} conversions for {count} STOPs")
+    codes = [code for _, code, _ in found]
+    print(f"quiet code {codes[0]}, rippled codes {' '.join(str(c) for c in codes[1:])}")
+    values = shifts(codes[0], codes[1:])
     print(f"shift_max_lsb = {max(abs(v) for v in values)}")
 
 
