@@ -255,8 +255,10 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
        settling run in every bench.
      - CI one bench away from its two hours
      - First START where a short probe finds the line and logic ready, settling from a replica
-       estimate, conversions 13 ns after STOP, runs of about 100 ns, CPU logged by every bench.
-       Not enough: the floor is the conversions at 1,585 transistors, so leaner cells are planned.
+       estimate, runs of up to 130 ns, CPU logged by every bench. The logic now keeps two
+       conversion records, so bench deadtime converts correctly 5 ns after STOP at every corner
+       (13 ns with one record), and conversions are packed 6 ns after STOP. Still not enough at
+       1,585 transistors, so leaner cells are planned.
        A tenfold charge tolerance and device bypass were tried and are not used: the first moved
        the DLL's static phase error at ss from 1.4 to 10.5 ps, the second saved about 25%.
      - The README's CPU table from the CI log, and the CI time. The CI run on a clean clone of
