@@ -44,9 +44,9 @@ Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB, single run on c73810e | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | 2 LSB, single run on c73810e (not met) | 9 LSB, CI (not met) | not yet run on this tree | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB, single run on ae1aaa2 | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 1 LSB, single run on ae1aaa2 | 9 LSB, CI (not met) | not yet run on this tree | intervals and the model |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB, single run on ae1aaa2 | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
@@ -54,9 +54,9 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | DLL static phase error (not a row) | 3 ps budget | 4.0 ps, CI | 1.4 ps, CI | 10.1 ps, CI | lock |
 | Follower phase margin | 60 deg | 86.7, CI | 87.8, CI | 86.2, CI | follower |
 | Bias start-up | 200 ns | 49.2 ns, CI | 90.1 ns, CI | 33.5 ns, CI | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, CI | 0 LSB, CI | | ripple |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, single run on d9f8e0c | 0 LSB, CI | | ripple |
 | Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.92 mW, CI | | | power |
-| Dead time (stretch) | 10 ns | 13 ns, CI (not met) | 13 ns (not met) | 13 ns (not met) | deadtime |
+| Dead time (stretch) | 10 ns | 5 ns, single run on the two-record logic | 5 ns, single run | 5 ns, single run | deadtime |
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
@@ -131,8 +131,12 @@ Every bench prints the CPU time of its own ngspice runs (cpu_min and cpu_longest
 `make test` ends with a table of them (`python3 -m banvern.cpu build/signoff/banvern`). Each
 converter bench now settles the DLL from a replica estimate in 35 to 47 cycles rather than
 running 200 ns from power-up, starts VPR at its settled level and puts its first START 8.5 to
-12.5 ns after reset rather than 40 ns, and packs conversions 13 ns after each STOP in runs of up to
-about 100 ns, each with its own 2 ns reference.
+12.5 ns after reset rather than 40 ns, and packs conversions 6 ns after each STOP in runs of up to
+130 ns, each with its own 2 ns reference. The 6 ns come from the logic's two conversion records,
+with which bench deadtime converts correctly 5 ns after STOP at every corner; with one record a
+START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns a transfer point
+costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
+8 to 11, and bench ripple's eight phases fit in one run.
 
 That did not bring the sign-off inside CI. In the CI run on a clean clone of 364df59 (started
 06:46 UTC), after 116 minutes only these benches had finished (CPU-minutes, all runs of the bench

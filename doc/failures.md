@@ -364,7 +364,8 @@ Splitting the transfer into runs of at most 100 ns gave 11 runs, each with its o
 first-START wait, 947 simulated ns against 820 before. The earlier first START (10.5 ns at tt and
 8.5 ns at ss, rather than 17.5 ns) lets four sweep points share a run, so the sweep takes 8 runs
 there. At ff the first START comes at 12.5 ns and four points no longer fit in 100 ns, so it still
-takes 11. Not mended yet.
+took 11. Mended once conversions could follow 6 ns after STOP: with runs of up to 130 ns the sweep
+takes 4 runs at every corner.
 
 ## A looser charge tolerance moved the DLL and the slow corner's codes
 
@@ -377,3 +378,27 @@ two large charges, and a loose charge tolerance shifts it; the converter's codes
 Vernier's lap-boundary jumps follow a few ps of numerical change. Fix: the default tolerances again
 (at chgtol=1e-15 bench lock at ss reads 1.27 ps, against 1.39 ps at the default). The CPU has to come
 out of the circuit (Banvern design, Simulation notes).
+
+## One conversion record lost every START for 11 ns after STOP
+
+Bench deadtime read 13 ns at every corner, against the 10 ns stretch row, and every converter bench
+had to space its conversions 13 ns after STOP. The Vernier decides within about 5 ns of STOP and
+ARMB re-arms the front end soon after, so the analog side was not the limit. Cause: the logic held
+one record of a conversion, and cleared it only after two DIV edges had brought the Vernier's flag
+across and a further cycle had passed, up to 11 ns after STOP. A START before that found the
+record full and was lost. Fix: two records, a START into the free one and a STOP into the one that
+waits for it. Bench deadtime now converts correctly 5 ns after STOP at tt, ss and ff (single runs),
+and the logic testbench covers STARTs 4 to 9.5 ns after STOP, with 100 seeded pairs.
+
+## The selector flops' slow clock edges set most of the common offset at ss
+
+The model reads the common offset u at +58 ps at ss. On the nodes of its path run at ss (STOP in
+slot 0, launched on P3), the replica flop, clocked by STOP with a 40 ps edge, gave REPQ 79 ps after
+STOP, while the selector flop of P3 gave SEL3 143 ps after its clock. P3 rises in 171 ps (10 to
+90%), because the phase latch's 2/4 um output drives the sampler, the selector flop and the line's
+loads. The merges add 9 ps more on the selector's side, and the two replica cells are within 5 ps of
+two slots. A full-current bias for the replica cells moved the path by only 7 ps. A 4/8 um latch
+output brought u to +49 ps, and 8/16 um stopped the line's run. The fix still to build is a STOP
+driver shaped like a phase output for the samplers and the replica flop, with the model's sampler
+probes made wide enough to pass it.
+
