@@ -161,6 +161,16 @@ once both inputs are low, so a SLOW decision holds when the slow pulse ends firs
 filter between the two latch nodes sets a sticky Q, cleared by RSTB. Bench arbiter drives it like
 the Vernier, with a lap in which SLOW wins before the lap under test.
 
+Bench vernier takes each stage's gain in each lap from one more conversion, START_F at 1 ns and
+STOP_F 290 ps later, past 16 T_RES at every corner, so the carry ends it after four laps. That run
+uses a 2 ps largest step and reltol 1e-4, because at the sweep's 10 or 20 ps step the edges move
+by up to 1 ps and the gains scatter from 13.0 to 16.9 ps. On 734b17b the first lap's gains match
+the later laps' within 0.18, 0.49 and 0.26 ps a stage at tt, ss and ff. At ss the first lap gains
+about 0.3 ps more, because a cell that fired a lap earlier still has its detector node a about
+60 mV below VDDA: OUT's fall couples into a just after XMPRA has let go, and the 0.42/0.3 um
+pull-up restores it slowly. The head paths differ by about 43 ps between the injected edge
+(inverter) and the fed-back one (NAND), but equally in both loops.
+
 Two arbiters can decide within tens of picoseconds of each other when one resolves late. The
 logic therefore takes f as the lowest 4 L + n over the arbiters that fired within one decision,
 each with the lap it captured on its own edge, not from the first one to fire.

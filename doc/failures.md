@@ -402,3 +402,15 @@ output brought u to +49 ps, and 8/16 um stopped the line's run. The fix still to
 driver shaped like a phase output for the samplers and the replica flop, with the model's sampler
 probes made wide enough to pass it.
 
+## The enable of the slow loop rises over a nanosecond at ss
+
+In bench vernier's four-lap conversion at ss, ENS reaches half of VDDA 344 ps and 90% 754 ps after
+START_F, while slow stage 1 fires at 334 ps. Stage 1 of the first lap therefore decides with its
+arbiter partly held in clear, which probably explains the ss sweep reading f = 1 at 30 and 42 ps
+between readings of 3 at 24 and 36 ps (not proven). ENS also reaches the slow head 30 mV low at the
+end of the first lap, which makes the second lap's slow head 0.5 ps slower. In copies of the bench,
+a buffer on ENS brought its 90% point to 382 ps and evened out the second lap's heads, and wider
+pull-downs in the enable's flop brought it to 322 ps but loaded START_F more than STOP_F. Neither is
+in the design yet, because each needs matched slow and fast loads and a dead-time check at three
+corners. The cause lies in tdc_vctl, whose enable drives every arbiter's clear.
+
