@@ -34,29 +34,28 @@ its blocks and their timing are described in doc/design.md.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or
 from the model, as its line says. "CI" marks a figure from the whole `signoff run` of CI on a clean
-clone of 364df59, started with an empty HOME and a read-only copy of shared/ beside the clone.
-That run had not finished when these lines were written (see CPU time), so lines without the mark
-come from the CI run on a clean clone of 3cf38e9, before the starting point, the schedule and the
-model of this tree, and are not yet confirmed on it; "single run" marks one bench run at one corner on
-the commit it names, and the model's lines name theirs below. The Vernier core is drawn, passes DRC and LVS,
-and tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml).
+clone of d237814, started with an empty HOME and a read-only copy of shared/ beside the clone. That
+run took 6,802 s and ended SIGNOFF FAIL on one planted fault only (doc/failures.md), which has been
+replaced since; every failing row in it stands in signoff/pending. "single run" marks one bench run
+at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
+tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml).
 Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 0.88 LSB, single run on ae1aaa2 | 4.68 LSB, CI (not met) | 1.72 LSB | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | 1 LSB, single run on ae1aaa2 | 9 LSB, CI (not met) | not yet run on this tree | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB, single run on ae1aaa2 | at least 4.26 LSB, CI, half the runs (not met) | 2.26 LSB, CI | transfer |
-| Transfer sweep, backward steps | 0 | 0, CI | at least 1, CI, half the runs (not met) | 0, CI | transfer |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB, CI | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 2 LSB, CI (not met) | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
+| Transfer sweep, backward steps | 0 | 0, CI | 1, CI (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
 | DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0, CI | lock |
 | DLL static phase error (not a row) | 3 ps budget | 4.0 ps, CI | 1.4 ps, CI | 10.1 ps, CI | lock |
 | Follower phase margin | 60 deg | 86.7, CI | 87.8, CI | 86.2, CI | follower |
 | Bias start-up | 200 ns | 49.2 ns, CI | 90.1 ns, CI | 33.5 ns, CI | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, single run on d9f8e0c | 0 LSB, CI | | ripple |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, CI | 0 LSB, CI | | ripple |
 | Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.92 mW, CI | | | power |
-| Dead time (stretch) | 10 ns | 5 ns, single run on the two-record logic | 5 ns, single run | 5 ns, single run | deadtime |
+| Dead time (stretch) | 10 ns | 4 ns, CI | 4 ns, CI | 4 ns, CI | deadtime |
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
@@ -138,30 +137,26 @@ START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns
 costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
 8 to 11, and bench ripple's eight phases fit in one run.
 
-That did not bring the sign-off inside CI. In the CI run on a clean clone of 364df59 (started
-06:46 UTC), after 116 minutes only these benches had finished (CPU-minutes, all runs of the bench
-and the longest single run, schematic; the cells marked "single run" come from one bench run at
-one corner on the commit named):
+The CI run on a clean clone of d237814 took 6,802 s, inside CI's 7,200 s but not the 60 minutes
+budgeted, and the sign-off of signoff/banvern.toml came to 750 CPU-minutes against 300 (all runs
+of each bench and its longest single run, CPU-minutes, schematic, from that run):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 6 runs and the model's block runs | 96.6, longest 17.4 (single run on c73810e) | 92.5, longest 16.8 | |
-| transfer, 8 runs at tt and ss, 11 at ff | 151.4, longest 18.9 | | 193.0 |
-| ripple, 2 runs | 43.3, longest 20.3 | 41.4 | |
-| deadtime, 3 runs | 40.4, longest 12.8 | | |
-| power, 1 run | 25.0, longest 20.7 | | |
-| lock | 4.9 | 3.9 | 4.6 |
-| model, without mismatch (single runs on 962288f; 2.2 on average over 10 samples at each corner) | 1.95 | 1.98 | 2.11 |
+| intervals, 4 runs and the model's block runs | 74.6, longest 21.3 | 68.4, longest 19.8 | 81.0, longest 22.2 |
+| transfer, 4 runs | 80.0, longest 20.5 | 72.1, longest 18.2 | 93.6, longest 22.8 |
+| ripple, 1 run | 24.6, longest 21.6 | 21.3, longest 18.2 | |
+| deadtime, 3 runs | 29.8, longest 9.2 | 26.8, longest 8.2 | 35.1, longest 11.2 |
+| power, 1 run | 21.6, longest 18.0 | | |
+| stops, 1 run | 15.2, longest 12.1 | | |
+| model, 11 runs a corner with the samples | 20.3 | 25.4 | 20.6 |
 
-A converter run costs 10 to 12 CPU-seconds per simulated ns on this machine, against the 6.4 to
-7 that the CI run on 3cf38e9 measured, and every conversion now runs rather than idles. The
-converter runs of one signoff run add up to about 5,200 simulated ns (transfer 2,470, intervals
-1,600, ripple 440, dead time 540, power and stops 160), about 1,000 CPU-minutes at that rate, and
-with the model's 33 runs (about 2.2 CPU-minutes each), the settling runs and the deck benches the
-whole run comes to an estimated 1,200 CPU-minutes, about 150 minutes on eight cores. That is past CI's two
-hours, and four times the 300 CPU-minutes budgeted. The floor is the conversions themselves (the
-transfer's 32 points cost 17.5 ns each) at the converter's 1,585 transistors, so the cut has to
-come from leaner cells; cpu-budget in signoff/pending has the figures.
+In the CI run on a clean clone of 364df59, with conversions 13 ns apart and runs of up to 100 ns,
+intervals took 92.5 CPU-minutes at ss, transfer 151.4 at tt and 193.0 at ff, and ripple 43.3 at
+tt. signoff runs its own rows after the specification's, so bench stops starts last and runs
+alone for its last 16 minutes. A converter run still costs 10 to 12 CPU-seconds a simulated ns at
+1,585 transistors, so the rest of the cut has to come from leaner cells; cpu-budget in
+signoff/pending has the figures.
 
 Looser simulator tolerances are not the way out. ngspice's charge tolerance at ten times its default
 (chgtol=1e-13 C) cut a converter run's analysis about three times, and a whole sign-off on a clean

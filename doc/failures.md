@@ -414,3 +414,14 @@ pull-downs in the enable's flop brought it to 322 ps but loaded START_F more tha
 in the design yet, because each needs matched slow and fast loads and a dead-time check at three
 corners. The cause lies in tdc_vctl, whose enable drives every arbiter's clear.
 
+## The planted fast-bias fault stopped the model at ss
+
+The first CI run to reach the faults, on a clean clone of d237814, failed on the planted fault that
+put the fast loop on a copy of the slow loop's bias. With equal currents the fast loop runs slower
+than the slow one at ss, VDONE stops it before its fourth lap, and the model's Vernier run found no
+fast edge in lap 4, so bench model gave no figure at ss and the row did not go from pass to fail.
+The planted slip is now a width error in the fast bias device (8.35 um for 8.675 um), a slip a
+designer could make: T_RES falls to about 8 ps and model_precision reads 3.31, 2.31 and 1.95 LSB
+at tt, ss and ff (single runs of bench model), against 0.92, 1.34 and 0.90 without it. The model
+still stops on a fast loop that VDONE ends early, where the converter would read f = 16.
+
