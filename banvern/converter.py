@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 LSB_PS = 15.625
-# Bench deadtime converts correctly from 5 ns after STOP at every corner, so the next START
+# Bench deadtime converts correctly from 4 ns after STOP at every corner, so the next START
 # takes the first clock edge from 6 ns. The tail leaves room for the last VALID and its readout.
 DEAD_NS = 6.0
 TAIL_NS = 15.0

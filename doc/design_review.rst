@@ -256,7 +256,7 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - CI one bench away from its two hours
      - First START where a short probe finds the line and logic ready, settling from a replica
        estimate, runs of up to 130 ns, CPU logged by every bench. The logic now keeps two
-       conversion records, so bench deadtime converts correctly 5 ns after STOP at every corner
+       conversion records, so bench deadtime converts correctly 4 ns after STOP at every corner
        (13 ns with one record), and conversions are packed 6 ns after STOP. Still not enough at
        1,585 transistors, so leaner cells are planned.
        A tenfold charge tolerance and device bypass were tried and are not used: the first moved

@@ -132,7 +132,7 @@ converter bench now settles the DLL from a replica estimate in 35 to 47 cycles r
 running 200 ns from power-up, starts VPR at its settled level and puts its first START 8.5 to
 12.5 ns after reset rather than 40 ns, and packs conversions 6 ns after each STOP in runs of up to
 130 ns, each with its own 2 ns reference. The 6 ns come from the logic's two conversion records,
-with which bench deadtime converts correctly 5 ns after STOP at every corner; with one record a
+with which bench deadtime converts correctly 4 ns after STOP at every corner; with one record a
 START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns a transfer point
 costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
 8 to 11, and bench ripple's eight phases fit in one run.

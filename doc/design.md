@@ -472,8 +472,8 @@ loads:
 
 Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
 steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
-dead time allows: the next START takes the first clock edge 6 ns after STOP, 1 ns more than bench
-deadtime converts correctly at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
+dead time allows: the next START takes the first clock edge 6 ns after STOP, 2 ns more than the
+shortest gap at which bench deadtime converts correctly at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
 runs of up to 130 ns, each opened by its own 2 ns reference. The converter, at about 1,470
 transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical on this machine, and each
 of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter

@@ -387,7 +387,8 @@ ARMB re-arms the front end soon after, so the analog side was not the limit. Cau
 one record of a conversion, and cleared it only after two DIV edges had brought the Vernier's flag
 across and a further cycle had passed, up to 11 ns after STOP. A START before that found the
 record full and was lost. Fix: two records, a START into the free one and a STOP into the one that
-waits for it. Bench deadtime now converts correctly 5 ns after STOP at tt, ss and ff (single runs),
+waits for it. Bench deadtime now converts correctly 4 ns after STOP at tt, ss and ff (CI run on a clean clone of
+d237814),
 and the logic testbench covers STARTs 4 to 9.5 ns after STOP, with 100 seeded pairs.
 
 ## The selector flops' slow clock edges set most of the common offset at ss
