@@ -45,7 +45,11 @@ it, about 11 ns after STOP in the worst case, and with a single record a START i
 lost (bench deadtime read 13 ns). With two, the next START can come as soon as the Vernier has
 decided and ARMB has re-armed the front end. A START that comes while the last one still waits for
 its STOP, or while both records are full, is lost and flagged with MISS on the next VALID, and the
-STOP that follows then ends the earlier conversion. A STOP that comes when no record waits goes to
+STOP that follows then ends the earlier conversion. A record is free again one DIV cycle after its
+VALID is formed, up to about 15 ns after its STOP, so a third START that comes sooner than that
+after the first STOP finds both records full. The converter benches never do that: with the 2 ns
+reference first and conversions 6 ns apart, the third START comes at least 15 ns after the first
+STOP. A STOP that comes when no record waits goes to
 the free record: it belongs either to a START whose START_Q it beats (intervals under about 0.6 ns)
 or to nothing, and the stray count drops it after four DIV cycles.
 
