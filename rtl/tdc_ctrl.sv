@@ -100,11 +100,14 @@ module tdc_ctrl (
   logic [1:0] carry_seen, fine_taken;
 
   for (genvar r = 0; r < 2; r++) begin : g_rec
-    logic start_flag, stop_flag;
+    logic start_flag, stop_flag, take_start, take_stop;
+
+    assign take_start = start_accept && cur == r;
+    assign take_stop  = stop_accept && stop_target == r;
 
     always_ff @(posedge start_q or negedge start_rstb[r])
-      if (!start_rstb[r])                start_flag <= 1'b0;
-      else if (start_accept && cur == r) start_flag <= 1'b1;
+      if (!start_rstb[r])  start_flag <= 1'b0;
+      else if (take_start) start_flag <= 1'b1;
 
     assign start_taken[r] = start_flag;
 
@@ -112,14 +115,14 @@ module tdc_ctrl (
       if (!rstb) begin
         start_count_b[r] <= '0;
         start_divq[r]    <= 1'b0;
-      end else if (start_accept && cur == r) begin
+      end else if (take_start) begin
         start_count_b[r] <= count_b;
         start_divq[r]    <= divq;
       end
 
     always_ff @(posedge stopg or negedge stop_rstb[r])
-      if (!stop_rstb[r])                        stop_flag <= 1'b0;
-      else if (stop_accept && stop_target == r) stop_flag <= 1'b1;
+      if (!stop_rstb[r])  stop_flag <= 1'b0;
+      else if (take_stop) stop_flag <= 1'b1;
 
     assign stop_taken[r] = stop_flag;
 
@@ -129,7 +132,7 @@ module tdc_ctrl (
         stop_div[r]     <= 1'b0;
         stop_count_b[r] <= '0;
         stop_divq[r]    <= 1'b0;
-      end else if (stop_accept && stop_target == r) begin
+      end else if (take_stop) begin
         stop_count_a[r] <= count_a;
         stop_div[r]     <= div;
         stop_count_b[r] <= count_b;
@@ -294,6 +297,9 @@ module tdc_ctrl (
   // after START_Q. A STOP captured by then gets FineGraceCycles more for its Vernier decision.
   // Records finish in the order of their STARTs, so only the oldest is read.
   logic [1:0] timed_out;
+  logic       finish;
+
+  assign finish = complete[oldest] | timed_out[oldest];
 
   for (genvar r = 0; r < 2; r++) begin : g_timer
     logic [5:0] count;
@@ -317,7 +323,7 @@ module tdc_ctrl (
         drop   <= strays == 3'(StrayCycles - 1);
         strays <= (strays == 3'(StrayCycles - 1)) ? '0 : strays + 3'd1;
       end else begin
-        drop   <= (complete[r] || timed_out[r]) && oldest == r;
+        drop   <= finish && oldest == r;
         strays <= '0;
       end
 
@@ -341,7 +347,7 @@ module tdc_ctrl (
       pending     <= 1'b0;
       gate_clrb   <= 1'b1;
 
-      if (complete[oldest] || timed_out[oldest]) begin
+      if (finish) begin
         held_slots          <= {p0_signed, slot} + 10'd1;
         held_fine           <= fine;
         held_timeout        <= ~complete[oldest];
