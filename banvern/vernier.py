@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from model.vernier import stage_gains
+
 LOGIC_HIGH = 0.9
 LAPS = 4
 STAGES = 4
@@ -102,17 +104,6 @@ def read_laps(path):
         if any(after <= before for before, after in zip(edges, edges[1:])):
             raise ValueError(f"{path}: the {name} edges do not follow each other round the loop")
     return slow, fast
-
-
-def stage_gains(slow, fast):
-    """gains[L][n]: how much the fast edge gained on the slow edge across stage n + 1 of lap L + 1.
-
-    Stage 1 of each lap counts from the edges that entered the loop heads (the injected edges in
-    lap 1, stage 4's in later laps), so it includes the head.
-    """
-    lead = [s - f for s, f in zip(slow, fast)]
-    steps = [after - before for before, after in zip(lead, lead[1:])]
-    return [steps[k:k + STAGES] for k in range(0, len(steps), STAGES)]
 
 
 def first_lap_offset(gains):
