@@ -150,6 +150,12 @@ of each bench and its longest single run, CPU-minutes, schematic, from that run)
 | power, 1 run | 21.6, longest 18.0 | | |
 | stops, 1 run | 15.2, longest 12.1 | | |
 | model, 11 runs a corner with the samples | 20.3 | 25.4 | 20.6 |
+| cell | 4.5 | 5.3 | 4.4 |
+| vcell | 3.5 | 3.4 | 3.2 |
+| lock | 3.3 | 2.9 | 3.0 |
+| logic (no corner) | 1.0 | | |
+| bias, follower | not logged (the table reads 0.0) | | |
+| planted faults (model at three corners, two logic runs) | 3.6 in all | | |
 
 In the CI run on a clean clone of 364df59, with conversions 13 ns apart and runs of up to 100 ns,
 intervals took 92.5 CPU-minutes at ss, transfer 151.4 at tt and 193.0 at ff, and ripple 43.3 at
