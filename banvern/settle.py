@@ -9,6 +9,8 @@ from banvern import converter, lock
 
 # replica line
 REPLICA_VC = [0.95, 1.05, 1.15]
+# tried only when fewer than two of the first points fire, as a slow line does at 0.95 V
+REPLICA_VC_HIGH = [1.25, 1.35]
 REPLICA_RUN_NS = 9.0
 REPLICA_EDGE = 5
 
@@ -109,6 +111,13 @@ def parse_figure(output, name):
     return values[0]
 
 
+def replica_point(output):
+    """(VC, 4 Td) of a replica run, or None where its P0 edge never came and it echoed neither."""
+    if not any(line.split()[:1] in (["replica_vc"], ["replica_4td"]) for line in output.splitlines()):
+        return None
+    return parse_figure(output, "replica_vc"), parse_figure(output, "replica_4td")
+
+
 def secant(v0, d0, v1, d1, target):
     """VC at which the line delay reaches target, on the line through two points."""
     if d1 == d0:
@@ -140,14 +149,23 @@ def replica_vc(env):
     def measure(values, round_name):
         jobs = [(replica_deck(env, vc), f"replica_{round_name}{k + 1}") for k, vc in enumerate(values)]
         outputs = converter.run_many(env, jobs)
-        points = [(parse_figure(output, "replica_vc"), parse_figure(output, "replica_4td"), vc)
-                  for vc, output in zip(values, outputs)]
-        for measured, delay, _ in points:
+        points = []
+        for vc, output in zip(values, outputs):
+            point = replica_point(output)
+            if point is None:
+                continue
+            measured, delay = point
             if not (0 < measured < env["vdd"] and 0 < delay < 2 * target):
                 raise converter.RunError(f"replica point not measured: VC {measured} V, 4 Td {delay} s")
+            points.append((measured, delay, vc))
         return points
 
     points = measure(REPLICA_VC, "a")
+    if len(points) < 2:
+        points += measure(REPLICA_VC_HIGH, "h")
+    if len(points) < 2:
+        raise converter.RunError(f"the replica line fired at only {len(points)} of "
+                                 f"{len(REPLICA_VC + REPLICA_VC_HIGH)} VC points")
     low, high = nearest_pair(points, target)
     estimate = secant(low[0], low[1], high[0], high[1], target)
     start = estimate - (low[0] - low[2] + high[0] - high[2]) / 2

@@ -63,6 +63,13 @@ def test_figure_lines_must_be_single_and_whole():
         settle.parse_figure("replica_4td 9.8e-10 extra\n", "replica_4td")
 
 
+def test_replica_point_of_a_line_that_never_fired():
+    assert settle.replica_point("Error: measure t0 failed!\n") is None
+    assert settle.replica_point("replica_4td 9.8e-10\nreplica_vc 1.1\n") == pytest.approx((1.1, 9.8e-10))
+    with pytest.raises(converter.RunError):
+        settle.replica_point("replica_4td 9.8e-10\n")
+
+
 def line(cycles, start_ns=1.8, drift_ps=(), parity_ps=0.0):
     """Rising edges of P0 to P3 for cycles of 1 ns, 250 ps apart, with a drift of P3 by cycle and a
     shift of P2 on odd cycles."""

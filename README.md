@@ -38,7 +38,8 @@ clone of d237814, started with an empty HOME and a read-only copy of shared/ bes
 run took 6,802 s and ended SIGNOFF FAIL on one planted fault only (doc/failures.md), which has been
 replaced since; every failing row in it stands in signoff/pending. "single run" marks one bench run
 at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
-tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml).
+tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml). The line
+cell is drawn too, and with it extracted the DLL loses clock edges at ss (signoff/dline.toml).
 Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
@@ -71,6 +72,8 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
 | Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
+| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 108, single run | P0 loses an edge, no figure (not met), single run | 79, single run | lock in dline configuration |
+| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | no figure: the conversion gives no VALID (not met), single run | | | power in dline configuration |
 | Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 22.93 ps, codes not monotonic (not met) | no fit (not met) | 12.97 ps (not met) | vernier in vcore configuration |
 
 The model's figures come from single runs of bench model on 962288f, without mismatch and with 10
@@ -184,7 +187,8 @@ arbiter, lock) at the crossings of the supply and temperature box that the three
 not part of CI; doc/crossings.md records its results. `make layout` draws the Vernier core into
 build/layout/. `make test` is what CI runs: it builds the logic and the core's layout from source,
 runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/
-(banvern.toml for the converter, with vcore.toml for the drawn core beside it), prints the CPU time
+(banvern.toml for the converter, with vcore.toml for the drawn core and dline.toml for the drawn line
+cell beside it), prints the CPU time
 of every bench run, and prints signoff/pending.
 
 ## Sign-off

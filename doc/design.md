@@ -288,6 +288,10 @@ the Vernier, all drawn. tdc_vernier instantiates it, and its loop heads, lap cou
 biases and dummy gate loads stay around it there. The layout is drawn by a short klayout.db script
 (`make layout` writes build/layout/tdc_vcore.gds, and the line cell tdc_dcell beside it) and is
 judged by its own configuration of kind analog, which also runs bench vernier on the extraction.
+The line cell has a configuration of its own, signoff/dline.toml, which runs bench lock at every
+corner and bench power at tt with the line, its replica and the launch cells extracted. The drawn
+cell fires on every edge at tt and ff there, but at ss P0 loses an edge while the DLL acquires
+(doc/failures.md).
 
 | Port | Connection |
 |---|---|

@@ -270,6 +270,41 @@ cell fired on only 4 of 8 edges at 1 GHz. The cell is now drawn with nfets and p
 and the timer between the latches and the x and a stages, and it fires on every edge with a 392 ps
 pulse (a chain of four extracted cells, tt).
 
+## Drawn line cell misses clock edges at ss
+
+The drawn tdc_dcell carries 42.7 fF of wire capacitance (Magic, VDDA to VSSA left out), most of it
+on gb, rst, rstb, OUT and a. The chain of four drawn cells fires on every edge at tt, but in the
+DLL it does not hold at the slow corner. Bench lock in signoff/dline.toml, which runs the line,
+its replica and the launch cells on the extracted cell, locks in 108 cycles at tt and 79 at ff,
+and at ss P0 loses an edge at 118.7 ns (single runs), so the row has no figure there. VCTRL settles
+at 1.143 V at tt against 1.02 V with the schematic cell. The drawn line fails at four more points
+of the supply and temperature box (single runs of the same bench). P0 loses an edge at ss 1.8 V
+27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line never settles within
+1 LSB of the period. The schematic line locks at the last three (doc/crossings.md), and ss 1.8 V
+27 C was not run with it.
+
+Copies of the schematic cell with the extracted capacitors added, each scaled by k, were run on
+bench lock at ss:
+
+| Wire capacitors | Junction areas and perimeters | Result at ss |
+|---|---|---|
+| k = 0.2 | as the schematic | locks in 151 cycles, VCTRL 1.086 V |
+| k = 0.25, 0.35, 0.5, 1 | as the schematic | P0 loses an edge |
+| k = 0.2 on t1, rst, rstb, a and OUT, 1 on the rest | as the schematic | the first line delay reads 2.2 ns, out of range |
+| k = 0.25 and 0.35 | halved | locks in 158 and 156 cycles, VCTRL 1.052 and 1.074 V |
+| k = 0.5 | halved | P0 loses an edge |
+
+The saved nodes of one run at ss show where the edge goes. The line opens at its fast end (VCTRL
+1.41 V), where c2 rises 305 to 345 ps after c0 and P0 reaches half of VDDA about 305 ps after c0,
+with the schematic cell as well. With k = 0.35 the pulse on c0 is 475 ps against 400 ps, and at
+111.1 ns P0 does not rise before c2 clears its latch. The schematic cell is therefore at the edge
+at the start of acquisition, and the drawn cell needs its wire near a third of today's with shared
+diffusion (about 15 fF), or a fifth without. Halved junctions stand for devices folded into fingers
+that share their drains, which the present one-row drawing does not do.
+
+The fix still to build is a two-row drawing of the cell with nfets under pfets, folded devices
+that share diffusion, and its local nets in li, not a met2 channel over the whole row.
+
 ## Coarse count one DIV period high at ss
 
 At ss, bench intervals read about half of its conversions, the 2 ns references among them, 128 LSB
