@@ -72,8 +72,8 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
 | Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
-| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 108, single run | P0 loses an edge, no figure (not met), single run | 79, single run | lock in dline configuration |
-| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | no figure: the conversion gives no VALID (not met), single run | | | power in dline configuration |
+| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 108, single run on 536855d | P0 loses an edge, no figure (not met), single run on 536855d | 79, single run on 536855d | lock in dline configuration |
+| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | no figure: the conversion gives no VALID (not met), single run on 536855d | | | power in dline configuration |
 | Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 22.93 ps, codes not monotonic (not met) | no fit (not met) | 12.97 ps (not met) | vernier in vcore configuration |
 
 The model's figures come from single runs of bench model on 962288f, without mismatch and with 10

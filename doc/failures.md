@@ -302,6 +302,10 @@ at the start of acquisition, and the drawn cell needs its wire near a third of t
 diffusion (about 15 fF), or a fifth without. Halved junctions stand for devices folded into fingers
 that share their drains, which the present one-row drawing does not do.
 
+Bench power on the drawn cells at tt settles VC at 1.152 V, and its one conversion gives no VALID.
+The saved nodes of that run show START_Q rising at 10.41 ns, but STOP at 41.93 ns never passes the
+gate (stopg stays low), so neither launch cell fires. Why the gate stays shut is not traced yet.
+
 The fix still to build is a two-row drawing of the cell with nfets under pfets, folded devices
 that share diffusion, and its local nets in li, not a met2 channel over the whole row.
 
