@@ -276,20 +276,21 @@ The drawn tdc_dcell carries 42.7 fF of wire capacitance (Magic, VDDA to VSSA lef
 on gb, rst, rstb, OUT and a. The chain of four drawn cells fires on every edge at tt, but in the
 DLL it does not hold at the slow corner. Bench lock in signoff/dline.toml, which runs the line,
 its replica and the launch cells on the extracted cell, locks in 108 cycles at tt and 79 at ff,
-and at ss P0 loses an edge at 118.7 ns (single runs), so the row has no figure there. VCTRL settles
-at 1.143 V at tt against 1.02 V with the schematic cell. The drawn line fails at four more points
-of the supply and temperature box (single runs of the same bench). P0 loses an edge at ss 1.8 V
-27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line never settles within
+and at ss P0 loses an edge at 118.7 ns (single runs on 536855d), so the row has no figure there.
+VCTRL settles at 1.143 V at tt against 1.02 V with the schematic cell. The drawn line fails at four
+more points of the supply and temperature box (single runs of the same bench on 536855d). P0 loses
+an edge at ss 1.8 V 27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line never settles within
 1 LSB of the period. The schematic line locks at the last three (doc/crossings.md), and ss 1.8 V
 27 C was not run with it.
 
 Copies of the schematic cell with the extracted capacitors added, each scaled by k, were run on
-bench lock at ss:
+bench lock at ss (single runs on copies of 75a6002):
 
 | Wire capacitors | Junction areas and perimeters | Result at ss |
 |---|---|---|
 | k = 0.2 | as the schematic | locks in 151 cycles, VCTRL 1.086 V |
-| k = 0.25, 0.35, 0.5, 1 | as the schematic | P0 loses an edge |
+| k = 0.25, 0.3, 0.35 and 0.5 | as the schematic | P0 loses an edge |
+| k = 0.3 on t1, rst, rstb, a and OUT, 0.6 on the rest | as the schematic | P0 loses an edge |
 | k = 0.2 on t1, rst, rstb, a and OUT, 1 on the rest | as the schematic | the first line delay reads 2.2 ns, out of range |
 | k = 0.25 and 0.35 | halved | locks in 158 and 156 cycles, VCTRL 1.052 and 1.074 V |
 | k = 0.5 | halved | P0 loses an edge |
