@@ -279,9 +279,9 @@ its replica and the launch cells on the extracted cell, locks in 108 cycles at t
 and at ss P0 loses an edge at 118.7 ns (single runs on 536855d), so the row has no figure there.
 VCTRL settles at 1.143 V at tt against 1.02 V with the schematic cell. The drawn line fails at four
 more points of the supply and temperature box (single runs of the same bench on 536855d). P0 loses
-an edge at ss 1.8 V 27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line never settles within
-1 LSB of the period. The schematic line locks at the last three (doc/crossings.md), and ss 1.8 V
-27 C was not run with it.
+an edge at ss 1.8 V 27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line
+never settles within 1 LSB of the period. The schematic line locks at the last three
+(doc/crossings.md), and ss 1.8 V 27 C was not run with it.
 
 Copies of the schematic cell with the extracted capacitors added, each scaled by k, were run on
 bench lock at ss (single runs on copies of 75a6002):
