@@ -200,11 +200,261 @@ class Row:
         return self.ports[net], self.track_y(net)
 
 
+# two-row geometry (um)
+END_SIGNAL = 0.41    # an island's end with a column: its contact 0.34 from the gate's centre
+END_RAIL = 0.29
+SHARED_SIGNAL = 0.53
+SHARED_QUIET = 0.33  # a rail or inner node between two gates, which keeps their pads 0.21 apart
+ROW_GAP = 0.27
+N_FLOOR = 0.75
+PAD_Y = 0.37         # gate pad centre beyond the diffusion edge
+CHANNEL_Y = 0.83     # first track beyond the diffusion edge
+COLUMN_HALF = 0.07
+
+
+class Stack:
+    """A cell of nfets in a bottom row and pfets in a top row, with a met2 channel between them.
+
+    Each row is a list of islands, and an island is a run of devices of one width that share their
+    diffusion: [net, (name, W, L, gate), net, (name, W, L, gate), net, ...]. Gates are contacted
+    at the channel's edge, and every source, drain and gate on a signal net runs on a short met1
+    column to its net's track in its own row's half of the channel. Rail nets reach their tie in
+    li, and the inner node of a stack needs no wire.
+    """
+
+    def __init__(self, name, nrow, prow, ports, quiet=(), lvt=()):
+        self.cell = layout.create_cell(name)
+        self.rows = {"n": nrow, "p": prow}
+        self.quiet, self.lvt_names = set(quiet), set(lvt)
+        self.n_top = N_FLOOR + max(island[1][1] for island in nrow)
+        self.spots = {row: self.place(islands) for row, islands in self.rows.items()}
+        self.width = max(island[1] for islands in self.spots.values() for island in islands) + 0.6
+        self.terminals = [(net, x, row) for row in "np" for net, x in self.signal_columns(row)]
+        self.track = self.assign_tracks()
+        self.depth = {row: 1 + max(level for (_, side), level in self.track.items() if side == row) for row in "np"}
+        self.p_bottom = self.n_top + 2 * CHANNEL_Y + PITCH * (self.depth["n"] + self.depth["p"] - 1)
+        self.p_top = self.p_bottom + max(island[1][1] for island in prow)
+        self.height = self.p_top + 0.3 + 0.455
+        self.ends = []
+        for row in "np":
+            self.draw(row)
+        self.wells()
+        self.wire(ports)
+
+    @staticmethod
+    def is_rail(net):
+        return net in ("VSSA", "VDDA")
+
+    def place(self, islands):
+        """(left, right, regions, gates) of each island: regions as (net, x0, x1, contact x), gates
+        as x0."""
+        placed, x = [], 0.6
+        for island in islands:
+            nets, devices = island[0::2], island[1::2]
+            lvt = any(device[0] in self.lvt_names for device in devices)
+            x += 0.3 if lvt else 0
+            left, regions, gates = x, [], []
+            for index, net in enumerate(nets):
+                end = index in (0, len(nets) - 1)
+                if self.is_rail(net):
+                    width = END_RAIL if end else SHARED_QUIET
+                elif net in self.quiet:
+                    width = SHARED_QUIET
+                else:
+                    width = END_SIGNAL if end else SHARED_SIGNAL
+                centre = x + 0.145 if index == 0 else x + width - 0.145 if index == len(nets) - 1 else x + width / 2
+                regions.append((net, x, x + width, centre))
+                x += width
+                if index < len(devices):
+                    gates.append(x)
+                    x += devices[index][2]
+            placed.append((left, x, regions, gates))
+            x += ROW_GAP + (0.3 if lvt else 0)
+        return placed
+
+    def groups(self, island_spots, island):
+        """Gates and signal regions of one island that share a wire: a run of neighbouring gates
+        on one net shares a poly bar at the pads, and regions of one net with only rail or inner
+        nodes between them share a met1 strap. Each group is (net, the x of each member, the x of
+        its one column)."""
+        _, _, regions, gates = island_spots
+        devices = island[1::2]
+        gate_groups = []
+        for x0, (_, _, length, net) in zip(gates, devices):
+            if gate_groups and gate_groups[-1][0] == net:
+                gate_groups[-1][1].append(x0 + length / 2)
+            else:
+                gate_groups.append((net, [x0 + length / 2]))
+        region_groups, open_group = [], None
+        for net, _, _, centre in regions:
+            if self.is_rail(net) or net in self.quiet:
+                continue
+            if open_group and open_group[0] == net:
+                open_group[1].append(centre)
+            else:
+                open_group = (net, [centre])
+                region_groups.append(open_group)
+        pick = lambda members: min(members, key=lambda x: abs(x - sum(members) / len(members)))
+        return ([(net, members, pick(members)) for net, members in gate_groups],
+                [(net, members, members[0]) for net, members in region_groups])
+
+    def signal_columns(self, row):
+        for island_spots, island in zip(self.spots[row], self.rows[row]):
+            for kind in self.groups(island_spots, island):
+                for net, _, x in kind:
+                    yield net, x
+
+    def assign_tracks(self):
+        """Riser of each net on both rows, and the track of each net in each half of the channel.
+
+        The nfet row's half lies below the pfet row's, each packed from its own row outwards. A net
+        on both rows crosses the channel on a met3 riser, inside both of its spans where they
+        overlap, and 0.64 clear of every other riser.
+        """
+        spans = {}
+        for net, x, row in self.terminals:
+            low, high = spans.get((net, row), (x, x))
+            spans[(net, row)] = (min(low, x), max(high, x))
+        self.risers = {}
+        for net in sorted({net for net, _ in spans}):
+            if (net, "n") not in spans or (net, "p") not in spans:
+                continue
+            (n_low, n_high), (p_low, p_high) = spans[(net, "n")], spans[(net, "p")]
+            low, high = max(n_low, p_low), min(n_high, p_high)
+            middle = (low + high) / 2 if low <= high else (n_low + n_high + p_low + p_high) / 4
+            x = min((snap(middle + 0.05 * k) for k in range(-200, 201)),
+                    key=lambda u: (any(abs(u - v) < 0.64 for v in self.risers.values()), abs(u - middle)))
+            self.risers[net] = x
+            for row in "np":
+                low, high = spans[(net, row)]
+                spans[(net, row)] = (min(low, x), max(high, x))
+        self.spans = spans
+
+        tracks = {}
+        for row in "np":
+            taken = []
+            for net, side in sorted((key for key in spans if key[1] == row), key=lambda key: spans[key][0]):
+                low, high = spans[(net, side)]
+                level = 0
+                while any(level == t and low - 0.8 < h and l - 0.8 < high for t, l, h in taken):
+                    level += 1
+                tracks[(net, row)] = level
+                taken.append((level, low, high))
+        return tracks
+
+    def edge(self, row, width):
+        """(y of the diffusion edge at the channel, y of the far edge) for a run of this width."""
+        if row == "n":
+            return self.n_top, self.n_top - width
+        return self.p_bottom, self.p_bottom + width
+
+    def draw(self, row):
+        cell = self.cell
+        sign = 1 if row == "n" else -1
+        for (left, right, regions, gates), island in zip(self.spots[row], self.rows[row]):
+            devices = island[1::2]
+            width = devices[0][1]
+            near, far = self.edge(row, width)
+            rect(cell, "diff", left, near, right, far)
+            if any(device[0] in self.lvt_names for device in devices):
+                rect(cell, "lvtn", left - 0.18, min(near, far) - 0.18, right + 0.18, max(near, far) + 0.18)
+            pad_y = near + sign * PAD_Y
+
+            # gates, each with its pad at the channel's edge; a run on one net shares a bar
+            for x0, (name, _, length, gate) in zip(gates, devices):
+                centre, pad = x0 + length / 2, max(length, 0.27)
+                rect(cell, "poly", x0, far - sign * 0.13, x0 + length, pad_y)
+                rect(cell, "poly", centre - pad / 2, pad_y - 0.165, centre + pad / 2, pad_y + 0.165)
+            gate_groups, region_groups = self.groups((left, right, regions, gates), island)
+            for net, members, x in gate_groups:
+                rect(cell, "poly", min(members), pad_y - 0.165, max(members), pad_y + 0.165)
+                square(cell, "licon", x, pad_y, 0.085)
+                rect(cell, "li", x - 0.085, pad_y - 0.165, x + 0.085, pad_y + 0.165)
+                square(cell, "mcon", x, pad_y, 0.085)
+                self.ends.append((net, x, pad_y, row))
+
+            # sources and drains
+            for net, _, _, centre in regions:
+                if net in self.quiet:
+                    continue
+                rows = contacts(min(near, far), max(near, far))
+                for y in rows:
+                    square(cell, "licon", centre, y + 0.085, 0.085)
+                top, bottom = rows[-1] + 0.25, rows[0] - 0.08
+                if self.is_rail(net):
+                    if row == "n":
+                        bottom = TAP_Y[0]
+                    else:
+                        top = self.height - TAP_Y[0]
+                rect(cell, "li", centre - 0.085, bottom, centre + 0.085, top)
+                if not self.is_rail(net):
+                    square(cell, "mcon", centre, (rows[-1] if row == "n" else rows[0]) + 0.085, 0.085)
+            y = (contacts(min(near, far), max(near, far))[-1 if row == "n" else 0]) + 0.085
+            for net, members, x in region_groups:
+                rect(cell, "m1", min(members) - 0.115, y - 0.145, max(members) + 0.115, y + 0.145)
+                self.ends.append((net, x, y, row))
+
+        # one implant and one pad-contact implant for the row, since separate ones would stand
+        # closer than their spacing
+        first = min(island[0] for island in self.spots[row])
+        last = max(island[1] for island in self.spots[row])
+        tallest = max(island[1][1] for island in self.rows[row])
+        near, far = self.edge(row, tallest)
+        rect(cell, "nsdm" if row == "n" else "psdm", first - 0.125, near + sign * 0.125, last + 0.125, far - sign * 0.125)
+        pad_y = near + sign * PAD_Y
+        rect(cell, "npc", first, pad_y - 0.2, last, pad_y + 0.2)
+
+        # tie under the rail
+        ymin, ymax = TAP_Y if row == "n" else (self.height - TAP_Y[1], self.height - TAP_Y[0])
+        rect(cell, "tap", first - 0.1, ymin, last + 0.1, ymax)
+        rect(cell, "psdm" if row == "n" else "nsdm", first - 0.225, ymin - 0.125, last + 0.225, ymax + 0.125)
+        rect(cell, "li", first - 0.15, ymin - 0.005, last + 0.15, ymax + 0.005)
+        x = first + 0.135
+        while x + 0.15 < last + 0.1:
+            square(cell, "licon", x, (ymin + ymax) / 2, 0.085)
+            square(cell, "mcon", x, (ymin + ymax) / 2, 0.085)
+            x += 0.36
+
+    def wells(self):
+        cell = self.cell
+        left = min(island[0] for island in self.spots["p"])
+        right = max(island[1] for island in self.spots["p"])
+        rect(cell, "nwell", left - 0.4, self.p_bottom - 0.2, right + 0.4, self.height + 0.2)
+        rect(cell, "m1", 0, 0, self.width, RAIL)
+        rect(cell, "m1", 0, self.height - RAIL, self.width, self.height)
+        label(cell, "m1", "VSSA", 1.0, RAIL / 2)
+        label(cell, "m1", "VDDA", 1.0, self.height - RAIL / 2)
+
+    def track_y(self, net, row):
+        if row == "n":
+            return self.n_top + CHANNEL_Y + PITCH * self.track[(net, row)]
+        return self.p_bottom - CHANNEL_Y - PITCH * self.track[(net, row)]
+
+    def wire(self, ports):
+        cell = self.cell
+        for net, x, y, row in self.ends:
+            track = self.track_y(net, row)
+            rect(cell, "m1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+            rect(cell, "m1", x - COLUMN_HALF, min(y, track), x + COLUMN_HALF, max(y, track))
+            rect(cell, "m1", x - 0.13, track - 0.16, x + 0.13, track + 0.16)
+            square(cell, "via", x, track, 0.075)
+        for net, x in self.risers.items():
+            y_n, y_p = self.track_y(net, "n"), self.track_y(net, "p")
+            rect(cell, "m3", x - 0.17, y_n - 0.17, x + 0.17, y_p + 0.17)
+            for y in (y_n, y_p):
+                square(cell, "via2", x, y, 0.1)
+                rect(cell, "m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        for (net, row), (low, high) in self.spans.items():
+            track = self.track_y(net, row)
+            rect(cell, "m2", low - 0.2, track - 0.13, high + 0.2, track + 0.13)
+            if net in ports:
+                label(cell, "m2", net, low, track)
+
+
 # devices: (name, kind, low threshold, W, L, drain, gate, source)
-# The delay cell runs from the go and arm latches through the pulse timer to the x and a stages,
-# which keeps rst and rstb short. Their wire had stretched the reset pulse to 550 ps, and the
-# cell then fired on every other 1 GHz edge. XMP2 (W = 12) is two devices of 6 side by side.
-DCELL = [
+# The Vernier cell's go and arm latches and the last two stages of its reset timer: the line
+# cell's devices, in the order that its row draws them.
+LATCHES = [
     ("XMNGK", "n", False, 0.42, 1, "gb", "go", "VSSA"),
     ("XMPGK", "p", False, 0.42, 1, "gb", "go", "VDDA"),
     ("XMNGI", "n", False, 0.42, 0.15, "go", "gb", "VSSA"),
@@ -219,25 +469,33 @@ DCELL = [
     ("XMPT3", "p", False, 3, 0.15, "rstb", "rst", "VDDA"),
     ("XMPT2", "p", False, 2, 0.15, "rst", "t1", "VDDA"),
     ("XMNT2", "n", False, 1, 0.15, "rst", "t1", "VSSA"),
-    ("XMNT1", "n", False, 0.42, 0.15, "t1", "OUT", "VSSA"),
-    ("XMPT1", "p", False, 0.84, 0.15, "t1", "OUT", "VDDA"),
-    ("XMNX", "n", False, 1, 0.15, "x", "rst", "VSSA"),
-    ("XMND", "n", False, 0.6, 0.15, "x", "gb", "VSSA"),
-    ("XMN1", "n", False, 6, 0.15, "a", "x", "VSSA"),
-    ("XMPS", "p", True, 6, 1, "x", "VP", "VDDA"),
-    ("XMP1", "p", False, 0.42, 0.3, "a", "x", "VDDA"),
-    ("XMPRA", "p", False, 2, 0.15, "a", "rstb", "VDDA"),
-    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
-    ("XMP2", "p", False, 6, 0.15, "OUT", "a", "VDDA"),
-    ("XMN2", "n", False, 2, 0.15, "OUT", "a", "VSSA"),
 ]
-# Nets whose spans do not overlap share a track. The timing node x takes the lowest, which gives
-# it the shortest columns. On the fourth track its wiring was 6.2 fF against 3.6 fF, and every fF
-# there lengthens the starved ramp.
-DCELL_TRACKS = {"x": 0, "IN": 0, "t1": 1, "m1": 1, "VP": 1, "OUT": 2, "g1": 2, "a": 3, "arm": 3,
-                "gb": 4, "rst": 5, "go": 5, "rstb": 6}
-# port landings, x on each port's track
-DCELL_PORTS = {"IN": 11.5, "VP": 29.3, "OUT": 23.0}
+
+# The line cell in two rows. Devices that share a net sit in one run of diffusion, wide devices
+# are split into fingers that share their drains (XMN1 into three of 2 um, XMP2 into four of 3 um
+# and the source XMPS into two of 3 um around x), and the timer sits between the latches and the
+# x and a stages, so rst and rstb stay short.
+DCELL_N = [
+    ["arm", ("XMNA", 0.5, 0.15, "rst"), "VSSA"],
+    ["VSSA", ("XMNG2", 2, 0.15, "arm"), "g1", ("XMNG1", 2, 0.15, "IN"), "gb"],
+    ["gb", ("XMNGK", 0.42, 1, "go"), "VSSA"],
+    ["go", ("XMNGI", 0.42, 0.15, "gb"), "VSSA", ("XMNT1", 0.42, 0.15, "OUT"), "t1"],
+    ["rstb", ("XMNT3", 1.5, 0.15, "rst"), "VSSA"],
+    ["rst", ("XMNT2", 1, 0.15, "t1"), "VSSA", ("XMNX", 1, 0.15, "rst"), "x"],
+    ["x", ("XMND", 0.6, 0.15, "gb"), "VSSA"],
+    ["a", ("XMN1", 2, 0.15, "x"), "VSSA", ("XMN1", 2, 0.15, "x"), "a", ("XMN1", 2, 0.15, "x"), "VSSA",
+     ("XMN2", 2, 0.15, "a"), "OUT"],
+]
+DCELL_P = [
+    ["arm", ("XMPA", 1, 0.15, "IN"), "m1", ("XMPE", 1, 0.15, "rst"), "VDDA", ("XMPG", 1, 0.15, "rstb"), "gb"],
+    ["gb", ("XMPGK", 0.42, 1, "go"), "VDDA"],
+    ["go", ("XMPGI", 0.84, 0.15, "gb"), "VDDA", ("XMPT1", 0.84, 0.15, "OUT"), "t1"],
+    ["rst", ("XMPT2", 2, 0.15, "t1"), "VDDA", ("XMPRA", 2, 0.15, "rstb"), "a"],
+    ["rstb", ("XMPT3", 3, 0.15, "rst"), "VDDA", ("XMP2", 3, 0.15, "a"), "OUT", ("XMP2", 3, 0.15, "a"), "VDDA",
+     ("XMP2", 3, 0.15, "a"), "OUT", ("XMP2", 3, 0.15, "a"), "VDDA"],
+    ["VDDA", ("XMP1", 0.42, 0.3, "x"), "a"],
+    ["VDDA", ("XMPS", 3, 1, "VP"), "x", ("XMPS", 3, 1, "VP"), "VDDA"],
+]
 
 # The arbiter's right half is the left half in mirror image about XMNF and XMNM, each device
 # with its source and drain exchanged, so that sb and fb, o1 and o2 see the same wire. The sticky
@@ -291,7 +549,7 @@ ARBITER_PORTS = {"SLOW": 3.7, "FAST": 22.07, "RSTB": 13.0, "Q": 34.8}
 # so the timer's first inverter sits next to x. The hold loop runs from XMN3 outwards, yd, u, y,
 # ob, and OUT comes back over it, because OUT has a strong driver and the loop nodes do not.
 # The go and arm latches and the last two timer stages are the line cell's, in the same order.
-VCELL = DCELL[:14] + [
+VCELL = LATCHES + [
     ("XMNT1", "n", False, 0.42, 0.15, "t1", "ab", "VSSA"),
     ("XMPT1", "p", False, 0.84, 0.15, "t1", "ab", "VDDA"),
     ("XMPB", "p", False, 0.84, 0.15, "ab", "a", "VDDA"),
@@ -327,7 +585,7 @@ VCELL_TRACKS = {"IN": 0, "t1": 0, "x": 0, "u": 0, "ob": 0, "go": 1, "g1": 1, "m1
                 "arm": 2, "a": 2, "y2": 2, "gb": 3, "OUT": 3, "rst": 4, "n2": 4, "rstb": 5}
 VCELL_PORTS = {"IN": 11.5, "VP": 27.5, "OUT": 44.0}
 
-dcell = Row("tdc_dcell", DCELL, DCELL_TRACKS, DCELL_PORTS)
+dcell = Stack("tdc_dcell", DCELL_N, DCELL_P, ports=("IN", "OUT", "VP"), quiet=("g1", "m1"), lvt=("XMPS",))
 arbiter = Row("tdc_arbiter", ARBITER, ARBITER_TRACKS, ARBITER_PORTS, ARBITER_STUBS)
 vcell = Row("tdc_vcell", VCELL, VCELL_TRACKS, VCELL_PORTS, local=("x", "y", "yd"))
 

@@ -272,19 +272,17 @@ pulse (a chain of four extracted cells, tt).
 
 ## Drawn line cell misses clock edges at ss
 
-The drawn tdc_dcell carries 42.7 fF of wire capacitance (Magic, VDDA to VSSA left out), most of it
-on gb, rst, rstb, OUT and a. The chain of four drawn cells fires on every edge at tt, but in the
-DLL it does not hold at the slow corner. Bench lock in signoff/dline.toml, which runs the line,
-its replica and the launch cells on the extracted cell, locks in 108 cycles at tt and 79 at ff,
-and at ss P0 loses an edge at 118.7 ns (single runs on 536855d), so the row has no figure there.
-VCTRL settles at 1.143 V at tt against 1.02 V with the schematic cell. The drawn line fails at four
-more points of the supply and temperature box (single runs of the same bench on 536855d). P0 loses
-an edge at ss 1.8 V 27 C, tt 1.62 V -20 C and ss 1.62 V 85 C, and at ff 1.62 V 85 C the line
-never settles within 1 LSB of the period. The schematic line locks at the last three
-(doc/crossings.md), and ss 1.8 V 27 C was not run with it.
+The line, its replica and the launch cells all place tdc_dcell, so the DLL on the chip runs on the
+drawn cell. Bench lock in signoff/dline.toml runs it extracted. With the one-row drawing, which
+carried 42.7 fF of wire (Magic, VDDA to VSSA left out), the DLL locked in 108 cycles at tt and 79
+at ff, but at ss P0 lost an edge at 118.7 ns, so the row had no figure there (single runs on
+536855d). VCTRL settled at 1.143 V at tt, against 1.02 V with the schematic cell. The drawn line
+also failed at ss 1.8 V 27 C, tt 1.62 V -20 C and ss 1.62 V 85 C (P0 loses an edge) and at
+ff 1.62 V 85 C, where it never settles within 1 LSB of the period. The schematic line locks at
+the last three (doc/crossings.md), and ss 1.8 V 27 C was not run with it.
 
-Copies of the schematic cell with the extracted capacitors added, each scaled by k, were run on
-bench lock at ss (single runs on copies of 75a6002):
+Copies of the schematic cell with the one-row drawing's capacitors added, each scaled by k, were
+run on bench lock at ss (single runs on copies of 75a6002):
 
 | Wire capacitors | Junction areas and perimeters | Result at ss |
 |---|---|---|
@@ -299,16 +297,22 @@ The saved nodes of one run at ss show where the edge goes. The line opens at its
 1.41 V), where c2 rises 305 to 345 ps after c0 and P0 reaches half of VDDA about 305 ps after c0,
 with the schematic cell as well. With k = 0.35 the pulse on c0 is 475 ps against 400 ps, and at
 111.1 ns P0 does not rise before c2 clears its latch. The schematic cell is therefore at the edge
-at the start of acquisition, and the drawn cell needs its wire near a third of today's with shared
-diffusion (about 15 fF), or a fifth without. Halved junctions stand for devices folded into fingers
-that share their drains, which the present one-row drawing does not do.
+at the start of acquisition, and every latch and timer net counts, not the pulse loop alone.
 
-Bench power on the drawn cells at tt settles VC at 1.152 V, and its one conversion gives no VALID.
-The saved nodes of that run show START_Q rising at 10.41 ns, but STOP at 41.93 ns never passes the
-gate (stopg stays low), so neither launch cell fires. Why the gate stays shut is not traced yet.
+The cell is now drawn in two rows, nfets under pfets, with the devices of a net in one run of
+diffusion, XMN1, XMP2 and XMPS folded into fingers, and a met2 channel between the rows. That
+halves its area (205 against 438 um2) and cuts its wire to 28.3 fF, but the shared regions that
+carry a column are 0.53 um wide, so the junctions shrink little. Bench lock still loses a P0 edge
+at ss (114.2 ns) and at the same four points of the box, and locks in 106 cycles at tt (VCTRL
+1.152 V) and 82 at ff (single runs on the tree that adds the two-row drawing). By the table above a
+drawing must carry under about 10 fF with the schematic's junctions, a quarter of the one-row
+drawing's, which leaves no margin either. The fix still to find is margin in the schematic between P0's set
+and its clear at the line's fast end at ss, with the drawn cell's wire as its load.
 
-The fix still to build is a two-row drawing of the cell with nfets under pfets, folded devices
-that share diffusion, and its local nets in li, not a met2 channel over the whole row.
+Bench power on the drawn cells gives no figure at tt with either drawing. Its settling finds VC at
+1.15 V, and its one conversion gives no VALID. The saved nodes of the one-row drawing's run show
+START_Q rising at 10.41 ns, but STOP at 41.93 ns never passes the gate (stopg stays low), so
+neither launch cell fires. Why the gate stays shut is not traced yet.
 
 ## Coarse count one DIV period high at ss
 
