@@ -72,9 +72,9 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
 | Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
-| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 108, single run on 536855d | P0 loses an edge, no figure (not met), single run on 536855d | 79, single run on 536855d | lock in dline configuration |
-| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | no figure: the conversion gives no VALID (not met), single run on 536855d | | | power in dline configuration |
-| Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 22.93 ps, codes not monotonic (not met) | no fit (not met) | 12.97 ps (not met) | vernier in vcore configuration |
+| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 106, single run on c780b2b | P0 loses an edge, no figure (not met), single run on c780b2b | 82, single run on c780b2b | lock in dline configuration |
+| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | 7.56 mW (not met), single run on c780b2b | | | power in dline configuration |
+| Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 17.06 ps, 7 backward steps (not met), single run on c780b2b | the VCTRL servo finds no firing point (not met), single run on c780b2b | 17.22 ps (not met), single run on c780b2b | vernier in vcore configuration |
 
 The model's figures come from single runs of bench model on 962288f, without mismatch and with 10
 fixed-seed samples at each corner (33 runs); doc/mismatch.md gives the samples. In ff sample 10
@@ -119,7 +119,7 @@ says extracted.
 |---|---|---|
 | Vernier, Δ stepped by 6 ps from 0 to 264 ps, fast bias 8.675 um | T_RES 15.82 ps at tt, 15.37 ps at ss, 16.80 ps at ff; 3, 5 and 1 points step back | vernier |
 | Vernier at tt once tdc_vernier instantiates the core (schematic core) | T_RES 15.65 ps, 1 point steps back | vernier |
-| Vernier at tt with the drawn core and line cells (extracted) | codes not monotonic, fitted T_RES 22.9 ps; the ENS wire in the core is the cause found so far | vernier in signoff/vcore.toml |
+| Vernier at tt with the drawn core and line cells (extracted) | T_RES 17.06 ps with 7 backward steps (single run on c780b2b); 22.9 ps with codes out of order with the one-row line cell, where the ENS wire in the core was the cause found | vernier in signoff/vcore.toml |
 | Selector and replica, STOP stepped by 10 ps across a nanosecond, replica on tdc_cbias_low | one STOP_F edge per STOP; STOP_F - START_F offset from Δ by -2.0, 9.1 and -6.6 ps on average at tt, ss and ff, worst 21, 31 and 22 ps (8 ps is the budget) | select |
 | Arbiter, 0.1 ps input | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset; drawn (extracted): 359, 472 and 313 ps | arbiter |
 | Charge pump and PFD | UP/DN mismatch 2.4% at tt, 1.8% at ss, 3.9% at ff; reset pulse 87, 128 and 66 ps | pump |

@@ -288,10 +288,14 @@ the Vernier, all drawn. tdc_vernier instantiates it, and its loop heads, lap cou
 biases and dummy gate loads stay around it there. The layout is drawn by a short klayout.db script
 (`make layout` writes build/layout/tdc_vcore.gds, and the line cell tdc_dcell beside it) and is
 judged by its own configuration of kind analog, which also runs bench vernier on the extraction.
-The line cell has a configuration of its own, signoff/dline.toml, which runs bench lock at every
-corner and bench power at tt with the line, its replica and the launch cells extracted. The drawn
-cell fires on every edge at tt and ff there, but at ss P0 loses an edge while the DLL acquires
-(doc/failures.md).
+The line cell tdc_dcell is drawn in two rows, its nfets under its pfets with a met2 channel
+between them. The devices of a net share one run of diffusion, XMN1, XMP2 and XMPS are folded into
+fingers, and a run of gates on one net shares a poly bar. Each row's columns end in their own half
+of the channel, and a net on both rows crosses it on a met3 riser. The cell measures 205 um2 and
+carries 28.3 fF of wire. It has a configuration of its own, signoff/dline.toml, which runs bench
+lock at every corner and bench power at tt with the line, its replica and the launch cells
+extracted. The DLL locks there at tt and ff, but at ss P0 loses an edge while it acquires, and
+the analog power at tt is 7.56 mW (doc/failures.md).
 
 | Port | Connection |
 |---|---|
@@ -383,14 +387,15 @@ sb by -5.4 ps, and 1 fF on o1 by -1.9 ps.
 Bench vernier on the extraction runs from signoff/vcore.toml, with the line cells of the replica
 line drawn and extracted too, so that VCTRL is set for drawn cells. The deck's VCTRL servo starts
 at 1.0 and 1.08 V, where the drawn line does not fire on every clock edge, so it moves both start
-points up by 0.1 V and starts over when the first measure fails. With the drawn core the transfer is
-broken at tt, and the fit below is not a resolution. Codes from Δ = 0 upwards read 2, 5, 3, then 1
-from 66 to 144 ps and 7, 8 and 11 above, so the row tres_extracted fails.
+points up by 0.1 V and starts over when the first measure fails. With the drawn core the codes step
+back at tt, and the fits below are not resolutions, so the row tres_extracted fails. At ss the
+servo finds no point where the drawn line fires.
 
 | Vernier at tt (bench vernier, fast bias 8.675 um) | T_RES (fit) | Largest Δ decided | Backward steps |
 |---|---|---|---|
 | Schematic core, every part schematic | 15.65 ps | 222 ps | 1 |
-| Drawn core and line cells, extracted | 22.9 ps, codes not monotonic | 216 ps | 4 |
+| Drawn core and two-row line cells, extracted | 17.06 ps | 228 ps | 7 |
+| Drawn core and one-row line cells, extracted | 22.9 ps, codes 2, 5, 3, 1 from Δ = 66 to 144 ps | 216 ps | 4 |
 | Cells placed one by one as before the core, drawn tdc_vcell and line cells | 13.6 ps | 198 ps | 0 |
 | Cells placed one by one, drawn arbiters, the rest schematic | 16.6 ps | 240 ps | 6 |
 | Cells placed one by one, drawn tdc_vcell, line cells and arbiters | 14.2 ps | 192 ps | 0 |

@@ -309,10 +309,20 @@ drawing must carry under about 10 fF with the schematic's junctions, a quarter o
 drawing's, which leaves no margin either. The fix still to find is margin in the schematic between P0's set
 and its clear at the line's fast end at ss, with the drawn cell's wire as its load.
 
-Bench power on the drawn cells gives no figure at tt with either drawing. Its settling finds VC at
-1.15 V, and its one conversion gives no VALID. The saved nodes of the one-row drawing's run show
-START_Q rising at 10.41 ns, but STOP at 41.93 ns never passes the gate (stopg stays low), so
-neither launch cell fires. Why the gate stays shut is not traced yet.
+Bench cell with either drawing extracted finds no point of the follower's range at ss where the
+chain fires on every 1 GHz edge (single runs), where the schematic cell fires up to Td = 340 ps.
+In a copy of the deck with VCTRL held at 1.3 V the two-row cell fires on every other edge. Its
+pulse is 592 ps, and the edges show where it goes: rstb falls 68 ps after rst rises, but a rises only
+190 ps later, because XMN1 holds a low until XMNX has pulled x down against the source, which
+runs at its full current near the fast end. The reset then ends after the next clock edge. x is
+therefore the net that sets the pulse at ss, and its wire and XMPS's drain junction count most.
+
+Bench power with the drawn cells reads 7.56 mW at tt with the two-row drawing and 8.04 mW with
+the one-row drawing, against 5.92 mW with the schematic cells (single runs; the schematic's figure
+is from the CI run on d237814). The line and the DLL take 4.60 and 4.86 mW of it, because the
+drawn line settles at VC 1.15 V and every starving bias on VCTRL draws more. The first runs of this
+bench on the drawn cells gave no VALID, because the logic's d_cosim library had not been built in
+that work tree, and ngspice ran on with the logic's outputs held low.
 
 ## Coarse count one DIV period high at ss
 
