@@ -61,6 +61,8 @@ while k < 5
       let k = 0
       continue
     end
+    echo "vernier: the replica line misses clock edges at every VCTRL tried"
+    shell env PYTHONPATH=$ROOT python3 -m banvern.cpu ngspice
     quit 1
   end
   if k < 2
