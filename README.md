@@ -140,25 +140,29 @@ START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns
 costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
 8 to 11, and bench ripple's eight phases fit in one run.
 
-The CI run on a clean clone of d237814 took 6,802 s, inside CI's 7,200 s but not the 60 minutes
-budgeted, and the sign-off of signoff/banvern.toml came to 750 CPU-minutes against 300 (all runs
-of each bench and its longest single run, CPU-minutes, schematic, from that run):
+The CI run on a clean clone of 76a74e0 took 3,231 s, inside the 60 minutes budgeted, and the
+sign-off of signoff/banvern.toml came to 335 CPU-minutes against 300 (all runs of each bench and
+its longest single run, CPU-minutes, schematic, from that run). The same code took 6,802 s and 750
+CPU-minutes in the CI run on d237814, on another machine. signoff/dline.toml took 13.4 CPU-minutes
+and signoff/vcore.toml 15.6, beside it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 4 runs and the model's block runs | 74.6, longest 21.3 | 68.4, longest 19.8 | 81.0, longest 22.2 |
-| transfer, 4 runs | 80.0, longest 20.5 | 72.1, longest 18.2 | 93.6, longest 22.8 |
-| ripple, 1 run | 24.6, longest 21.6 | 21.3, longest 18.2 | |
-| deadtime, 3 runs | 29.8, longest 9.2 | 26.8, longest 8.2 | 35.1, longest 11.2 |
-| power, 1 run | 21.6, longest 18.0 | | |
-| stops, 1 run | 15.2, longest 12.1 | | |
-| model, 11 runs a corner with the samples | 20.3 | 25.4 | 20.6 |
-| cell | 4.5 | 5.3 | 4.4 |
-| vcell | 3.5 | 3.4 | 3.2 |
-| lock | 3.3 | 2.9 | 3.0 |
-| logic (no corner) | 1.0 | | |
+| intervals, 4 runs and the model's block runs | 33.6, longest 9.8 | 28.7, longest 8.3 | 39.1, longest 10.7 |
+| transfer, 4 runs | 36.9, longest 9.4 | 32.9, longest 8.6 | 42.0, longest 10.7 |
+| ripple, 1 run | 9.8, longest 8.7 | 9.5, longest 8.4 | |
+| deadtime, 3 runs | 13.2, longest 4.1 | 11.3, longest 3.6 | 16.4, longest 5.3 |
+| power, 1 run | 9.6, longest 8.5 | | |
+| stops, 1 run | 8.1, longest 7.0 | | |
+| model, 11 runs a corner with the samples | 8.1 | 8.6 | 8.7 |
+| cell | 2.0 | 2.4 | 1.9 |
+| vcell | 1.4 | 1.4 | 1.4 |
+| lock | 1.3 | 1.1 | 1.3 |
+| logic (no corner) | 0.6 | | |
 | bias, follower | not logged (the table reads 0.0) | | |
-| planted faults (model at three corners, two logic runs) | 3.6 in all | | |
+| planted faults (model at three corners, two logic runs) | 3.8 in all | | |
+| dline: lock, power (drawn line cell) | 1.3 and 9.5 | 1.2 | 1.4 |
+| vcore: vernier (drawn core) | 7.4 | 0.4, stops at the servo | 7.8 |
 
 In the CI run on a clean clone of 364df59, with conversions 13 ns apart and runs of up to 100 ns,
 intervals took 92.5 CPU-minutes at ss, transfer 151.4 at tt and 193.0 at ff, and ripple 43.3 at
