@@ -374,10 +374,10 @@ class Stack:
                 self.ends.append((net, x, pad_y, row))
 
             # sources and drains
+            rows = contacts(min(near, far), max(near, far))
             for net, _, _, centre in regions:
                 if net in self.quiet:
                     continue
-                rows = contacts(min(near, far), max(near, far))
                 for y in rows:
                     square(cell, "licon", centre, y + 0.085, 0.085)
                 top, bottom = rows[-1] + 0.25, rows[0] - 0.08
@@ -389,7 +389,7 @@ class Stack:
                 rect(cell, "li", centre - 0.085, bottom, centre + 0.085, top)
                 if not self.is_rail(net):
                     square(cell, "mcon", centre, (rows[-1] if row == "n" else rows[0]) + 0.085, 0.085)
-            y = (contacts(min(near, far), max(near, far))[-1 if row == "n" else 0]) + 0.085
+            y = rows[-1 if row == "n" else 0] + 0.085
             for net, members, x in region_groups:
                 rect(cell, "m1", min(members) - 0.115, y - 0.145, max(members) + 0.115, y + 0.145)
                 self.ends.append((net, x, y, row))
