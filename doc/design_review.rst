@@ -279,10 +279,11 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - Bench ``arbiter`` with samples (planned); the model takes each arbiter's offset in every
        sample.
    * - M9
-     - The drawn line cell's wire (43 fF, 28 fF in two rows) lengthens its pulse, so at ss P0 loses
-       an edge while the DLL acquires.
+     - The drawn line cell's wire (43 fF, 28 fF in two rows) lengthens its reset past the next
+       clock edge at ss, so the line fires on every other edge while the DLL acquires.
      - Breaks the DLL on the drawn line at ss
-     - Under 10 fF of wire, or margin at P0's latch (planned).
+     - Half the wire and a timer of twice the width locked in a copy; a change to the cell's circuit
+       (planned).
      - Rows of signoff/dline.toml.
    * - W1
      - With Td_s near 80 ps, arbiter 1 of lap 2 reads the lap count 80 ps after slow cell 4

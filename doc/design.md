@@ -294,7 +294,8 @@ fingers, and a run of gates on one net shares a poly bar. Each row's columns end
 of the channel, and a net on both rows crosses it on a met3 riser. The cell measures 205 um2 and
 carries 28.3 fF of wire. It has a configuration of its own, signoff/dline.toml, which runs bench
 lock at every corner and bench power at tt with the line, its replica and the launch cells
-extracted. The DLL locks there at tt and ff, but at ss P0 loses an edge while it acquires, and
+extracted. The DLL locks there at tt and ff, but at ss the cell's reset ends after the next clock
+edge at the line's fast end, so the line fires on every other edge while the DLL acquires, and
 the analog power at tt is 7.56 mW (doc/failures.md).
 
 | Port | Connection |

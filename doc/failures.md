@@ -324,6 +324,30 @@ drawn line settles at VC 1.15 V and every starving bias on VCTRL draws more. The
 bench on the drawn cells gave no VALID, because the logic's d_cosim library had not been built in
 that work tree, and ngspice ran on with the logic's outputs held low.
 
+With the nodes of the line saved in a copy of bench lock at ss (two-row drawing, 9ab8219), the cell
+misses every other edge from the start of acquisition, VCTRL 1.41 V. Times from the clock edge:
+c0 rises at 210 ps, rst at 429 ps (the two timer stages take 220 ps into 7 fF of wire and gates on
+rst), x falls through 0.81 V at 587 ps, a rises at 693 ps, c0 falls at 806 ps, and rst falls only at
+1052 ps, after the next clock edge at 998 ps. arm cannot rise until rst is low and IN is low again,
+so the cell sleeps through that edge. Copies of that run's extraction, each changing one thing
+(single runs of bench lock at ss):
+
+| Copy | Result at ss |
+|---|---|
+| as drawn | P0 loses an edge at 114.17 ns |
+| XMNX 2 um or 3 um, drawn and extracted | loses an edge at 115.18 ns |
+| timer stages XMNT1/XMPT1 and XMNT2/XMPT2 at twice or three times their width | loses an edge at 113.18 or 115.06 ns |
+| those, with the rstb stage at twice its width, and XMNX at 2 um | loses an edge at 113.23 to 114.17 ns |
+| wire on rst and t1 halved | loses an edge at 114.17 ns |
+| every wire at a half or a quarter | loses an edge at 113.51 or 143.29 ns |
+| no wire, the drawn junctions kept | locks in 158 cycles |
+| every wire halved and the timer at twice its width | locks in 139 cycles, phase error 6.3 ps |
+
+Three drawings are recorded (all nfets on one side, one row side by side, two rows), and neither a
+tighter drawing of the same devices nor a stronger timer alone brings back every edge: the drawing
+would have to carry under a quarter of its wire. Half the wire with a stronger timer does, which is
+a change to the cell's circuit as well as its drawing, so the dline rows stay unmet.
+
 ## Coarse count one DIV period high at ss
 
 At ss, bench intervals read about half of its conversions, the 2 ns references among them, 128 LSB
