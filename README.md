@@ -30,6 +30,11 @@ The code is `16 (N - 2) - f`, where N counts slots from START's own P0 edge to t
 edge and f (1 to 16) is the first Vernier stage at which the fast edge has caught up. The design,
 its blocks and their timing are described in doc/design.md.
 
+READY rises 128 DIV cycles after RSTB is released (256 ns once the line runs), time for the DLL to
+lock from power-up. Start conversions after READY: a VALID before READY is not a conversion. READY
+gates nothing in the logic, and while the line starts up the START sampler can give a START_Q edge
+with no START, which the logic takes as a conversion (doc/design.md, DLL start-up).
+
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or
@@ -44,19 +49,19 @@ Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt, 3 LSB at every corner | 1.52 LSB, CI | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 1.52 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
 | Model against transistors, eight intervals, each against its reference | 1 LSB | 2 LSB, CI (not met) | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB, CI | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
-| Transfer sweep, backward steps | 0 | 0, CI | 1, CI (not met) | 0, CI | transfer |
-| Transfer sweep, missing coarse codes | 0 | 0, CI | 0 | 0, CI | transfer |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
+| Transfer sweep, backward steps | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 1, CI (not met) | 0, CI | transfer |
+| Transfer sweep, missing coarse codes | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 0 | 0, CI | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
 | DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0, CI | lock |
 | DLL static phase error (not a row) | 3 ps budget | 4.0 ps, CI | 1.4 ps, CI | 10.1 ps, CI | lock |
 | Follower phase margin | 60 deg | 86.7, CI | 87.8, CI | 86.2, CI | follower |
 | Bias start-up | 200 ns | 49.2 ns, CI | 90.1 ns, CI | 33.5 ns, CI | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB, CI | 0 LSB, CI | | ripple |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 0 LSB, CI | | ripple |
 | Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.92 mW, CI | | | power |
-| Dead time (stretch) | 10 ns | 4 ns, CI | 4 ns, CI | 4 ns, CI | deadtime |
+| Dead time (stretch), START after the STOP of a 4 ns interval, then a 5.37 ns interval; a four-lap first conversion is not measured | 10 ns | 4 ns, CI | 4 ns, CI | 4 ns, CI | deadtime |
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
@@ -135,7 +140,9 @@ converter bench now settles the DLL from a replica estimate in 35 to 47 cycles r
 running 200 ns from power-up, starts VPR at its settled level and puts its first START 8.5 to
 12.5 ns after reset rather than 40 ns, and packs conversions 6 ns after each STOP in runs of up to
 130 ns, each with its own 2 ns reference. The 6 ns come from the logic's two conversion records,
-with which bench deadtime converts correctly 4 ns after STOP at every corner; with one record a
+with which bench deadtime converts correctly at every corner when START comes 4 ns after the STOP
+of a 4 ns interval and the next interval is 5.37 ns (a second STOP that comes before the front end
+has re-armed is lost, doc/design.md); with one record a
 START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns a transfer point
 costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
 8 to 11, and bench ripple's eight phases fit in one run.

@@ -45,7 +45,13 @@ it, about 11 ns after STOP in the worst case, and with a single record a START i
 lost (bench deadtime read 13 ns). With two, the next START can come as soon as the Vernier has
 decided and ARMB has re-armed the front end. A START that comes while the last one still waits for
 its STOP, or while both records are full, is lost and flagged with MISS on the next VALID, and the
-STOP that follows then ends the earlier conversion. A record is free again one DIV cycle after its
+STOP that follows then ends the earlier conversion. A STOP that comes after its START but before
+ARMB has re-armed the front end from the conversion before is lost too. After a four-lap (f = 16)
+conversion the Vernier decides several nanoseconds after STOP, so a short interval started soon
+after that STOP can end inside the re-arm: its record then waits until its range times out and
+gives 4095 with OVF, and since the logic reads only the oldest record, the conversions in that
+time are delayed or lost with MISS. Bench deadtime measures only a 4 ns first interval and a
+5.37 ns second one, whose STOP always comes after the re-arm. A record is free again one DIV cycle after its
 VALID is formed, up to about 15 ns after its STOP, so a third START that comes sooner than that
 after the first STOP finds both records full. The converter benches never do that: with the 2 ns
 reference first and conversions 6 ns apart, the third START comes at least 15 ns after the first
@@ -194,6 +200,13 @@ the request can come while the line is still longer than a period. The request t
 tdc_dllen, which holds EN low until three things are true: REQ is high, the bias carries current,
 and VCTRL has reached the fast end. A tdc_sampler clocked by DIV, which rises just after a P0 edge,
 then raises EN, and RSTB clears it.
+
+The logic raises READY 128 DIV cycles after RSTB is released (256 ns once the line runs), and
+conversions start after READY; a VALID before it is not a conversion. READY gates nothing. The START
+sampler's clear is tied high, so once the line starts to run after power-up it can give a START_Q
+edge with no START. The logic takes that edge as a conversion and ends it with 4095 and OVF when its
+range times out, and by its two-record rules a START in that time is lost and its STOP closes the
+phantom record.
 
 | Device | Size (W/L, um) | Job |
 |---|---|---|
@@ -487,7 +500,8 @@ loads:
 Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
 steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
 dead time allows: the next START takes the first clock edge 6 ns after STOP, 2 ns more than the
-shortest gap at which bench deadtime converts correctly at every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
+shortest gap at which bench deadtime (a 4 ns interval, then a 5.37 ns one) converts correctly at
+every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
 runs of up to 130 ns, each opened by its own 2 ns reference. The converter, at about 1,470
 transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical on this machine, and each
 of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter
