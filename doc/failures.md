@@ -335,7 +335,7 @@ so the cell sleeps through that edge. Copies of that run's extraction, each chan
 | Copy | Result at ss |
 |---|---|
 | as drawn | P0 loses an edge at 114.17 ns |
-| XMNX 2 um or 3 um, drawn and extracted | loses an edge at 115.18 ns |
+| XMNX 2 um or 3 um, drawn and extracted | loses an edge at 115.18 or 115.19 ns |
 | timer stages XMNT1/XMPT1 and XMNT2/XMPT2 at twice or three times their width | loses an edge at 113.18 or 115.06 ns |
 | those, with the rstb stage at twice its width, and XMNX at 2 um | loses an edge at 113.23 to 114.17 ns |
 | wire on rst and t1 halved | loses an edge at 114.17 ns |
