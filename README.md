@@ -150,8 +150,10 @@ costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in
 The CI run on a clean clone of 76a74e0 took 3,231 s, inside the 60 minutes budgeted, and the
 sign-off of signoff/banvern.toml came to 335 CPU-minutes against 300 (all runs of each bench and
 its longest single run, CPU-minutes, schematic, from that run). The same code took 6,802 s and 750
-CPU-minutes in the CI run on d237814, on another machine. signoff/dline.toml took 13.4 CPU-minutes
-and signoff/vcore.toml 15.6, beside it.
+CPU-minutes in the CI run on d237814, on another machine, and the same benches took 6,405 s and
+675.1 CPU-minutes (longest single run 22.1, intervals at ff) in the CI run on a clean clone of
+80d27b3, on a machine like that one. signoff/dline.toml took 13.4 CPU-minutes and
+signoff/vcore.toml 15.6, beside it, in the run on 76a74e0, and 29.7 and 34.8 in the run on 80d27b3.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
