@@ -16,9 +16,10 @@ TAIL_NS = 15.0
 # VALID rises three DIV edges after the Vernier's decision has crossed into the DIV domain, at
 # least 6.8 ns after STOP, so a VALID can follow the next conversion's STOP when they are close
 VALID_LATENCY_NS = 6.0
-# Every run pays about 30 ns of settling, reference and tail, so runs go up to 130 ns. At 10 to 12
-# CPU-seconds a simulated ns that is 22 to 26 CPU-minutes for the longest run.
-MAX_RUN_NS = 130.0
+# Every run pays about 70 CPU-seconds of model expansion, and about 30 ns of settling, reference and
+# tail, about 7 CPU-minutes in all, so runs go up to 210 ns and the eight intervals and the transfer
+# sweep take two runs a corner. At 10 to 12 CPU-seconds a simulated ns the longest is 40 to 45.
+MAX_RUN_NS = 210.0
 CLOCK_NS = 1.0
 CLOCK_PHASE_NS = 0.5
 EDGE_NS = 0.05

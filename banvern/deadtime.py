@@ -27,42 +27,46 @@ def dead_time(gaps_ns, correct):
     return dead
 
 
-def pair_plan(first_edge, gap):
-    """START and STOP times of a reference conversion, a conversion whose STOP is followed by START
-    on the first clock edge at least gap later, and that second conversion."""
+def chain_plan(first_edge, gaps_ns=GAPS_NS):
+    """START and STOP times of one run: a reference conversion of the second interval, then for each
+    gap, largest first, a conversion whose STOP is followed by START exactly gap later and that second
+    conversion. Each pair starts on the first clock edge DEAD_NS after the STOP before it, so a pair
+    that goes wrong can only disturb those of shorter gaps, which the dead time does not count once a
+    longer gap has failed."""
     reference = converter.clock_edge_ns(first_edge)
-    first = converter.clock_edge_ns(math.ceil(reference + SECOND_INTERVAL_NS + converter.DEAD_NS
-                                              - converter.CLOCK_PHASE_NS - 1e-9))
-    second = converter.clock_edge_ns(math.ceil(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS - 1e-9))
-    starts = [reference, first, second]
-    stops = [reference + SECOND_INTERVAL_NS, first + FIRST_INTERVAL_NS, second + SECOND_INTERVAL_NS]
+    starts, stops = [reference], [reference + SECOND_INTERVAL_NS]
+    for gap in sorted(gaps_ns, reverse=True):
+        first = converter.clock_edge_ns(math.ceil(stops[-1] + converter.DEAD_NS - converter.CLOCK_PHASE_NS - 1e-9))
+        second = converter.clock_edge_ns(math.ceil(first + FIRST_INTERVAL_NS + gap - converter.CLOCK_PHASE_NS - 1e-9))
+        starts += [first, second]
+        stops += [first + FIRST_INTERVAL_NS, second + SECOND_INTERVAL_NS]
     return starts, stops
 
 
-def pair_run(env, vc, first_edge, gap):
-    """Deck of one pair; returns (text, stops, START offset from the STOP before it)."""
-    starts, stops = pair_plan(first_edge, gap)
-    text = converter.deck(env, f"Banvern dead time, gap {gap} ns", starts, stops, stops[-1] + converter.TAIL_NS,
-                          vc=vc)
-    return text, stops, starts[2] - stops[1]
+def verdicts(found, starts, stops):
+    """(START offset from the STOP before it, converted correctly) of each pair's second conversion,
+    against the reference; found maps a STOP's index to its (code, ovf)."""
+    if 0 not in found:
+        raise converter.RunError("the reference conversion was lost")
+    pairs = []
+    for second in range(2, len(stops), 2):
+        ok = second in found and abs(found[second][0] - found[0][0]) <= TOLERANCE_LSB
+        pairs.append((starts[second] - stops[second - 1], ok))
+    return pairs
 
 
 def main():
     env = converter.environment()
     vc, first_edge = settle.prepare(env)
-    runs = [pair_run(env, vc, first_edge, gap) for gap in GAPS_NS]
-    outputs = converter.run_many(env, [(text, f"deadtime{k + 1}") for k, (text, _, _) in enumerate(runs)],
-                                 allow_missing=True)
-    offsets, correct = [], []
-    for output, (_, stops, offset) in zip(outputs, runs):
-        found = converter.assign(converter.parse_conversions(output, env["vdd"]), stops)
-        if 0 not in found:
-            raise converter.RunError("a reference conversion was lost")
-        offsets.append(offset)
-        correct.append(2 in found and abs(found[2][0] - found[0][0]) <= TOLERANCE_LSB)
-    for gap, ok in zip(offsets, correct):
+    starts, stops = chain_plan(first_edge)
+    text = converter.deck(env, "Banvern dead time, gaps " + ", ".join(f"{gap} ns" for gap in sorted(GAPS_NS, reverse=True)),
+                          starts, stops, stops[-1] + converter.TAIL_NS, vc=vc)
+    output = converter.run(env, text, "deadtime", allow_missing=True)
+    found = converter.assign(converter.parse_conversions(output, env["vdd"]), stops)
+    pairs = verdicts(found, starts, stops)
+    for gap, ok in pairs:
         print(f"START {gap:.2f} ns after STOP: {'correct' if ok else 'wrong or lost'}")
-    print(f"dead_ns = {dead_time(offsets, correct):.2f}")
+    print(f"dead_ns = {dead_time([gap for gap, _ in pairs], [ok for _, ok in pairs]):.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Starting point of the converter runs: the settled VC and the first START edge."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 
@@ -426,11 +429,37 @@ def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe", step_ps=5):
     return steady, bias, ready_time(div, divq), float(means[-BIAS_FINAL_CYCLES:].mean())
 
 
-def prepare(env):
-    """Settled VC and first START edge of this bench, printed as its figures; VPR's settled level goes
-    into env, where the converter's decks take it."""
-    estimate, vc, cycles, error = settled_vc(env)
+# Every converter bench at a corner settles the same circuit from the same start, so the first bench
+# of a signoff run to settle leaves its result beside the run's benches and the others read it. The
+# key covers every file that the settling runs read and the code that makes them, so a changed
+# circuit, corner or planted fault settles again.
+SHARED_FOLDER = "settled"
+SHARED_FIGURES = ["estimate", "vc", "cycles", "error", "steady", "vpr", "slow_bias", "bias", "ready", "edge"]
 
+
+def shared_key(env):
+    """Hash of the files and code that decide the settling runs' result. The netlists' comment lines
+    are left out, because signoff heads each bench's cells with the bench's name."""
+    digest = hashlib.sha256(repr(env["vdd"]).encode())
+    paths = [env["header"], env["netlist"]] + [os.path.join(converter.ROOT, level) for level in converter.LEVELS[:2]]
+    for path in paths:
+        with open(path) as handle:
+            digest.update("".join(line for line in handle if not line.startswith("*")).encode())
+    for path in [__file__, converter.__file__, lock.__file__]:
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    return digest.hexdigest()[:24]
+
+
+def shared_folder(env):
+    """Folder of the shared results: beside spec/BENCH/CORNER, in the signoff run's own folder."""
+    return os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(env["folder"])))),
+                        SHARED_FOLDER)
+
+
+def settle_here(env):
+    """The settling runs in this bench's folder: {name: value} of SHARED_FIGURES."""
+    estimate, vc, cycles, error = settled_vc(env)
     # VPR, at a sixth of the cells' current, takes about 17 ns at tt to settle from the operating
     # point, longer than the line. A first probe finds its settled level, and the converter's runs
     # start VPR there; a second probe measures the steady times with that start. The first needs
@@ -438,15 +467,44 @@ def prepare(env):
     _, slow_bias, _, vpr = probe(env, vc, step_ps=20)
     steady, bias, ready, _ = probe(env, vc, vpr, PRESET_PROBE_NS, "preset_probe")
     edge = first_start_edge(max(steady, bias), ready)
-    print(f"replica_vc = {estimate:.5f}")
-    print(f"settled_vc = {vc:.5f}")
-    print(f"settle_cycles = {cycles}")
-    print(f"settle_phase_error_ps = {error:.2f}")
-    print(f"steady_ns = {steady * 1e9:.3f}")
-    print(f"vpr_v = {vpr:.5f}")
-    print(f"bias_steady_unset_ns = {slow_bias * 1e9:.3f}")
-    print(f"bias_steady_ns = {bias * 1e9:.3f}")
-    print(f"logic_ready_ns = {ready * 1e9:.3f}")
-    print(f"first_start_ns = {converter.clock_edge_ns(edge):.3f}")
-    env["vpr"] = vpr
-    return vc, edge
+    return dict(zip(SHARED_FIGURES, [estimate, vc, cycles, error, steady, vpr, slow_bias, bias, ready, edge]))
+
+
+def settle_shared(env):
+    """The settled point of this circuit and corner: read if another bench of the run has found it,
+    else found here and left for the others. Benches that need it while it is being found wait."""
+    folder = shared_folder(env)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, shared_key(env))
+    with open(path + ".lock", "w") as guard:
+        fcntl.flock(guard, fcntl.LOCK_EX)
+        if os.path.exists(path + ".json"):
+            with open(path + ".json") as handle:
+                found = json.load(handle)
+            if sorted(found) != sorted(SHARED_FIGURES + ["folder"]):
+                raise converter.RunError(f"{path}.json does not hold the settled point")
+            print(f"settling runs: those of {found['folder']}, which settled the same circuit at this corner")
+            return found
+        found = settle_here(env)
+        with open(path + ".json.part", "w") as handle:
+            json.dump(found | {"folder": os.path.abspath(env["folder"])}, handle)
+        os.replace(path + ".json.part", path + ".json")
+        return found
+
+
+def prepare(env):
+    """Settled VC and first START edge of this bench, printed as its figures; VPR's settled level goes
+    into env, where the converter's decks take it."""
+    found = settle_shared(env)
+    print(f"replica_vc = {found['estimate']:.5f}")
+    print(f"settled_vc = {found['vc']:.5f}")
+    print(f"settle_cycles = {found['cycles']}")
+    print(f"settle_phase_error_ps = {found['error']:.2f}")
+    print(f"steady_ns = {found['steady'] * 1e9:.3f}")
+    print(f"vpr_v = {found['vpr']:.5f}")
+    print(f"bias_steady_unset_ns = {found['slow_bias'] * 1e9:.3f}")
+    print(f"bias_steady_ns = {found['bias'] * 1e9:.3f}")
+    print(f"logic_ready_ns = {found['ready'] * 1e9:.3f}")
+    print(f"first_start_ns = {converter.clock_edge_ns(found['edge']):.3f}")
+    env["vpr"] = found["vpr"]
+    return found["vc"], found["edge"]

@@ -124,16 +124,20 @@ def test_power_charge_lines_must_be_measured():
 
 
 def test_stops_schedule_and_shift():
-    starts, stop_edges, stray, second = stops.schedule(6)
-    assert starts[0] == 6.5
-    assert stray == pytest.approx(starts[0] + 10.37 + converter.TAIL_NS)
-    assert starts[0] < stop_edges[0] < stray < starts[1] < stop_edges[2] < second
-    assert starts[1] - stray >= stops.START_AFTER_STRAY_NS
-    assert round(starts[1] - starts[0]) % 2 == 0
-    results = [(25.0, 645, 0), (70.0, 646, 0)]
-    assert stops.shift(results, starts, stray, second) == (645, 646, 2)
+    (clean_starts, clean_stops), (starts, stop_edges), stray, second = stops.schedule(6)
+    assert clean_starts == [6.5] and clean_stops == pytest.approx([6.5 + 10.37])
+    assert clean_starts[0] < stray < starts[0] < stop_edges[1] < second
+    assert stop_edges == pytest.approx([stray, starts[0] + 10.37, second])
+    # the stray STOP on the interval's STOP phase, START on the first edge of the same parity 24 ns on
+    assert (stray - converter.CLOCK_PHASE_NS) % 1 == pytest.approx((clean_stops[0] - converter.CLOCK_PHASE_NS) % 1)
+    assert starts[0] - stray == pytest.approx(24.63)
+    assert round(starts[0] - clean_starts[0]) % 2 == 0
+    assert stops.shift([(25.0, 645, 0)], [(45.0, 646, 0)], starts[0], stray) == (645, 646, 0)
+    assert stops.shift([(25.0, 645, 0)], [(20.0, 1, 0), (45.0, 646, 0), (52.0, 9, 0)], starts[0], stray) == (645, 646, 2)
     with pytest.raises(converter.RunError):
-        stops.shift([(118.0, 646, 0)], starts, stray, second)
+        stops.shift([], [(45.0, 646, 0)], starts[0], stray)
+    with pytest.raises(converter.RunError):
+        stops.shift([(25.0, 645, 0)], [(20.0, 646, 0)], starts[0], stray)
 
 
 def test_ripple_starts_land_on_their_phases_11_ns_apart():
@@ -149,8 +153,19 @@ def test_ripple_starts_land_on_their_phases_11_ns_apart():
 
 
 def test_dead_time_pairs_start_exactly_gap_after_stop():
-    for gap in deadtime.GAPS_NS:
-        starts, stop_edges = deadtime.pair_plan(6, gap)
-        assert starts[2] - stop_edges[1] == pytest.approx(gap)
-        assert starts[1] - stop_edges[0] >= converter.DEAD_NS
-        assert starts[1] - stop_edges[0] < converter.DEAD_NS + converter.CLOCK_NS
+    starts, stop_edges = deadtime.chain_plan(6)
+    assert len(starts) == len(stop_edges) == 1 + 2 * len(deadtime.GAPS_NS)
+    gaps = [starts[k] - stop_edges[k - 1] for k in range(2, len(starts), 2)]
+    assert gaps == pytest.approx(sorted(deadtime.GAPS_NS, reverse=True))
+    for first in range(1, len(starts), 2):
+        assert starts[first] - stop_edges[first - 1] >= converter.DEAD_NS
+        assert starts[first] - stop_edges[first - 1] < converter.DEAD_NS + converter.CLOCK_NS
+    assert all((s - converter.CLOCK_PHASE_NS) % 1 == pytest.approx(0) for s in starts)
+
+
+def test_dead_time_verdicts_hold_each_second_conversion_to_the_reference():
+    starts, stop_edges = deadtime.chain_plan(6)
+    found = {0: (344, 0), 1: (256, 0), 2: (344, 0), 3: (256, 0), 4: (347, 0), 5: (256, 0)}
+    assert deadtime.verdicts(found, starts, stop_edges) == [(7.0, True), (5.0, False), (4.0, False)]
+    with pytest.raises(converter.RunError):
+        deadtime.verdicts({2: (344, 0)}, starts, stop_edges)

@@ -150,3 +150,43 @@ def test_bias_steady_once_within_half_a_millivolt_of_its_end():
 def test_a_figure_that_is_not_a_number_fails():
     with pytest.raises(converter.RunError):
         settle.parse_figure("replica_vc -1x\n", "replica_vc")
+
+
+def shared_env(tmp_path, bench, netlist_text="xm1 d g 0 0 nfet\n"):
+    folder = tmp_path / "run" / "spec" / bench / "tt_1v80_27C"
+    folder.mkdir(parents=True)
+    header, netlist = tmp_path / "header.spice", tmp_path / f"{bench}_cells.spice"
+    header.write_text("* tt_1v80_27C\n")
+    netlist.write_text(f"* The cells of bench {bench}\n" + netlist_text)
+    return {"header": str(header), "netlist": str(netlist), "folder": str(folder), "vdd": 1.8}
+
+
+def test_the_second_bench_of_a_run_reads_the_first_ones_settled_point(tmp_path, monkeypatch, capsys):
+    settled = []
+
+    def settle_here(env):
+        settled.append(env["folder"])
+        return dict(zip(settle.SHARED_FIGURES, [1.02, 1.021, 40, -1.5, 5e-9, 0.79, 16e-9, 9e-9, 4e-9, 10]))
+
+    monkeypatch.setattr(settle, "settle_here", settle_here)
+    first, second = shared_env(tmp_path, "intervals"), shared_env(tmp_path, "transfer")
+    assert settle.prepare(first) == (1.021, 10)
+    assert settle.prepare(second) == (1.021, 10) and second["vpr"] == 0.79
+    assert settled == [first["folder"]]
+    printed = capsys.readouterr().out
+    assert printed.count("settled_vc = 1.02100") == 2 and f"those of {first['folder']}" in printed
+    assert (tmp_path / "run" / settle.SHARED_FOLDER).is_dir()
+    # another circuit (a planted fault's copy, an extracted cell) settles on its own
+    settle.prepare(shared_env(tmp_path, "power", "xm1 d g 0 0 nfet w=2\n"))
+    assert len(settled) == 2
+
+
+def test_a_bench_whose_settling_failed_leaves_nothing_for_the_next(tmp_path, monkeypatch):
+    def fails(env):
+        raise converter.RunError("no P0 edge")
+
+    monkeypatch.setattr(settle, "settle_here", fails)
+    with pytest.raises(converter.RunError):
+        settle.prepare(shared_env(tmp_path, "intervals"))
+    with pytest.raises(converter.RunError):
+        settle.prepare(shared_env(tmp_path, "transfer"))
