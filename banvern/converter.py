@@ -4,7 +4,9 @@ import atexit
 import fcntl
 import math
 import os
+import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -198,37 +200,100 @@ def slot_count():
     return max(1, min(os.cpu_count() or 1, by_memory))
 
 
-def acquire_slot():
-    """Block until one of the machine-wide run slots is free; returns its locked file.
+def run_weight(text):
+    """Simulated ns of a deck's first transient, by which waiting runs are ordered; 0 without one."""
+    match = re.search(r"^\s*tran\s+\S+\s+([0-9.]+)n", text, re.M)
+    return float(match.group(1)) if match else 0.0
+
+
+def pid_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def runs_ahead(folder, ticket, weight):
+    """How many live waiting runs come before this one: heavier ones, and equal ones that came first.
+    A ticket left by a process that has gone is removed."""
+    mine = int(os.path.basename(ticket).split("-")[2])
+    ahead = 0
+    for name in os.listdir(folder):
+        path = os.path.join(folder, name)
+        if path == ticket or name.endswith(".part"):
+            continue
+        try:
+            pid, _, since = (int(part) for part in name.split("-"))
+            with open(path) as handle:
+                other = float(handle.read())
+        except (OSError, ValueError):
+            continue
+        if not pid_alive(pid):
+            try:
+                os.remove(path)
+            except OSError:
+                pass
+            continue
+        if other > weight or (other == weight and since < mine):
+            ahead += 1
+    return ahead
+
+
+def acquire_slot(weight=0.0):
+    """Block until one of the machine-wide run slots is free and no heavier run waits for one;
+    returns its locked file.
 
     Every bench of a signoff run starts at once, at every corner, and each converter run holds
-    about 1 GB, so runs wait for a slot rather than overload memory and cores.
+    about 1 GB, so runs wait for a slot rather than overload memory and cores. The longest runs
+    take the free slots first and the short ones fill in after them, so that no long run starts
+    late and ends the sign-off alone.
     """
-    os.makedirs(SLOT_FOLDER, exist_ok=True)
+    folder = os.path.join(SLOT_FOLDER, "waiting")
+    os.makedirs(folder, exist_ok=True)
     count = slot_count()
-    while True:
-        for number in range(count):
-            handle = open(os.path.join(SLOT_FOLDER, f"slot{number}"), "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except OSError:
+    ticket = os.path.join(folder, f"{os.getpid()}-{threading.get_ident()}-{time.monotonic_ns()}")
+    with open(ticket + ".part", "w") as handle:
+        handle.write(f"{weight}\n")
+    os.replace(ticket + ".part", ticket)
+    try:
+        while True:
+            ahead = runs_ahead(folder, ticket, weight)
+            taken = []
+            for number in range(count):
+                handle = open(os.path.join(SLOT_FOLDER, f"slot{number}"), "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    taken.append(handle)
+                except OSError:
+                    handle.close()
+                if len(taken) > ahead:
+                    break
+            kept = taken.pop() if len(taken) > ahead else None
+            for handle in taken:
                 handle.close()
-        time.sleep(2)
+            if kept is not None:
+                return kept
+            time.sleep(2)
+    finally:
+        os.remove(ticket)
 
 
-def run_many(env, jobs, allow_missing=False):
+def run_many(env, jobs, allow_missing=False, first=False):
     """Run several decks side by side, one ngspice process (one thread) each.
 
     jobs is a list of (text, name); returns their outputs in the same order. Each job takes a
     machine-wide slot only while its own simulation runs, so no bench holds slots while it waits.
+    Jobs that others wait for (the settling runs) go first; the rest go longest first.
     """
     def one(job):
         text, name = job
         path = os.path.join(env["folder"], f"{name}.sp")
         with open(path, "w") as handle:
             handle.write(text)
-        slot = acquire_slot()
+        slot = acquire_slot(math.inf if first else run_weight(text))
         try:
             with open(os.path.join(env["folder"], f"{name}.log"), "w") as log:
                 process = subprocess.Popen(["ngspice", "-b", path], cwd=env["folder"], stdout=log,
@@ -255,12 +320,12 @@ def run_many(env, jobs, allow_missing=False):
     return outputs
 
 
-def run(env, text, name, allow_missing=False):
+def run(env, text, name, allow_missing=False, first=False):
     """Run ngspice on a deck in the run folder; return its output.
 
     A lost conversion is an error unless the bench expects some (allow_missing).
     """
-    return run_many(env, [(text, name)], allow_missing=allow_missing)[0]
+    return run_many(env, [(text, name)], allow_missing=allow_missing, first=first)[0]
 
 
 def ideal_lsb(interval_ns):

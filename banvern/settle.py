@@ -151,7 +151,7 @@ def replica_vc(env):
 
     def measure(values, round_name):
         jobs = [(replica_deck(env, vc), f"replica_{round_name}{k + 1}") for k, vc in enumerate(values)]
-        outputs = converter.run_many(env, jobs)
+        outputs = converter.run_many(env, jobs, first=True)
         points = []
         for vc, output in zip(values, outputs):
             point = replica_point(output)
@@ -285,7 +285,7 @@ def settled_vc(env):
         raise converter.RunError(f"the replica line gave an implausible VC of {start} V")
     control = settle_control(env["vdd"])
     output = converter.run(env, dll_deck(env, "Banvern DLL settling from the replica's VC", start, True, control,
-                                         settle=True), "dll_settle")
+                                         settle=True), "dll_settle", first=True)
     errors, vcs, cycles, vc = parse_settle(output)
     if settled_cycle(errors) != cycles:
         raise converter.RunError(f"the run stopped after {cycles} cycles, the settling rule says "
@@ -412,7 +412,7 @@ def probe(env, vc, vpr=None, length_ns=PROBE_NS, name="probe", step_ps=5):
     # a 5 ps step keeps the edge times within about 0.1 ps, against about 2 ps at 20 ps
     control = "\n".join([f"save {vectors}", f"tran 1p {length_ns}n 0 {step_ps}p", f"wrdata {name}_edges.txt {vectors}"])
     extra = PROBE_LOADS + ([f".ic v(vpr)={vpr:.6f}"] if vpr is not None else [])
-    converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=extra), name)
+    converter.run(env, dll_deck(env, "Banvern steady probe", vc, False, control, extra=extra), name, first=True)
     time, columns = lock.read_wrdata(os.path.join(env["folder"], f"{name}_edges.txt"))
     if len(columns) != len(nodes):
         raise converter.RunError(f"the probe wrote {len(columns)} columns for {len(nodes)} nodes")

@@ -255,7 +255,8 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
        settling run in every bench.
      - CI one bench away from its two hours
      - First START where a short probe finds the line and logic ready, settling from a replica
-       estimate, runs of up to 130 ns, CPU logged by every bench. The logic now keeps two
+       estimate once a corner for all converter benches, runs of up to 210 ns, CPU logged by
+       every bench. The logic now keeps two
        conversion records, so bench deadtime converts correctly 4 ns after STOP at every corner
        (13 ns with one record), and conversions are packed 6 ns after STOP. Still not enough at
        1,585 transistors, so leaner cells are planned.
@@ -317,6 +318,6 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - 1,000 transistors cost 6.8 CPU-s per ns, 280 CPU-minutes for the converter runs of three
        corners, and a 350 ns interval run takes 40 minutes on one core.
      - CI over its time
-     - Budget 300 CPU-minutes (200 the goal), CI within 60 minutes, runs of at most about 130 ns
+     - Budget 300 CPU-minutes (200 the goal), CI within 60 minutes, runs of at most about 210 ns
        each with its own reference.
      - The README's CPU table, which gives each bench's longest run.

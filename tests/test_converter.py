@@ -1,4 +1,7 @@
 import os
+import subprocess
+import threading
+import time
 
 import pytest
 
@@ -78,6 +81,50 @@ def test_slots_are_exclusive_and_freed(tmp_path, monkeypatch):
     assert third.name == first.name
     second.close()
     third.close()
+
+
+def test_a_heavier_waiting_run_takes_the_free_slot_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter, "SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setattr(converter, "slot_count", lambda: 1)
+    held = converter.acquire_slot()
+    order = []
+
+    def wait(weight):
+        slot = converter.acquire_slot(weight)
+        order.append(weight)
+        time.sleep(0.2)
+        slot.close()
+
+    light = threading.Thread(target=wait, args=(30.0,))
+    light.start()
+    time.sleep(0.3)
+    heavy = threading.Thread(target=wait, args=(200.0,))
+    heavy.start()
+    time.sleep(0.3)
+    held.close()
+    light.join(20)
+    heavy.join(20)
+    assert order == [200.0, 30.0]
+    assert os.listdir(tmp_path / "waiting") == []
+
+
+def test_a_ticket_of_a_gone_process_is_not_waited_for(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter, "SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setattr(converter, "slot_count", lambda: 1)
+    waiting = tmp_path / "waiting"
+    waiting.mkdir()
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    (waiting / f"{gone.pid}-1-1").write_text("500.0\n")
+    slot = converter.acquire_slot(10.0)
+    slot.close()
+    assert os.listdir(waiting) == []
+
+
+def test_run_weight_is_the_first_transient_length():
+    assert converter.run_weight("* deck\ntran 5p 124.440n 0 20p\ntran 1p 3n\n") == pytest.approx(124.44)
+    assert converter.run_weight("  tran 1p 40n 0 5p") == 40.0
+    assert converter.run_weight("* no transient\nop\n") == 0.0
 
 
 def test_slot_count_is_bounded_by_cores_and_memory():

@@ -39,9 +39,9 @@ with no START, which the logic takes as a conversion (doc/design.md, DLL start-u
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or
 from the model, as its line says. "CI" marks a figure from the whole `signoff run` of CI on a clean
-clone of d237814, started with an empty HOME and a read-only copy of shared/ beside the clone. That
-run took 6,802 s and ended SIGNOFF FAIL on one planted fault only (doc/failures.md), which has been
-replaced since; every failing row in it stands in signoff/pending. "single run" marks one bench run
+clone of 7e41727, started with an empty HOME and a read-only copy of shared/ beside the clone. That
+run took 6,134 s, caught every planted fault and ended SIGNOFF OPEN in all three configurations;
+every failing row in it stands in signoff/pending. "single run" marks one bench run
 at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
 tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml). The line
 cell is drawn too, and with it extracted the DLL loses clock edges at ss (signoff/dline.toml).
@@ -49,9 +49,9 @@ Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 1.52 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | 2 LSB, CI (not met) | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 0.88 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 1 LSB, CI | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
+| Transfer sweep, worst error | 3 LSB | 1.74 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.56 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 1, CI (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 0 | 0, CI | transfer |
 | DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
@@ -135,59 +135,66 @@ says extracted.
 ## CPU time
 
 Every bench prints the CPU time of its own ngspice runs (cpu_min and cpu_longest_run_min), and
-`make test` ends with a table of them (`python3 -m banvern.cpu build/signoff/banvern`). Each
-converter bench now settles the DLL from a replica estimate in 35 to 47 cycles rather than
-running 200 ns from power-up, starts VPR at its settled level and puts its first START 8.5 to
-12.5 ns after reset rather than 40 ns, and packs conversions 6 ns after each STOP in runs of up to
-130 ns, each with its own 2 ns reference. The 6 ns come from the logic's two conversion records,
-with which bench deadtime converts correctly at every corner when START comes 4 ns after the STOP
-of a 4 ns interval and the next interval is 5.37 ns (a second STOP that comes before the front end
-has re-armed is lost, doc/design.md); with one record a
-START was lost for about 11 ns after STOP, and the benches waited 13 ns. At 6 ns a transfer point
-costs about 11 ns of simulation instead of 17.5, the transfer's 32 points fit in 4 runs instead of
-8 to 11, and bench ripple's eight phases fit in one run.
+`make test` ends with a table of them (`python3 -m banvern.cpu build/signoff/banvern`). The
+converter benches of a corner share one settling: the first to get there settles the DLL from a
+replica estimate in 35 to 47 cycles rather than running 200 ns from power-up and probes where VPR
+settles, and the others read its result. Every converter run starts VPR at its settled level, puts
+its first START 8.5 to 12.5 ns after reset rather than 40 ns, and packs conversions 6 ns after each
+STOP in runs of up to 210 ns, each with its own 2 ns reference. The 6 ns come from the logic's two
+conversion records, with which bench deadtime converts correctly at every corner when START comes
+4 ns after the STOP of a 4 ns interval and the next interval is 5.37 ns (a second STOP that comes
+before the front end has re-armed is lost, doc/design.md); with one record a START was lost for
+about 11 ns after STOP, and the benches waited 13 ns. At 6 ns a transfer point costs about 11 ns of
+simulation instead of 17.5. Each run also pays about 7 CPU-minutes before its own conversions (the
+models' expansion, its first 10 ns, its reference and its tail), so the eight intervals and the
+transfer's 32 points take two runs a corner, bench ripple's eight phases and bench deadtime's three
+pairs one, and bench stops runs its two cases side by side. Runs wait for a machine-wide slot,
+settling runs first, then the longest.
 
-The CI run on a clean clone of 76a74e0 took 3,231 s, inside the 60 minutes budgeted, and the
-sign-off of signoff/banvern.toml came to 335 CPU-minutes against 300 (all runs of each bench and
-its longest single run, CPU-minutes, schematic, from that run). The same code took 6,802 s and 750
-CPU-minutes in the CI run on d237814, on another machine, and the same benches took 6,405 s and
-675.1 CPU-minutes (longest single run 22.1, intervals at ff) in the CI run on a clean clone of
-80d27b3, on a machine like that one. signoff/dline.toml took 13.4 CPU-minutes and
-signoff/vcore.toml 15.6, beside it, in the run on 76a74e0, and 29.7 and 34.8 in the run on 80d27b3.
+The CI run on a clean clone of 7e41727 took 6,134 s, against the 60 minutes budgeted and CI's own
+limit of 7,200 s, and the sign-off of signoff/banvern.toml came to 643.7 CPU-minutes against 300
+(all runs of each bench and its longest single run, CPU-minutes, schematic, from that run; that
+run's slots were not yet ordered, so the second run of the intervals at tt started 65 minutes
+into the sign-off and ended at 94). signoff/dline.toml took 35.0 CPU-minutes and
+signoff/vcore.toml 41.4 beside it. The CI run on a clean clone of 4897cca, with a settling in every
+bench, runs of up to 130 ns and a run for each dead-time gap, took 7,693 s and 801.8 CPU-minutes on
+this machine and went over CI's limit on another; benches of that plan took 3,231 s and 335
+CPU-minutes in the run on 76a74e0, on a machine about twice as fast.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 4 runs and the model's block runs | 33.6, longest 9.8 | 28.7, longest 8.3 | 39.1, longest 10.7 |
-| transfer, 4 runs | 36.9, longest 9.4 | 32.9, longest 8.6 | 42.0, longest 10.7 |
-| ripple, 1 run | 9.8, longest 8.7 | 9.5, longest 8.4 | |
-| deadtime, 3 runs | 13.2, longest 4.1 | 11.3, longest 3.6 | 16.4, longest 5.3 |
-| power, 1 run | 9.6, longest 8.5 | | |
-| stops, 1 run | 8.1, longest 7.0 | | |
-| model, 11 runs a corner with the samples | 8.1 | 8.6 | 8.7 |
-| cell | 2.0 | 2.4 | 1.9 |
-| vcell | 1.4 | 1.4 | 1.4 |
-| lock | 1.3 | 1.1 | 1.3 |
-| logic (no corner) | 0.6 | | |
+| intervals, 2 runs and the model's block runs | 59.1, longest 31.8 | 63.6, longest 32.6 | 68.5, longest 36.1 |
+| transfer, 2 runs | 73.9, longest 35.5 | 63.0, longest 31.6 | 86.8, longest 41.5 |
+| ripple, 1 run | 18.9 | 15.8 | |
+| deadtime, 1 run | 15.1 | 13.7 | 17.1 |
+| power, 1 run | 17.7 | | |
+| stops, 2 runs side by side | 15.6, longest 10.0 | | |
+| model, 11 runs a corner with the samples | 18.5 | 24.7 | 22.7 |
+| cell | 5.3 | 6.1 | 5.0 |
+| vcell | 3.5 | 3.6 | 3.6 |
+| lock | 4.1 | 3.4 | 4.7 |
+| logic (no corner) | 1.2 | | |
 | bias, follower | not logged (the table reads 0.0) | | |
-| planted faults (model at three corners, two logic runs) | 3.8 in all | | |
-| dline: lock, power (drawn line cell) | 1.3 and 9.5 | 1.2 | 1.4 |
-| vcore: vernier (drawn core) | 7.4 | 0.4, stops at the servo | 7.8 |
+| planted faults (model at three corners, two logic runs) | 8.1 in all | | |
+| dline: lock, power (drawn line cell) | 4.0 and 23.0 | 3.3 | 4.6 |
+| vcore: vernier (drawn core) | 19.6 | 1.1, stops at the servo | 20.7 |
 
-In the CI run on a clean clone of 364df59, with conversions 13 ns apart and runs of up to 100 ns,
-intervals took 92.5 CPU-minutes at ss, transfer 151.4 at tt and 193.0 at ff, and ripple 43.3 at
-tt. signoff runs its own rows after the specification's, so bench stops starts last and runs
-alone for its last 16 minutes. A converter run still costs 10 to 12 CPU-seconds a simulated ns at
-1,585 transistors, so the rest of the cut has to come from leaner cells; cpu-budget in
-signoff/pending has the figures.
+The settling counts in the bench that ran it. signoff runs its own rows after the specification's,
+so bench stops starts last, after the model's 33 runs; its longer run (65 ns) takes about 10
+CPU-minutes. A converter run still costs 10 to 12 CPU-seconds a simulated ns at 1,585 transistors,
+so the rest of the cut has to come from leaner cells; cpu-budget in signoff/pending has the
+figures.
 
 Looser simulator tolerances are not the way out. ngspice's charge tolerance at ten times its default
 (chgtol=1e-13 C) cut a converter run's analysis about three times, and a whole sign-off on a clean
 clone of b396af8 with it came to an estimated 500 to 600 CPU-minutes from the benches that finished, but there bench lock read a static
 phase error of 10.5 ps at ss against 1.4 ps, stopped at ff on a time step too small, and the ss
 codes moved by up to 12 LSB at the Vernier's lap-boundary jumps (that run was stopped after 47
-minutes). Device bypass saved about 25% and moved the ss phase error to 0.75 ps. Each converter run
-also spends about 65 CPU-s reading the kit's models. The trials are in doc/design.md (Simulation
-notes).
+minutes). Device bypass saved about 25% and moved the ss phase error to 0.75 ps. ngspice itself
+runs the converter decks at a truncation tolerance of 1 rather than its default 7, because they hold
+XSPICE devices (the logic); xtrtol=7 cut a run's analysis by about 40% but moved codes by up to
+3 LSB (intervals at tt 3.32 LSB against 1.52, on copies of 4897cca). Each converter run also spends
+65 to 80 CPU-s expanding the kit's models. The trials are in doc/design.md (Simulation notes).
 
 ## Use
 

@@ -429,15 +429,25 @@ every node leaks under 2 nA, far below any bias current here, and lets the opera
 in seconds instead of half a minute through source stepping. Starting a transient with `uic` is not
 usable here, because the starving devices' drains jump to several volts at t = 0.
 
-Every run keeps ngspice's default tolerances. Looser ones were tried to bring the sign-off inside
-CI, and none is used, because the DLL's equilibrium and the codes next to the Vernier's lap-boundary
-jumps move with them:
+Every run keeps ngspice's default tolerances, with one setting that ngspice makes itself: in a
+deck with an XSPICE device (the whole-converter decks, for the logic's d_cosim and its bridges) it
+lowers the truncation tolerance trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in
+every converter log), and only the control variable xtrtol overrides that. The DLL-only and block
+runs integrate at trtol = 7. Looser tolerances were tried to bring the sign-off inside CI, and none
+is used, because the DLL's equilibrium and the codes next to the Vernier's lap-boundary jumps move
+with them:
 
 - 30 ns of the demo deck at tt (single runs, one conversion, the same code in each): chgtol=1e-13 C
   (ten times the default) cut the time points from 6,168 to 2,224 (rejected 1,663 to 199) and the
   analysis from about 265 to 89 CPU-s, and 3e-14 to 3,935 points. The trapezoidal rule saved 30%,
   device bypass 20%, reltol=2e-3 20%, abstol=1e-10 and vntol=1e-5 alone 5%, and trtol=20 and Gear
-  orders up to 3 or 4 (maxord) nothing.
+  orders up to 3 or 4 (maxord) nothing; trtol=20 did nothing because ngspice held it at 1.
+- xtrtol=7, which gives the converter decks the trtol of every other run (copies of 4897cca, single
+  runs): the first 12 ns of run 1 of bench intervals at tt took 916 time points (94 rejected)
+  against 2,353 (635) and 52 CPU-s of analysis against 90, and xtrtol=2 took 1,753 points and 85 s.
+  With xtrtol=7 bench intervals at tt read 3.32 LSB against 1.52 (the 26.62 ns code two above,
+  and two of the four references at 101 against 102 in all four), and bench transfer at ss
+  5.56 LSB against 4.26.
   The step control's charge term is reltol times the larger of a device charge and chgtol, over the
   step, and the kit's device charges are a few fC, so chgtol sets that term.
 - Bench lock at ss (single runs): the static phase error read 1.39 ps at the default, 1.27 ps at
@@ -455,8 +465,12 @@ jumps move with them:
   chgtol=1e-13, in the same eight runs as the CI run on 364df59, moved 18 of its 32 codes, 4 of them
   by two LSB.
 
-Each converter run also spends about 65 CPU-s reading the kit's models before it starts (the
-deck expands to about 337,000 lines, about 230 for each transistor), and a DLL-only run about 6 s.
+Each converter run also spends 65 to 80 CPU-s expanding the kit's models before it starts, and a
+DLL-only run about 6 s. Each device instance gets its own copy of every bin's model card (the
+deck expands to about 337,000 lines, about 230 for each transistor), so a converter run holds up to
+2 GB, and the expansion grows with the square of the device count: 200, 400 and 800 instances of
+one nfet took 2.2, 3.4 and 14.7 s. Eight copies of the same 12 ns converter run side by side took
+186 s each against 160 s for one alone, so the machine's eight cores give about seven runs' worth.
 
 Every run integrates with Gear's method (`method=gear` in the configuration's spice options). With
 the trapezoidal rule the DLL settling run at tt and bench lock at ss stopped on "timestep too small"
@@ -470,8 +484,8 @@ tt and by about 6 mV at ff, where the reset switch leaks at 85 C. The reset is t
 pump pulls VC up while RSTB is low, by 6 mV at tt and 12 mV at ff for 5 ps with 5 ps edges, against
 43 and 78 mV for 50 ps. Acquisition from power-up is the subject of bench lock.
 
-Each bench finds its own settled VC in three steps, all DLL-only runs with the converter's phase
-loads:
+The first converter bench of a signoff run to need the settled VC at a corner finds it in three
+steps, all DLL-only runs with the converter's phase loads, and the others read its result:
 
 1. A replica estimate. The DLL runs 9 ns with the PFD shut at VC = 0.95, 1.05 and 1.15 V, then once
    more at a secant estimate, and 4 Td is followed edge by edge from the fifth P0 edge. The points
@@ -497,16 +511,25 @@ loads:
    is not waited for. The first START goes on the first clock edge at least one cycle after the
    latest of the three (10.5 ns at tt, against 17.5 ns without the VPR start).
 
-Each bench prints these as figures (replica_vc, settled_vc, settle_cycles, settle_phase_error_ps,
-steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and first_start_ns). Conversions then follow each other as closely as the
-dead time allows: the next START takes the first clock edge 6 ns after STOP, 2 ns more than the
-shortest gap at which bench deadtime (a 4 ns interval, then a 5.37 ns one) converts correctly at
-every corner. The intervals, the transfer sweep and the DIV edge sweep run in several
-runs of up to 130 ns, each opened by its own 2 ns reference. The converter, at about 1,470
-transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical on this machine, and each
-of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter
+Every converter bench at a corner runs these same decks on the same circuit, so the first to get
+there writes its result into `settled/` in the signoff run's folder, under a hash of the header,
+the cells, the line and DLL levels and the code that makes the runs; a bench that finds its hash
+there reads it, one that needs it while it is being found waits, and a changed circuit, corner or
+planted fault settles again. Each bench prints the same figures (replica_vc, settled_vc,
+settle_cycles, settle_phase_error_ps, steady_ns, vpr_v, bias_steady_ns, logic_ready_ns and
+first_start_ns), and one that read them names the folder of the runs. Conversions then follow
+each other as closely as the dead time allows: the next START takes the first clock edge 6 ns
+after STOP, 2 ns more than the shortest gap at which bench deadtime (a 4 ns interval, then a
+5.37 ns one) converts correctly at every corner. The intervals, the transfer sweep and the DIV
+edge sweep run in runs of up to 210 ns, each opened by its own 2 ns reference, so the intervals
+and the transfer sweep take two runs a corner: each run pays its model expansion, its first
+10 ns, its reference and a 15 ns tail, about 7 CPU-minutes, before its own conversions. The
+converter, at about 1,470 transistors, costs 10 to 12 s of CPU per simulated nanosecond at typical
+on this machine, and each of its runs holds about 1.5 to 2 GB of memory. A signoff run starts every bench at every corner at once, so the converter
 runs take machine-wide slots (one per core, and no more than the memory holds at 1.5 GB a run) and
-wait for a free one; the first whole run without them exhausted the memory.
+wait for a free one; the first whole run without them exhausted the memory. The settling runs,
+which other runs wait for, take a free slot first, then the longest transient, and the short
+runs fill in after them, so that no long run starts late and ends the sign-off alone.
 
 A deck run by hand must see the configuration's ngspice settings, which signoff writes into a
 .spiceinit of its own (HSPICE compatibility mode among them), for example with SPICE_USERINIT_DIR
@@ -524,9 +547,9 @@ The converter benches beyond the intervals and the transfer sweep:
 | Bench | What it does |
 |---|---|
 | transfer | STOP stepped 125 ps at a time across one DIV period (both DIV phases), and one LSB at a time through every fine code of one slot |
-| stops | a 10.37 ns interval converted clean, then again between a stray STOP 24 ns before START and a second STOP 3.25 ns after the first (tt) |
+| stops | two runs side by side from the same settled start: a 10.37 ns interval converted clean, and the same interval between a stray STOP 24.63 ns before START and a second STOP 3.25 ns after the first (tt) |
 | divedge | STOP stepped by 10 ps through the 200 ps around the DIV edge, in cycles of both DIV phases |
-| deadtime | a conversion, then START on ever earlier clock edges after its STOP |
+| deadtime | one run: a 5.37 ns reference, then three pairs 6 ns apart, largest gap first, each a 4 ns conversion and a 5.37 ns one whose START comes 7, 5 or 4 ns after the first's STOP |
 
 ## Model of errors and noise
 

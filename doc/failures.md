@@ -504,3 +504,21 @@ designer could make: T_RES falls to about 8 ps and model_precision reads 3.31, 2
 at tt, ss and ff (single runs of bench model), against 0.92, 1.34 and 0.90 without it. The model
 still stops on a fast loop that VDONE ends early, where the converter would read f = 16.
 
+
+## CI over its two hours
+
+The CI run on a clean clone of 4897cca took 7,693 s here, and on another machine it went over CI's
+7,200 s. signoff/banvern.toml came to 801.8 CPU-minutes; this machine runs the benches about twice
+as slow as the one of 76a74e0, where the same plan took 3,231 s. Cause: the converter benches of a
+corner each ran the same settling (replica, settling run and two probes); every run paid about
+7 CPU-minutes of model expansion, first 10 ns, reference and tail, and the intervals and the
+transfer took four runs a corner and bench deadtime three; runs took free slots in no order, so a
+long run could start an hour in; and bench stops, which signoff starts last, ran alone for the last
+16 to 20 minutes. Fix: one settling a corner, shared through the signoff run's folder; runs of up to
+210 ns (two a corner for the intervals and the transfer); the dead-time pairs in one run, largest
+gap first; the two cases of bench stops side by side; slots to the settling runs first, then to
+the longest. The CI run on a clean clone of 7e41727, with all but the slot order, took 6,134 s and
+643.7 CPU-minutes, with every row's figure as in the run on d237814 but the intervals at tt
+(0.88 LSB against 1.52),
+the model's agreement at tt (1 LSB against 2) and the transfer at ff (2.56 LSB against 2.26), whose
+conversions now sit in other runs.
