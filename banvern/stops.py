@@ -28,27 +28,27 @@ def schedule(first_edge):
     return ([clean], [clean + INTERVAL_NS]), ([start], [stray, stop, second]), stray, second
 
 
-def shift(clean_results, results, start, stray):
+def shift(clean_results, results, start):
     """(clean code, code between the extra STOPs, VALIDs beyond one per START) from both runs."""
-    early = [code for time_ns, code, _ in results if time_ns < start]
     later = [code for time_ns, code, _ in results if time_ns > start]
-    if len(clean_results) < 1 or not later:
+    if not clean_results or not later:
         raise converter.RunError(f"{len(clean_results)} clean and {len(later)} later conversions, one of each wanted")
-    return clean_results[0][1], later[0], len(clean_results) - 1 + len(early) + len(later) - 1
+    return clean_results[0][1], later[0], len(clean_results) + len(results) - 2
 
 
 def main():
     env = converter.environment()
     vc, first_edge = settle.prepare(env)
     (clean_starts, clean_stops), (starts, stops), stray, second = schedule(first_edge)
-    # a VALID for a stray or a second STOP would be wrong, so each deck looks for one per STOP
+    # a second VALID of the clean conversion, or one for a stray or a second STOP, would be wrong,
+    # so each deck looks for more VALIDs than it has STARTs
     jobs = [(converter.deck(env, "Banvern clean conversion", clean_starts, clean_stops,
                             clean_stops[-1] + converter.TAIL_NS, vc=vc, conversions=2), "stops_clean"),
             (converter.deck(env, "Banvern stray and second STOP", starts, stops, second + converter.TAIL_NS, vc=vc,
                             conversions=len(stops)), "stops")]
     outputs = converter.run_many(env, jobs, allow_missing=True)
     clean_results, results = (converter.parse_conversions(output, env["vdd"]) for output in outputs)
-    clean, later, extra = shift(clean_results, results, starts[0], stray)
+    clean, later, extra = shift(clean_results, results, starts[0])
     print(f"clean {INTERVAL_NS} ns: code {clean}; after a stray STOP {starts[0] - stray:.2f} ns before "
           f"START and with a second STOP {SECOND_STOP_NS} ns late: code {later}")
     print(f"shift_lsb = {abs(later - clean)}")

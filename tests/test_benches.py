@@ -132,12 +132,12 @@ def test_stops_schedule_and_shift():
     assert (stray - converter.CLOCK_PHASE_NS) % 1 == pytest.approx((clean_stops[0] - converter.CLOCK_PHASE_NS) % 1)
     assert starts[0] - stray == pytest.approx(24.63)
     assert round(starts[0] - clean_starts[0]) % 2 == 0
-    assert stops.shift([(25.0, 645, 0)], [(45.0, 646, 0)], starts[0], stray) == (645, 646, 0)
-    assert stops.shift([(25.0, 645, 0)], [(20.0, 1, 0), (45.0, 646, 0), (52.0, 9, 0)], starts[0], stray) == (645, 646, 2)
+    assert stops.shift([(25.0, 645, 0)], [(45.0, 646, 0)], starts[0]) == (645, 646, 0)
+    assert stops.shift([(25.0, 645, 0)], [(20.0, 1, 0), (45.0, 646, 0), (52.0, 9, 0)], starts[0]) == (645, 646, 2)
     with pytest.raises(converter.RunError):
-        stops.shift([], [(45.0, 646, 0)], starts[0], stray)
+        stops.shift([], [(45.0, 646, 0)], starts[0])
     with pytest.raises(converter.RunError):
-        stops.shift([(25.0, 645, 0)], [(20.0, 646, 0)], starts[0], stray)
+        stops.shift([(25.0, 645, 0)], [(20.0, 646, 0)], starts[0])
 
 
 def test_ripple_starts_land_on_their_phases_11_ns_apart():
