@@ -194,6 +194,20 @@ def rough_decision(probes, vdd):
     raise sim.SimError(f"no probe brackets the decision: {ordered}")
 
 
+def probe_shift(probes, start_ps, step_ps):
+    """Mean of (measured - requested) STOP offset over one pass's probes, in ps.
+
+    A probe is placed from the P edge of the deck's first cycle, and is measured against the edge
+    of its own cycle, so a line whose edges drift after the first cycle shifts every probe. The
+    fine pass is placed in requested offsets, so the guess taken from measured ones is shifted
+    back by this. With the line's edges 10 ps later in the probe cycles than in the first one at
+    tt, the fine probes all landed beyond the decision.
+    """
+    if not probes:
+        raise sim.SimError("no probes to place the fine pass from")
+    return sum(offset - (start_ps + k * step_ps) for k, (offset, _) in enumerate(probes)) / len(probes)
+
+
 def decision_point(probes, vdd):
     """STOP - edge in ps at which the sampler's output, read after the STOP, crosses VDD/2.
 
@@ -318,8 +332,9 @@ def measure(env, vctrl_v):
     log = sim.run_deck(env, decision_deck(env, vctrl_v, [start] * PHASES, step, count), "model_decisions")
     edges = [sim.figures(log, [f"edge{phase}_ps"])[f"edge{phase}_ps"] * 1e12 for phase in range(PHASES)]
     coarse = read_probes(log, vdd)
+    shifts = [probe_shift(coarse[phase], start, step) for phase in range(PHASES)]
     start, step, count = FINE_PROBES
-    guesses = [rough_decision(coarse[phase], vdd) + start for phase in range(PHASES)]
+    guesses = [rough_decision(coarse[phase], vdd) - shifts[phase] + start for phase in range(PHASES)]
 
     text, stops = path_deck(env, vctrl_v, edges)
     fine_log, path_log = sim.run_decks(env, [(decision_deck(env, vctrl_v, guesses, step, count, edges), "model_fine"),

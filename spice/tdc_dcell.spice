@@ -26,21 +26,26 @@ XMP2 OUT a VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd
 * go latch
 * The input edge pulls gb low while armed and stops the dump. The latch holds it low after a
 * short input pulse has ended, so the cell fires on the edge, not on the level.
+* The reset lasts only about 100 ps at tt, so XMPG is 2 um: at 1 um gb rose only to 1.4 V in the
+* reset at ss, sank to 1.05 V as it shared charge with g1, and XMND then held x so weakly that the
+* cell fired again within the period. The keeper stays weak (L=1): at L=0.5 it fought the input's
+* pull-down, and the selector's four paths spread from 20 to 44 ps at ss (bench select).
 XMNG1 gb IN g1 VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNG2 g1 arm VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPG gb rstb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPG gb rstb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNGI go gb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPGI go gb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPGK gb go VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNGK gb go VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pulse timer
-* Three gate delays, not starved, so a slow cell still resets and re-arms inside one period. The
-* last two drive the reset devices hard, so the pulse is about 200 ps at tt and 300 ps at ss.
-XMNT1 t1 OUT VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPT1 t1 OUT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNT2 rst t1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT2 rst t1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset timer
+* One inverter from a, beside the output driver, so the reset starts as the cell fires, x is dumped
+* just past the detector's threshold, and the reset ends one gate delay after a returns: fire,
+* reset and re-arm fit in a 1 ns period at the line's fast end at ss with the drawn cell's wire.
+* The output pulse is then the reset's own loop (rst, x, a): about 200 ps at tt, 270 ps at ss and
+* 165 ps at ff (bench cell), which still sets a phase latch and the next cell's go latch.
+XMNT2 rst a VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT2 rst a VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT3 rstb rst VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPT3 rstb rst VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 

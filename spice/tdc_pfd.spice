@@ -5,9 +5,12 @@
 * after REF falls, until the reset. The inputs are pulses narrower than the phase errors seen
 * during acquisition, so neither side may follow its input level.
 * reset and REF in series, so a reset that lands while REF is low does not fight the pull-up
-* W=1 arms xu well within the low time of a narrow pulse at ss
-XMPU1 ua rst VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPU2 xu REF ua VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 arms xu within the low time of the narrowest input pulse, two cell delays at the line's fast
+* end (about 210 ps at tt), even when EN releases the reset just as that low time starts. At W=1
+* the first FB edge after EN found xd half armed at tt, the PFD saw REF first, and the line stayed
+* at its fast end.
+XMPU1 ua rst VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU2 xu REF ua VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=2 clears xu quickly, a third of the reset pulse
 XMNU1 xu rst VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=4 restores yu quickly, which ends the pulse
@@ -17,8 +20,8 @@ XMNU2 yu REF bu VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMNU3 bu xu VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DN side, a copy of the UP side on FB
-XMPD1 da rst VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD2 xd FB da VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD1 da rst VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD2 xd FB da VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND1 xd rst VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPD4 yd xd VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMND2 yd FB bd VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,9 @@
 * tdc_vcell: Vernier delay cell, the line cell with its output held for a pulse that follows Td
 .subckt tdc_vcell VDDA VSSA IN OUT VP
 
-* ramp, detector and input latches as in tdc_dcell, so Td matches the line cell's
+* ramp and detector as in tdc_dcell, so Td matches the line cell's. The go latch keeps a 1 um reset
+* pull-up and an L=1 keeper: its reset lasts three gate delays, long enough to restore gb, where the
+* line cell's one-stage reset needed twice the pull-up and a stronger keeper.
 * starving source
 XMPS x VP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -29,7 +31,7 @@ XMNGK gb go VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 
 * core reset timer
 * Taken from a through its own inverter, not from OUT, so x, a and the arm latch are restored
-* after three gate delays as in the line cell, whatever the width of the output pulse.
+* after three gate delays, whatever the width of the output pulse.
 XMNB ab a VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB ab a VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNT1 t1 ab VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

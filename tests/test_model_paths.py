@@ -49,6 +49,14 @@ def test_rough_decision_from_a_probe_near_it_or_a_bracket():
         paths.rough_decision([(-22.0, 0.0), (-8.0, 0.0), (6.0, 0.0)], VDD)
 
 
+def test_probe_shift_is_the_mean_of_measured_less_requested():
+    # requested -24, -12, 0 and 12 ps; each cycle's edge came 10 ps later than the first cycle's
+    probes = [(-14.0, 0.0), (-2.0, 1.7), (10.0, VDD), (21.0, VDD)]
+    assert paths.probe_shift(probes, -24.0, 12.0) == pytest.approx(9.75)
+    with pytest.raises(sim.SimError):
+        paths.probe_shift([], -24.0, 12.0)
+
+
 def test_probe_lines_read_and_garbled_ones_fail():
     log = "probe 2 0 1.0e-9 1.004e-9 0.5\nprobe 2 1 2.0e-9 2.001e-9 1.7\n"
     probes = paths.read_probes(log, VDD)
