@@ -44,7 +44,8 @@ run took 6,134 s, caught every planted fault and ended SIGNOFF OPEN in all three
 every failing row in it stands in signoff/pending. "single run" marks one bench run
 at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
 tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml). The line
-cell is drawn too, and with it extracted the DLL loses clock edges at ss (signoff/dline.toml).
+cell is drawn too, and with it extracted the DLL follows every clock edge but settles 22 ps long
+at ss (signoff/dline.toml).
 Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
@@ -77,8 +78,8 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
 | Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
-| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 106, single run on c780b2b | P0 loses an edge, no figure (not met), single run on c780b2b | 82, single run on c780b2b | lock in dline configuration |
-| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | 7.56 mW (not met), single run on c780b2b | | | power in dline configuration |
+| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 110, single run on 9c127d5 | settles 22 ps long, no figure (not met), single run on 9c127d5 | 82, single run on 9c127d5 | lock in dline configuration |
+| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | 7.65 mW (not met), single run on 9c127d5 | | | power in dline configuration |
 | Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 17.06 ps, 7 backward steps (not met), single run on c780b2b | the VCTRL servo finds no firing point (not met), single run on c780b2b | 17.22 ps (not met), single run on c780b2b | vernier in vcore configuration |
 
 The model's figures come from single runs of bench model on 962288f, without mismatch and with 10

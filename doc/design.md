@@ -135,7 +135,7 @@ An arbiter only decides correctly while the slow pulse is still high when the fa
 the fast edge can come up to a slot late (Δ reaches about 270 ps once the selector and replica paths
 and a STOP at a phase edge add up). With the line cell's 200 ps pulse at ff, a fast edge 53 ps after
 the slow pulse ended won stage 1 (doc/failures.md). In tdc_vcell the core resets from a through its
-own inverter, three gate delays as in the line cell, while OUT stays high until a small starved
+own inverter after three gate delays (the line cell now resets after one), while OUT stays high until a small starved
 ramp, released by OUT, has crossed an inverter threshold. The ramp takes its current from VP
 (0.8 um against the source's 6 um) through a switch at its drain, so the pulse follows Td and no
 current flows between pulses: 445, 547 and 392 ps at tt, ss and ff near Td = 250 ps (bench vcell),
@@ -287,11 +287,13 @@ Phase error is P4 against the next P0 edge over the last 20 cycles of bench lock
 the line did not lock, the bench prints no figure, and the value given is the same mean taken from
 its edge file.
 
-Note that the PFD must re-arm quickly after EN rises. EN comes just after a P0 edge, and with the
-line at its fast end at tt, P4 is low only from about 240 to 475 ps after that edge, so the reset
-must fall and the DN flop precharge within that window. A faster reset, with yu's pull-up
+Note that the PFD must re-arm quickly after EN rises. EN comes about 190 ps after a P0 edge at tt,
+and with the line at its fast end P4 is low only from about 200 to 420 ps after that edge, so the
+reset must fall and the DN flop precharge within that window. A faster reset, with yu's pull-up
 at 8 um and xu's pull-down at 4 um, made the flops miss that P4 edge. The PFD saw P0 first, and
-the line stayed at its fast end. Any change to the reset path should be checked with bench lock at
+the line stayed at its fast end. The line cell with its one-stage reset made the window shorter
+still, and the flops missed it again until their arming pfets went from 1 to 2 um (doc/failures.md).
+Any change to the reset path, the line cell or the enable should be checked with bench lock at
 every corner, not with bench pump alone.
 
 ## Vernier core layout
@@ -304,12 +306,12 @@ judged by its own configuration of kind analog, which also runs bench vernier on
 The line cell tdc_dcell is drawn in two rows, its nfets under its pfets with a met2 channel
 between them. The devices of a net share one run of diffusion, XMN1, XMP2 and XMPS are folded into
 fingers, and a run of gates on one net shares a poly bar. Each row's columns end in their own half
-of the channel, and a net on both rows crosses it on a met3 riser. The cell measures 205 um2 and
-carries 28.3 fF of wire. It has a configuration of its own, signoff/dline.toml, which runs bench
-lock at every corner and bench power at tt with the line, its replica and the launch cells
-extracted. The DLL locks there at tt and ff, but at ss the cell's reset ends after the next clock
-edge at the line's fast end, so the line fires on every other edge while the DLL acquires, and
-the analog power at tt is 7.56 mW (doc/failures.md).
+of the channel, and a net on both rows crosses it on a met3 riser. The cell measures 207 um2 and
+carries 34.5 fF of wire as signoff's extraction counts it. It has a configuration of its own,
+signoff/dline.toml, which runs bench lock at every corner and bench power at tt with the line, its
+replica and the launch cells extracted. Since the cell resets from a through one inverter, the
+drawn line follows every clock edge at the three locked corners and the DLL locks at tt and ff, but at ss it
+settles 17 to 22 ps long, and the analog power at tt is 7.65 mW (doc/failures.md).
 
 | Port | Connection |
 |---|---|

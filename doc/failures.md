@@ -348,6 +348,71 @@ tighter drawing of the same devices nor a stronger timer alone brings back every
 would have to carry under a quarter of its wire. Half the wire with a stronger timer does, which is
 a change to the cell's circuit as well as its drawing, so the dline rows stay unmet.
 
+The cell's reset now starts from a through one inverter, beside the output driver, instead of
+from OUT through two. It begins as the cell fires, dumps x just past the detector's threshold and
+ends one gate delay after a returns, so the loop from firing to re-arming no longer passes through
+OUT's 12 um driver and its load twice. The output pulse is 196 ps at tt, 275 ps at ss and 165 ps at
+ff (bench cell, schematic, against about 250, 366 and 207 ps), and the schematic cell fires on every
+1 GHz edge up to Td = 650, 449 and 624 ps (432, 340 and 646 before). The drawn cell (fourth drawing,
+the same two-row plan with the new devices, 207 um2, 34.5 fF of wire as signoff reports it) fires
+on every edge at ss from VCTRL = 1.09 V to the follower's top, and the DLL on it no longer loses
+edges: bench lock in signoff/dline.toml locks in 110 cycles at tt and 82 at ff. At ss the line
+follows every edge but settles 17 to 22 ps long, outside 1 LSB, with VC at 1.26 V. The static
+error follows VC against the supply, which points at the pump's UP source leaving saturation:
+
+| Run (bench lock, single runs) | VDDA | VC at the end | Line at the end |
+|---|---|---|---|
+| schematic cells, ss -20 C | 1.62 V | 1.065 V | locked, 2.9 ps error |
+| drawn cells, ss 27 C | 1.8 V | 1.232 V | locked in 126 cycles, 0.9 ps error |
+| drawn cells, tt -20 C | 1.62 V | 1.158 V | 13 to 15 ps long, 2 of 121 cycles within 1 LSB |
+| drawn cells, ss -20 C, line bias W = 10 um instead of 8 (a copy) | 1.62 V | 1.165 V | 17 ps long |
+| drawn cells, ss -20 C | 1.62 V | 1.260 V | 22 ps long |
+| drawn cells, ss 85 C | 1.62 V | 1.323 V | 56 ps long |
+
+The drawn cell is slow, so it needs a higher VC: at ss and VCTRL = 1.22 V its Td is
+260 ps against 177 ps for the schematic cell (bench cell on the extraction, a scratch configuration),
+with t_u 70 against 52 ps, because x carries 3.9 fF of wire and 1.7 fF to a, which a's fall doubles.
+Moving the source and detector pfets above the nfets of x did not change x's wire, and XMN1 in three
+separate islands raised x to 5.0 fF. What is left is to bring the drawn line's VC at lock under
+about 1.1 V at 1.62 V, with a starving bias of higher gain in every copy (line, Vernier, replica and
+fast bias together, so the Vernier keeps its currents) or an UP source with more headroom, and the
+rows stay unmet (single runs on 9c127d5).
+
+## A one-stage reset left gb half restored
+
+The first cut of the one-stage reset kept the go latch's 1 um reset pfet. At ss the reset lasted
+about 250 ps, gb rose only to 1.40 V, and when the input rose again it shared charge with g1 and
+sank to 1.05 V. XMND then held x so weakly against the starving source that x rose again 150 ps
+after the reset, and the cell fired a second time within the period and slept through the next
+edge (bench cell at ss: 3.9 to 5.4 output edges in five periods from VCTRL = 1.16 V up). XMPG is now
+2 um, and gb passes 1.4 V 190 ps after the cell fires. A keeper pfet at L = 0.5 instead of 1 also held gb, but it
+fought the input's pull-down, and the selector's paths spread from 31 to 44 ps at ss (bench select),
+so the keeper stays at L = 1 (20 ps at ss). At tt the selector's worst path error grew
+all the same, from 21 ps with the old cell to 47 ps, with the P2 and P3 paths 33 and 39 ps early;
+a reset of three gate delays from a gave 30 ps there. Its cause is not traced yet (select-paths).
+
+## The PFD missed the first P4 edge after EN
+
+With the faster reset the line at its fast end is about 12 ps a cell faster than before at tt, and
+the DLL stuck there: bench lock at tt read VC = 1.67 V and a 434 ps line at the end. EN rose at
+68.104 ns, 190 ps after a P0 edge, and P4 was still high; it fell 12 ps later and rose again 220 ps
+after that. The PFD's reset fell only at 68.19 ns, and its DN flop, charged through two 1 um pfets
+in series, reached 0.8 V when P4 rose, so the PFD missed that edge, saw P0 first, and the UP pulses
+held VC at VDDA. With the old cell P4's low time there was 281 ps, and EN came 11 ps before P4 fell,
+so the same race had passed by about 60 ps. The four arming pfets of the PFD are now 2 um: the DN
+flop reaches 1.3 V in that window and the DLL locks in 105, 152 and 156 cycles at tt, ss and ff
+(bench lock, schematic). The PFD's reset pulse grew from 87, 128 and 66 ps to 97, 143 and 74 ps at
+tt, ss and ff (bench pump). The race itself is still there: EN opens the PFD 190 ps after P0 at tt,
+in the middle of P4's low time, and only the faster arming gives it margin.
+
+## The model's fine probes landed beyond the sampler's decision
+
+In bench intervals at tt the model's path measure stopped with "fewer than two probes near the
+decision". Its coarse probes came out about 10 ps later against their own cycle's P edge than they
+were placed from the first cycle's edge, and the fine probes were placed from a guess taken in
+measured offsets as if it were a placed one, so all three read 1.8 V. The fine pass now takes off
+the coarse pass's mean shift (model/paths.py, probe_shift).
+
 ## Coarse count one DIV period high at ss
 
 At ss, bench intervals read about half of its conversions, the 2 ns references among them, 128 LSB
