@@ -39,8 +39,8 @@ with no START, which the logic takes as a conversion (doc/design.md, DLL start-u
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or
 from the model, as its line says. "CI" marks a figure from the whole `signoff run` of CI on a clean
-clone of 7e41727, started with an empty HOME and a read-only copy of shared/ beside the clone. That
-run took 6,134 s, caught every planted fault and ended SIGNOFF OPEN in all three configurations;
+clone of e9d02f1, started with an empty HOME and a read-only copy of shared/ beside the clone. That
+run took 1,744 s, caught every planted fault and ended SIGNOFF OPEN in all three configurations;
 every failing row in it stands in signoff/pending. "single run" marks one bench run
 at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
 tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml). The line
@@ -50,37 +50,37 @@ Rows not met stand in signoff/pending with their best figure and reason.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
-| Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 0.88 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | 1 LSB, CI | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
-| Transfer sweep, worst error | 3 LSB | 1.74 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.56 LSB, CI | transfer |
+| Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 1.72 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 4 LSB, CI (not met) | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
+| Transfer sweep, worst error | 3 LSB | 1.56 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 1, CI (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 0 | 0, CI | transfer |
-| DLL lock from power-up | 200 cycles | 102, CI | 165, CI | 77, CI | lock |
-| DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0, CI | lock |
-| DLL static phase error (not a row) | 3 ps budget | 4.0 ps, CI | 1.4 ps, CI | 10.1 ps, CI | lock |
+| DLL lock from power-up | 200 cycles | 105, CI | 152, CI | 156, CI | lock |
+| DLL overshoot | 1 cell delay | 0, CI | 0, CI | 0.06, CI | lock |
+| DLL static phase error (not a row) | 3 ps budget | 0.4 ps, CI | 2.9 ps, CI | 12.2 ps, CI | lock |
 | Follower phase margin | 60 deg | 86.7, CI | 87.8, CI | 86.2, CI | follower |
 | Bias start-up | 200 ns | 49.2 ns, CI | 90.1 ns, CI | 33.5 ns, CI | bias |
-| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 0 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 0 LSB, CI | | ripple |
-| Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.92 mW, CI | | | power |
+| Ripple code shift, 5 ns interval, worst of 8 phases | 2 LSB at tt (ss is a stretch row) | 1 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 0 LSB, CI | | ripple |
+| Analog power at 10 MS/s, from the settled VC | 6 mW at tt | 5.89 mW, CI | | | power |
 | Dead time (stretch), START after the STOP of a 4 ns interval, then a 5.37 ns interval; a four-lap first conversion is not measured | 10 ns | 4 ns, CI | 4 ns, CI | 4 ns, CI | deadtime |
 | Stray STOP before START and second STOP after the first: code shift, extra VALIDs (own rows) | 1 LSB, 0 | 0 LSB, 0 | | | stops |
 | Logic bench failures | 0 | 0 | | | logic |
 | Unknown output bits after reset | 0 | 0 | | | logic |
-| DNL, worst of 10 samples (model) | 1 LSB | 1.0 to 8.4 LSB over the samples (not met) | 1.0 to 14.7 LSB (not met) | 1.0 to 15.0 LSB over 9 samples; sample 10 does not convert (not met) | model |
-| INL, worst of 10 samples (model) | 2 LSB | 1.2 to 5.1 LSB over the samples (not met) | 2.2 to 7.7 LSB (not met) | 0.8 to 11.9 LSB over 9 samples (not met) | model |
-| DNL and INL without mismatch (model, not a row) | | 2.71, 1.97 LSB | 5.31, 3.69 LSB | 3.24, 2.36 LSB | model |
-| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.92 LSB | 1.34 LSB | 0.90 LSB | model |
-| Line cell: unstarved part t_u (own row) | 25 ps | 49.1 ps | 50.0 ps | 52.0 ps | cell |
+| DNL, worst of 10 samples (model) | 1 LSB | 1.0 to 12.4 LSB over the samples, CI (not met) | 1.0 to 10.7 LSB over 8 samples; samples 5 and 10 do not convert, CI (not met) | 2.5 to 12.8 LSB, CI (not met) | model |
+| INL, worst of 10 samples (model) | 2 LSB | 1.6 to 6.4 LSB over the samples, CI (not met) | 2.6 to 6.4 LSB over 8 samples, CI (not met) | 1.9 to 11.7 LSB, CI (not met) | model |
+| DNL and INL without mismatch (model, not a row) | | 2.51, 1.87 LSB, CI | 5.24, 3.64 LSB, CI | 3.11, 2.26 LSB, CI | model |
+| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.89 LSB, CI | 1.38 LSB, CI | 0.86 LSB, CI | model |
+| Line cell: unstarved part t_u (own row) | 25 ps | 52.4 ps, CI | 52.8 ps, CI | 55.7 ps, CI | cell |
 | Line cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
-| Line cell: Td at the follower's highest VCTRL (own row) | 200 ps | 108 ps | 152 ps | 95 ps | cell |
-| Line cell: longest Td still firing on every edge (own row) | 320 ps | 432 ps | 340 ps | 646 ps | cell |
+| Line cell: Td at the follower's highest VCTRL (own row) | 200 ps | 110 ps, CI | 153 ps, CI | 97 ps, CI | cell |
+| Line cell: longest Td still firing on every edge (own row) | 320 ps | 650 ps, CI | 449 ps, CI | 624 ps, CI | cell |
 | Line cell: starving current at Td = 250 ps (own row) | 20 to 35 uA | 57 uA | 57 uA | 51 uA | cell |
 | Vernier cell: pulse near Td = 250 ps (own row) | 350 to 650 ps | 445 ps | 547 ps | 392 ps | vcell |
 | Vernier cell: fires on every edge near lock (own row) | yes | yes | yes | yes | vcell |
 | Drawn Vernier core: DRC errors, LVS | 0, match | 0, match (488 devices), CI | | | vcore configuration |
-| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 110, single run on 9c127d5 | settles 22 ps long, no figure (not met), single run on 9c127d5 | 82, single run on 9c127d5 | lock in dline configuration |
-| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | 7.65 mW (not met), single run on 9c127d5 | | | power in dline configuration |
-| Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 17.06 ps, 7 backward steps (not met), single run on c780b2b | the VCTRL servo finds no firing point (not met), single run on c780b2b | 17.22 ps (not met), single run on c780b2b | vernier in vcore configuration |
+| DLL lock with the drawn line cells extracted (own row) | 200 cycles | 110, CI | settles 22 ps long, no figure (not met), CI | 82, CI | lock in dline configuration |
+| Analog power with the drawn line cells extracted (own row) | 6 mW at tt | 7.65 mW (not met), CI | | | power in dline configuration |
+| Drawn Vernier core and line cells extracted: T_RES (own row) | 15.6 to 16.4 ps | 12.66 ps, 7 backward steps (not met), CI | no figure: the servo sets VCTRL 1.256 V but the edges are not found (not met), CI | 16.24 ps, 3 backward steps, CI | vernier in vcore configuration |
 
 The model's figures come from single runs of bench model on 962288f, without mismatch and with 10
 fixed-seed samples at each corner (33 runs); doc/mismatch.md gives the samples. In ff sample 10
@@ -125,7 +125,7 @@ says extracted.
 |---|---|---|
 | Vernier, Δ stepped by 6 ps from 0 to 264 ps, fast bias 8.675 um | T_RES 15.82 ps at tt, 15.37 ps at ss, 16.80 ps at ff; 3, 5 and 1 points step back | vernier |
 | Vernier at tt once tdc_vernier instantiates the core (schematic core) | T_RES 15.65 ps, 1 point steps back | vernier |
-| Vernier at tt with the drawn core and line cells (extracted) | T_RES 17.06 ps with 7 backward steps (single run on c780b2b); 22.9 ps with codes out of order with the one-row line cell, where the ENS wire in the core was the cause found | vernier in signoff/vcore.toml |
+| Vernier at tt with the drawn core and line cells (extracted) | T_RES 12.66 ps with 7 backward steps (CI on e9d02f1, with the line cell's one-stage reset); 17.06 ps with 7 backward steps with the earlier two-row line cell (single run on c780b2b); 22.9 ps with codes out of order with the one-row line cell, where the ENS wire in the core was the cause found | vernier in signoff/vcore.toml |
 | Selector and replica, STOP stepped by 10 ps across a nanosecond, replica on tdc_cbias_low | one STOP_F edge per STOP; STOP_F - START_F offset from Δ by -2.0, 9.1 and -6.6 ps on average at tt, ss and ff, worst 21, 31 and 22 ps (8 ps is the budget) | select |
 | Arbiter, 0.1 ps input | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset; drawn (extracted): 359, 472 and 313 ps | arbiter |
 | Charge pump and PFD | UP/DN mismatch 2.4% at tt, 1.8% at ss, 3.9% at ff; reset pulse 87, 128 and 66 ps | pump |
@@ -152,37 +152,37 @@ transfer's 32 points take two runs a corner, bench ripple's eight phases and ben
 pairs one, and bench stops runs its two cases side by side. Runs wait for a machine-wide slot,
 settling runs first, then the longest.
 
-The CI run on a clean clone of 7e41727 took 6,134 s, against the 60 minutes budgeted and CI's own
-limit of 7,200 s, and the sign-off of signoff/banvern.toml came to 643.7 CPU-minutes against 300
-(all runs of each bench and its longest single run, CPU-minutes, schematic, from that run; that
-run's slots were not yet ordered, so the second run of the intervals at tt started 65 minutes
-into the sign-off and ended at 94). signoff/dline.toml took 35.0 CPU-minutes and
-signoff/vcore.toml 41.4 beside it. The CI run on a clean clone of 4897cca, with a settling in every
-bench, runs of up to 130 ns and a run for each dead-time gap, took 7,693 s and 801.8 CPU-minutes on
-this machine and went over CI's limit on another; benches of that plan took 3,231 s and 335
-CPU-minutes in the run on 76a74e0, on a machine about twice as fast.
+The CI run on a clean clone of e9d02f1 took 1,744 s, against the 60 minutes budgeted, and the
+sign-off of signoff/banvern.toml came to 187.3 CPU-minutes, with signoff/dline.toml at 9.5 and
+signoff/vcore.toml at 14.9 beside it: 211.7 in all, within the budget of 300 but over the goal
+of 200, and no run over 11.4 CPU-minutes (all runs of each bench and its longest single run,
+CPU-minutes, schematic, from that run). The machine of that run was about 3.3 times faster than
+the one of the CI run on 7e41727, which took 6,134 s and 643.7 CPU-minutes for signoff/banvern.toml
+with the same plan of runs (a model run took 0.6 CPU-minutes against 2.0 there). The CI run on a
+clean clone of 4897cca, with a settling in every bench, runs of up to 130 ns and a run for each
+dead-time gap, took 7,693 s and 801.8 CPU-minutes on that slower machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 2 runs and the model's block runs | 59.1, longest 31.8 | 63.6, longest 32.6 | 68.5, longest 36.1 |
-| transfer, 2 runs | 73.9, longest 35.5 | 63.0, longest 31.6 | 86.8, longest 41.5 |
-| ripple, 1 run | 18.9 | 15.8 | |
-| deadtime, 1 run | 15.1 | 13.7 | 17.1 |
-| power, 1 run | 17.7 | | |
-| stops, 2 runs side by side | 15.6, longest 10.0 | | |
-| model, 11 runs a corner with the samples | 18.5 | 24.7 | 22.7 |
-| cell | 5.3 | 6.1 | 5.0 |
-| vcell | 3.5 | 3.6 | 3.6 |
-| lock | 4.1 | 3.4 | 4.7 |
-| logic (no corner) | 1.2 | | |
+| intervals, 2 runs and the model's block runs | 19.5, longest 10.1 | 16.1, longest 8.7 | 20.1, longest 10.6 |
+| transfer, 2 runs | 21.1, longest 10.6 | 19.4, longest 9.2 | 23.5, longest 11.4 |
+| ripple, 1 run | 6.0 | 5.6 | |
+| deadtime, 1 run | 4.5 | 3.8 | 5.1 |
+| power, 1 run | 5.9 | | |
+| stops, 2 runs side by side | 3.9, longest 2.5 | | |
+| model, 11 runs a corner with the samples | 6.5 | 5.7 | 6.6 |
+| cell | 1.7 | 1.6 | 1.6 |
+| vcell | 1.2 | 1.2 | 1.2 |
+| lock | 1.0 | 0.8 | 1.0 |
+| logic (no corner) | 0.4 | | |
 | bias, follower | not logged (the table reads 0.0) | | |
-| planted faults (model at three corners, two logic runs) | 8.1 in all | | |
-| dline: lock, power (drawn line cell) | 4.0 and 23.0 | 3.3 | 4.6 |
-| vcore: vernier (drawn core) | 19.6 | 1.1, stops at the servo | 20.7 |
+| planted faults (model at three corners, two logic runs) | 2.8 in all | | |
+| dline: lock, power (drawn line cell) | 1.0 and 6.7 | 0.8 | 1.1 |
+| vcore: vernier (drawn core) | 5.0 | 4.4 | 5.5 |
 
 The settling counts in the bench that ran it. signoff runs its own rows after the specification's,
-so bench stops starts last, after the model's 33 runs; its longer run (65 ns) takes about 10
-CPU-minutes. A converter run still costs 10 to 12 CPU-seconds a simulated ns at 1,585 transistors,
+so bench stops starts last, after the model's 33 runs; its longer run (65 ns) took 2.5
+CPU-minutes in that run. A converter run cost 10 to 12 CPU-seconds a simulated ns at 1,585 transistors on the slower machine,
 so the rest of the cut has to come from leaner cells; cpu-budget in signoff/pending has the
 figures.
 
