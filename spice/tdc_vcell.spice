@@ -2,8 +2,8 @@
 .subckt tdc_vcell VDDA VSSA IN OUT VP
 
 * ramp and detector as in tdc_dcell, so Td matches the line cell's. The go latch keeps a 1 um reset
-* pull-up and an L=1 keeper: its reset lasts three gate delays, long enough to restore gb, where the
-* line cell's one-stage reset needed twice the pull-up and a stronger keeper.
+* pull-up: its reset lasts three gate delays, long enough to restore gb, where the line cell's
+* one-stage reset needed a 2 um pull-up. Both keep the L=1 keeper.
 * starving source
 XMPS x VP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

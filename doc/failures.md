@@ -385,8 +385,8 @@ about 250 ps, gb rose only to 1.40 V, and when the input rose again it shared ch
 sank to 1.05 V. XMND then held x so weakly against the starving source that x rose again 150 ps
 after the reset, and the cell fired a second time within the period and slept through the next
 edge (bench cell at ss: 3.9 to 5.4 output edges in five periods from VCTRL = 1.16 V up). XMPG is now
-2 um, and gb passes 1.4 V 190 ps after the cell fires. A keeper pfet at L = 0.5 instead of 1 also held gb, but it
-fought the input's pull-down, and the selector's paths spread from 31 to 44 ps at ss (bench select),
+2 um, and gb passes 1.4 V 190 ps after the cell fires. A keeper pfet at L = 0.5 instead of 1, tried together with the
+2 um pull-up, fought the input's pull-down, and the selector's paths spread from 31 to 44 ps at ss (bench select),
 so the keeper stays at L = 1 (20 ps at ss). At tt the selector's worst path error grew
 all the same, from 21 ps with the old cell to 47 ps, with the P2 and P3 paths 33 and 39 ps early;
 a reset of three gate delays from a gave 30 ps there. Its cause is not traced yet (select-paths).
