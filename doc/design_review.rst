@@ -280,12 +280,10 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - Bench ``arbiter`` with samples (planned); the model takes each arbiter's offset in every
        sample.
    * - M9
-     - The drawn line cell's wire (43 fF, 28 fF in two rows) lengthens its reset past the next
-       clock edge at ss, so the line fires on every other edge while the DLL acquires.
-     - Breaks the DLL on the drawn line at ss
-     - Done in part: the reset now comes from a through one inverter, and the drawn line follows
-       every edge and locks at tt and ff; at ss it settles 22 ps long at VC 1.26 V, where the
-       pump's UP source runs out of headroom (a lower lock VC is planned).
+     - Drawn cell's wire slows every stage at ss.
+     - DLL lock on the drawn line
+     - Partly done: reset from a, every edge followed; at ss 22 ps long (slow cell, pump's UP
+       loss at high VC); three cell changes recorded.
      - Rows of signoff/dline.toml.
    * - W1
      - With Td_s near 80 ps, arbiter 1 of lap 2 reads the lap count 80 ps after slow cell 4

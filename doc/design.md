@@ -311,7 +311,10 @@ carries 34.5 fF of wire as signoff's extraction counts it. It has a configuratio
 signoff/dline.toml, which runs bench lock at every corner and bench power at tt with the line, its
 replica and the launch cells extracted. Since the cell resets from a through one inverter, the
 drawn line follows every clock edge at the three locked corners and the DLL locks at tt and ff, but at ss it
-settles 17 to 22 ps long, and the analog power at tt is 7.65 mW (doc/failures.md).
+settles 17 to 22 ps long, and the analog power at tt is 7.65 mW. At ss every stage of the drawn cell
+is 30 to 65% slower than the schematic's, so the drawn line's fast end is only about 9% short of the
+period there and it acquires slowly, and near the top of VC at 1.62 V the PFD and pump deliver less
+UP charge than DN for equal widths (doc/failures.md).
 
 | Port | Connection |
 |---|---|

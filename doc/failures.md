@@ -358,7 +358,7 @@ the same two-row plan with the new devices, 207 um2, 34.5 fF of wire as signoff 
 on every edge at ss from VCTRL = 1.09 V to the follower's top, and the DLL on it no longer loses
 edges: bench lock in signoff/dline.toml locks in 110 cycles at tt and 82 at ff. At ss the line
 follows every edge but settles 17 to 22 ps long, outside 1 LSB, with VC at 1.26 V. The static
-error follows VC against the supply, which points at the pump's UP source leaving saturation:
+error follows VC against the supply:
 
 | Run (bench lock, single runs) | VDDA | VC at the end | Line at the end |
 |---|---|---|---|
@@ -373,10 +373,80 @@ The drawn cell is slow, so it needs a higher VC: at ss and VCTRL = 1.22 V its Td
 260 ps against 177 ps for the schematic cell (bench cell on the extraction, a scratch configuration),
 with t_u 70 against 52 ps, because x carries 3.9 fF of wire and 1.7 fF to a, which a's fall doubles.
 Moving the source and detector pfets above the nfets of x did not change x's wire, and XMN1 in three
-separate islands raised x to 5.0 fF. What is left is to bring the drawn line's VC at lock under
-about 1.1 V at 1.62 V, with a starving bias of higher gain in every copy (line, Vernier, replica and
-fast bias together, so the Vernier keeps its currents) or an UP source with more headroom, and the
-rows stay unmet (single runs on 9c127d5).
+separate islands raised x to 5.0 fF (single runs on 9c127d5). The next section traces the static
+error and records two more changes to the cell's circuit.
+
+## The drawn line at ss: a fast end near the period and the pump's UP charge
+
+Two more changes to the cell's circuit were tried on copies of 56a99fc, each in both tdc_dcell and
+tdc_vcell (whose ramp and detector follow the line cell's), drawn, DRC clean and LVS matched, and
+run with the drawn line cells extracted (bench lock at ss and bench power at tt of
+signoff/dline.toml, single runs):
+
+| Cell | Line at ss | VC at ss | Power at tt |
+|---|---|---|---|
+| as committed, detector XMN1 6 um | 22 ps long | 1.260 V | 7.65 mW |
+| XMN1 3 um | 22 ps long | 1.250 V | 7.17 mW |
+| XMN1 4 um | 20 ps long | 1.214 V | 7.12 mW |
+| XMN1 6 um low-threshold nfet | 18 to 20 ps long | 1.194 V | 7.27 mW |
+
+A smaller detector takes charge off x but pulls a down more slowly: bench cell (schematic, tt) gives
+t_u 66.5 ps at 3 um and 62.4 ps at 4 um against 52 ps. The low-threshold detector trips earlier on
+x's ramp, but the schematic DLL then settles at VC 0.998 V at tt with a static phase error of 9.0 ps
+against 0.4 ps (bench lock), and t_u reads 55.9, 51.1 and 62.5 ps at tt, ss and ff. None locks at
+ss, none comes near 6 mW, and each lengthens t_u, so none is kept.
+
+The edges of one cell show where the drawn cell loses its speed. In a scratch deck, cell 2 of a
+chain of five at 1 GHz with VCTRL held, at ss, times in ps from IN at half supply (gb and a at half
+supply, x at 0.5 V):
+
+| VCTRL | Cell | IN to gb | gb to x | x to a | a to OUT | Td |
+|---|---|---|---|---|---|---|
+| 1.2 V | schematic | 25.8 | 28.2 | 85.9 | 43.0 | 183 |
+| 1.2 V | drawn | 42.4 | 40.4 | 125.6 | 57.7 | 266 |
+| 1.4 V | schematic | 25.7 | 14.7 | 73.1 | 40.8 | 154 |
+| 1.4 V | drawn | 41.5 | 22.7 | 107.2 | 53.8 | 225 |
+
+Every stage is 30 to 65% slower, because every net carries wire (the committed drawing's extraction:
+a 6.5 fF, rst 6.0, gb 5.0, rstb 4.2, x 3.9, go 2.9, OUT 2.4 fF, coupling counted on both nets). The
+detector trips only near x = 1 V at ss, where XMN1 has the overdrive to pull a's 40 fF down. At the
+follower's top (VCTRL 1.41 V at ss) the drawn cell still takes about 225 ps, so the drawn line's
+fast end is only about 9% short of the period, and the line gains little delay per volt there. With
+a behavioural 23 uA pump in a copy, the drawn line at ss went only from 913 to 960 ps between 100 and
+216 ns, so with a 23 uA pump on 0.66 pF it cannot acquire within 200 cycles from its fast end.
+
+The static error comes from the PFD and pump. A bench of the PFD and pump alone (ideal 50 ps input edges, VC
+held, 20 cycles a point) gives the phase offset at which the charge per cycle is zero:
+
+| VC | 1.05 V | 1.15 V | 1.25 V | 1.30 V |
+|---|---|---|---|---|
+| ss, 1.62 V, -20 C | -2.5 ps | +4.0 ps | +15.0 ps | +25.3 ps |
+| tt, 1.8 V, 27 C | -7.9 ps | -3.0 ps | +3.2 ps | +6.9 ps |
+| ff, 1.98 V, 85 C | -7.4 ps | -0.1 ps | +8.2 ps | +12.3 ps |
+
+The DC currents agree within 0.5% up to 1.30 V at ss, so the loss is in the pulse. With ideal UP
+pulses at ss, the UP current into VC starts at 16.4 uA at VC 1.30 V and recovers over about 100 ps,
+against 22.7 uA at 1.05 V. Between pulses the UP source's drain su hangs one switch drop above vx,
+and vx sits below VC by the buffer's offset (DC, ss: -0.6 mV at 1.0 V, -8.7 mV at 1.25 V and -13.9 mV
+at 1.30 V, with o1 at 0.59 V, about 0.7 V under vx), so each pulse first charges su and the
+source drains on it. A copy with an ideal buffer (vx = VC) had the drawn line at ss
+still acquiring from the short side at the end of the run (988 ps at 213 ns, VC 1.30 V), so it
+shows neither the static error nor a lock. Copies of the pump and loop (offset at 1.25 V on the same
+bench, then bench lock at ss with the drawn cells):
+
+| Copy | Offset at 1.25 V, ss | Drawn line at ss |
+|---|---|---|
+| switches XMPU and XMPX at 4 um | +41.3 ps | 47 ps long |
+| those switches at 1 um | +22.1 ps | not run |
+| UP source and its reference at W = 32 um | +12.5 ps | P4 lost an edge at 140.6 ns |
+| PFD output drivers at twice their width | +14.8 ps | not run |
+| DN switches as low-threshold pfets, driven as UP's | +56.0 ps | not run |
+| follower with a gain of 1.15, so VC sits lower | not run | 14 of 104 cycles within 1 LSB at the end; the schematic line took 188 cycles at tt with a 9.7 ps error, and did not lock at ff |
+
+So the drawn line at ss needs both a cell about as fast as the schematic one at its fast end, which
+means far less wire or stronger stages in the line and Vernier cells together, and a pump whose UP
+charge does not depend on VC near the top of its range. The rows stay unmet with the committed cell's
+figures, which three recorded changes to the cell's circuit did not improve on at ss.
 
 ## A one-stage reset left gb half restored
 
