@@ -45,13 +45,15 @@ cw3 stopf 0 10f
 set num_threads=1
 save v(xline.c1) v(xline.c3)
 
-* VCTRL servo: secant steps until the line's cell delay is 250 ps
+* VCTRL servo: secant steps until the line's cell delay is 250 ps. The steps take a 5 ps
+* largest time step: at 20 ps the measured delay scattered by about 2 ps from one VCTRL to the
+* next, the secant ran off, and the sweep went on with 256 ps cells after five steps.
 let vtry = vector(2)
 let vtry[0] = 1.0
 let vtry[1] = 1.08
 let dtry = vector(2)
 let k = 0
-while k < 5
+while k < 8
   if k < 2
     let vnow = vtry[k]
   else
@@ -61,7 +63,7 @@ while k < 5
     let vtry[1] = vnow
   end
   alter vctl dc = vnow
-  tran 5p 4.8n 0 20p
+  tran 5p 4.8n 0 5p
   let ta = -1
   let tb = -1
   meas tran ta when v(xline.c1)=0.9 rise=3
@@ -85,6 +87,10 @@ while k < 5
   end
 end
 let td_ps = dtry[1] * 1e12
+if abs(dtry[1] - 250e-12) gt 0.5e-12
+  echo "select: the servo left the cell at $&td_ps ps, not within 0.5 ps of 250 ps"
+  quit 1
+end
 alter vctl dc = vtry[1]
 echo "td_ps = $&td_ps"
 

@@ -285,6 +285,12 @@ revised plan added W1 to W5. Their figures come from the schematic unless they s
      - Partly done: reset from a, every edge followed; at ss 22 ps long (slow cell, pump's UP
        loss at high VC); three cell changes recorded.
      - Rows of signoff/dline.toml.
+   * - M10
+     - The model left out the STOP gate (132 ps at tt), so its codes flipped at other intervals
+       than the transistors'.
+     - Model agreement at tt
+     - The model measures the gate's delay and adds it to every interval.
+     - Bench ``intervals``.
    * - W1
      - With Td_s near 80 ps, arbiter 1 of lap 2 reads the lap count 80 ps after slow cell 4
        clocks it, before the counter settles at ss.

@@ -293,6 +293,43 @@ def path_deck(env, vctrl_v, edges_ps):
     return deck(env, "Banvern model: selector and replica paths", body, control), stops
 
 
+# STOP gate
+
+GATE_START_NS = 1.0
+GATE_STOP_NS = 3.0
+GATE_RUN_NS = 4.0
+
+
+def gate_deck(env):
+    """tdc_gate opened by START, with the loads that the samplers' node carries in tdc_top.
+
+    The decision and path decks drive that node through 50 ohm from the STOP source, so their STOP
+    times are taken there. In the converter STOP reaches it through the gate, and the interval is
+    STOP less START at their sources; the gate's delay is the difference.
+    """
+    vdd = env["vdd"]
+    half = vdd / 2
+    body = [
+        f"vstart asrc 0 {pwl(pulses([GATE_START_NS * 1e3], GATE_RUN_NS * 1e3, vdd))}",
+        "rstart asrc start 50",
+        f"vstop bsrc 0 {pwl(pulses([GATE_STOP_NS * 1e3], 300.0, vdd))}",
+        "rstop bsrc stop 50",
+        "xgate vdda 0 start stop vdda stopg tdc_gate",
+    ]
+    # the four samplers, the selector, the replica flop's clock, the logic's buffer and the wire
+    body += [f"xs{phase} vdda 0 0 stopg vdda s{phase} tdc_sampler" for phase in range(PHASES)]
+    body += ["xsel vdda 0 stopg 0 0 0 0 s0 s1 s2 s3 vdda sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select",
+             "xkr vdda 0 stopg tdc_load",
+             "xbstopg stopg 0 0 vdda vdda stopg_logic sky130_fd_sc_hd__buf_2",
+             "cw1 stopg 0 30f"]
+    control = ["save v(bsrc) v(stopg)", f"tran 5p {GATE_RUN_NS}n 0 {DECISION_STEP_PS}p"]
+    control += preset_meas("tsrc", f"when v(bsrc)={half} rise=1 td={GATE_STOP_NS - 0.5}n")
+    control += preset_meas("tgate", f"when v(stopg)={half} rise=1 td={GATE_STOP_NS - 0.5}n")
+    control += ["if tsrc < 0 or tgate < tsrc", "  quit 1", "end",
+                "let gate_ps = (tgate - tsrc) * 1e12", 'echo "gate_ps = $&gate_ps"']
+    return deck(env, "Banvern model: STOP gate", body, control)
+
+
 def read_events(log_text):
     """[(phase, stop, edge, first STOP_F, second STOP_F, START_F), ...] in ps from the event lines of a log."""
     return [(phase, *(value * 1e12 for value in times))
@@ -325,7 +362,8 @@ def measure(env, vctrl_v):
     decision_ps[s]: sampler s reads 1 when STOP at the samplers' node rises more than this after
     the rising edge of P<s> (both at VDD/2). path_ps[j]: (STOP_F - START_F) - (E - STOP) for a STOP
     in the middle of a slot that launches on P<j>, with E that edge, from the first STOP_F.
-    double_launch: the phases whose STOP launched a second STOP_F.
+    double_launch: the phases whose STOP launched a second STOP_F. stop_delay_ps: the STOP gate's
+    delay from the STOP source to the samplers' node, which the converter adds to every interval.
     """
     vdd = env["vdd"]
     start, step, count = COARSE_PROBES
@@ -337,8 +375,10 @@ def measure(env, vctrl_v):
     guesses = [rough_decision(coarse[phase], vdd) - shifts[phase] + start for phase in range(PHASES)]
 
     text, stops = path_deck(env, vctrl_v, edges)
-    fine_log, path_log = sim.run_decks(env, [(decision_deck(env, vctrl_v, guesses, step, count, edges), "model_fine"),
-                                             (text, "model_paths")])
+    fine_log, path_log, gate_log = sim.run_decks(
+        env, [(decision_deck(env, vctrl_v, guesses, step, count, edges), "model_fine"), (text, "model_paths"),
+              (gate_deck(env), "model_gate")])
+    gate_ps = sim.figures(gate_log, ["gate_ps"])["gate_ps"]
     fine = read_probes(fine_log, vdd)
     decisions = [decision_point(coarse[phase] + fine[phase], vdd) for phase in range(PHASES)]
 
@@ -353,4 +393,4 @@ def measure(env, vctrl_v):
             double.append(event[0])
         phase, stop, edge, first, _, start = event
         paths[phase] = path_offset(stop, edge, first, start)
-    return {"decision_ps": decisions, "path_ps": paths, "double_launch": double}
+    return {"decision_ps": decisions, "path_ps": paths, "double_launch": double, "stop_delay_ps": gate_ps}

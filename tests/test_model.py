@@ -32,6 +32,12 @@ def test_ideal_converter_follows_the_interval():
     assert error.min() > -19.2 - 1.01 and error.max() < -19.2 + 0.01
 
 
+def test_stop_delay_reads_as_a_later_stop():
+    intervals = np.arange(3000.0, 3500.0, 7.0)
+    delayed = Converter(ideal_params(paths__stop_delay_ps=132.0))
+    assert np.array_equal(delayed.codes(intervals), Converter(ideal_params()).codes(intervals + 132.0))
+
+
 def test_code_steps_by_one_across_a_slot_boundary():
     converter = Converter(ideal_params())
     codes = converter.codes(np.arange(2990.0, 3110.0, 1.0))

@@ -109,6 +109,15 @@ def test_event_lines_read_and_garbled_ones_fail():
 
 # jitter from noise and slope
 
+def test_gate_deck_times_the_gate_from_the_stop_source():
+    text = paths.gate_deck({"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"})
+    assert "xgate vdda 0 start stop vdda stopg tdc_gate" in text
+    assert "rstop bsrc stop 50" in text
+    assert "when v(bsrc)=0.9 rise=1" in text and "when v(stopg)=0.9 rise=1" in text
+    # a failed measure stops the run rather than printing a delay
+    assert text.index("quit 1") < text.index('echo "gate_ps')
+
+
 def test_ramp_jitter_is_charge_error_over_current():
     # 100 nA rms over 200 ps is 2e-17 C; on 50 uA that is 0.4 ps
     assert noise.ramp_jitter(100e-9, 200e-12, 50e-6) == pytest.approx(0.4e-12)

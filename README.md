@@ -126,7 +126,7 @@ says extracted.
 | Vernier, Δ stepped by 6 ps from 0 to 264 ps, fast bias 8.675 um | T_RES 15.82 ps at tt, 15.37 ps at ss, 16.80 ps at ff; 3, 5 and 1 points step back | vernier |
 | Vernier at tt once tdc_vernier instantiates the core (schematic core) | T_RES 15.65 ps, 1 point steps back | vernier |
 | Vernier at tt with the drawn core and line cells (extracted) | T_RES 12.66 ps with 7 backward steps (CI on e9d02f1, with the line cell's one-stage reset); 17.06 ps with 7 backward steps with the earlier two-row line cell (single run on c780b2b); 22.9 ps with codes out of order with the one-row line cell, where the ENS wire in the core was the cause found | vernier in signoff/vcore.toml |
-| Selector and replica, STOP stepped by 10 ps across a nanosecond, replica on tdc_cbias_low | one STOP_F edge per STOP; STOP_F - START_F offset from Δ by -2.0, 9.1 and -6.6 ps on average at tt, ss and ff, worst 21, 31 and 22 ps (8 ps is the budget) | select |
+| Selector and replica, STOP stepped by 10 ps across a nanosecond, replica on tdc_cbias_low, line servoed to within 0.5 ps of 250 ps | STOP_F - START_F offset from Δ by -0.66, +6.99 and -3.14 ps on average at tt, ss and ff, worst 16, 24 and 19.5 ps (8 ps is the budget); at tt one STOP 11 ps after a P0 edge launched a second STOP_F (single runs on 56a99fc) | select |
 | Arbiter, 0.1 ps input | 224 ps at tt, 191 ps at ff, 296 ps at ss 0.1 ps above a 0.28 ps offset; drawn (extracted): 359, 472 and 313 ps | arbiter |
 | Charge pump and PFD | UP/DN mismatch 2.4% at tt, 1.8% at ss, 3.9% at ff; reset pulse 97, 143 and 74 ps (single runs on 9c127d5) | pump |
 | Converter at ss with the drawn line cells (extracted; a scratch configuration, signoff/dline.toml's cells with bench intervals) | every interval converts, reference code 96, errors -13.44 to +1.28 LSB: the drawn line settles at VC 1.25 V, about 0.19 V above the schematic line, and the schematic Vernier cells run at that VCTRL; the model's part of the bench stopped there, its fast loop without an edge in lap 2 (single run on 56a99fc) | intervals |

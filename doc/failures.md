@@ -657,3 +657,44 @@ the longest. The CI run on a clean clone of 7e41727, with all but the slot order
 (0.88 LSB against 1.52),
 the model's agreement at tt (1 LSB against 2) and the transfer at ff (2.56 LSB against 2.26), whose
 conversions now sit in other runs.
+
+## The model's agreement at tt moved with the line cell's reset
+
+After the line cell's reset was taken from a (9c127d5), bench intervals at tt read the model 4 LSB
+from the transistors, against 1 LSB before. Bench intervals at tt on the tree before that change
+(615d823) and on the tree after it (56a99fc), single runs, show where each side moved:
+
+| Interval | 2 ns | 3.73 | 11.27 | 18.94 | 26.62 | 35.18 | 43.85 | 52.46 | 63.42 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| transistors, 615d823 | 102 | 212 | 695 | 1186 | 1678 | 2225 | 2780 | 3331 | 4032 |
+| transistors, 56a99fc | 103 | 212 | 695 | 1186 | 1680 | 2225 | 2780 | 3331 | 4033 |
+| model, 615d823 | 92 | 203 | 686 | 1176 | 1668 | 2216 | 2770 | 3321 | 4023 |
+| model, 56a99fc | 92 | 204 | 688 | 1176 | 1668 | 2216 | 2770 | 3322 | 4023 |
+
+Each side moved by one or two codes, at different intervals. The transistors' reference moved by
+one, which moved every other interval's error by one. The model's paths all moved by -3.4 to -3.9
+ps and its sampler decisions by under 0.3 ps (bench model at tt on both trees), which moved its
+codes at 3.73, 11.27 and 52.46 ns, where they sat near a code's edge; at 11.27 ns the STOP sits at a
+slot boundary, where the model's code goes from f = 2 in one slot to f = 16 in the next. Bench
+select, rerun as below, gives the same small shift on the transistors' side: the mean path offset
+at tt is -0.66 ps with the present cell and +2.99 ps with the earlier one, worst 16 and 15 ps.
+
+The two sides did not flip at the same intervals because they did not sit at the same place
+within a code: the model's reference code was 92 where the transistors read 102 or 103. The model
+took STOP at the samplers' node and left out the STOP gate between the STOP pin and that node. It
+now measures the gate's delay (132 ps at tt, 8.5 LSB, in its own deck with the converter's loads
+on the gate's output) and adds it to every interval. With the parameters of a bench model run at
+tt on 56a99fc with this change, its reference reads 101 and its gaps to the transistors' codes above
+are +1 +1 +1 -1 +1 +1 +1 +1, 1 LSB at worst. Bench intervals with the change (single runs on 56a99fc
+with it) reads the model within 1 LSB at tt and ff and 2 LSB at ss, against 4, 3 and 9 LSB before.
+
+Bench select had reported the present cell's P2 and P3 paths 33 and 39 ps early at tt, with a worst
+error of 47 ps. Its VCTRL servo had stopped after five secant steps with the cell at 256 ps, because
+the delays it measured at a 20 ps largest step scattered by a few ps from one VCTRL to the next
+(246.6 ps, then 247.9, then 256.1), and the sweep ran on a line 24 ps longer than the period, while
+the bench scores every STOP against 250 ps slots. The servo's transients now take a 5 ps largest
+step, it may take eight steps, and the run fails unless the cell ends within 0.5 ps of 250 ps. Rerun
+so (single runs on 56a99fc), the worst path error is 16, 24 and 19.5 ps at tt, ss and ff, and the
+mean offset -0.66, +6.99 and -3.14 ps, and at tt the P2 and P3 paths read +4.65 and -3.61 ps. At tt
+one STOP, 11 ps after a P0 edge, launched a second STOP_F 1.24 ns after the first; the earlier cell
+gave none in the same sweep.

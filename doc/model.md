@@ -14,7 +14,8 @@ that corner (`python3 -m model`, bench `model`). Nothing is carried over from an
 | static phase error | tdc_pfd and tdc_cp | FB - REF offset at which the pump puts no net charge on VC |
 | gain of stage j in lap L | tdc_vernier with launch cells, START_F about 350 ps ahead | Drop of (fast edge - slow edge) across stage j in lap L, with no arbiter firing, so all 16 stages run |
 | arbiter offset | four tdc_arbiter instances with loaded inputs | Fast - slow edge time below which Q reads "caught up" |
-| sampler decision | tdc_line, tdc_gate, four tdc_sampler | STOP - Ps at which sampler s reads 1 |
+| sampler decision | tdc_line, four tdc_sampler, STOP through 50 ohm at their node | STOP - Ps at which sampler s reads 1 |
+| STOP delay | tdc_gate opened by START, with the samplers, selector, replica flop clock, logic buffer and wire on its output | STOP at the samplers' node less STOP at its source |
 | phase path h_j | tdc_select with replica and launch cells | (STOP_F - START_F) - (E_j - STOP) for a STOP launched from phase j |
 | jitter terms | .noise of each cell kind at its switching point, VCTRL sources | rms noise at the switching node over its slope, and VCTRL noise through dTd/dVCTRL |
 
@@ -46,7 +47,9 @@ and it does not model what the second edge does in the Vernier.
 
 Times run from START's clock edge at its source. Phase edge k is phase k mod 4 of clock cycle
 k div 4, and since the clock re-anchors the line every cycle, each cycle repeats the measured
-edges E_0 to E_3. A STOP at x falls in the slot of the latest edge k with E_k + d_(k mod 4) < x.
+edges E_0 to E_3. A STOP at its source reaches the samplers' node at x, the interval plus the STOP
+gate's delay (132 ps at tt in a single run of bench model on the schematic), which the decisions
+and paths are measured from. It falls in the slot of the latest edge k with E_k + d_(k mod 4) < x.
 The selector launches STOP_F from edge k + 3, so the Vernier starts with
 
     delta = E_(k+3) - x + h_((k+3) mod 4)
