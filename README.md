@@ -41,7 +41,10 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 from the model, as its line says. "CI" marks a figure from the whole `signoff run` of CI on a clean
 clone of e9d02f1, started with an empty HOME and a read-only copy of shared/ beside the clone. That
 run took 1,744 s, caught every planted fault and ended SIGNOFF OPEN in all three configurations;
-every failing row in it stands in signoff/pending. "single run" marks one bench run
+every failing row in it stands in signoff/pending. "CI on 0e43f1f" marks a figure from the CI run on
+a clean clone of 0e43f1f, the first with the model's STOP gate delay, which ran every bench, read
+the same circuit figures and ended SIGNOFF FAIL on the model's precision at ss, now listed in
+signoff/pending. "single run" marks one bench run
 at one corner on the commit it names. The Vernier core is drawn, passes DRC and LVS, and
 tdc_vernier instantiates it, but its extraction does not convert yet (signoff/vcore.toml). The line
 cell is drawn too, and with it extracted the DLL follows every clock edge but settles 22 ps long
@@ -51,7 +54,7 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -20 C | ff 1.98 V 85 C | Bench |
 |---|---|---|---|---|---|
 | Eight intervals, worst error after the 2 ns code | 2 LSB at tt on the extracted core, 3 LSB at every corner | 1.72 LSB on the schematic core, CI; not met on the extracted core, which does not convert (core-layout) | 4.68 LSB, CI (not met) | 1.72 LSB, CI | intervals |
-| Model against transistors, eight intervals, each against its reference | 1 LSB | 4 LSB, CI (not met) | 9 LSB, CI (not met) | 3 LSB, CI (not met) | intervals and the model |
+| Model against transistors, eight intervals, each against its reference | 1 LSB | 1 LSB, CI on 0e43f1f | 2 LSB, CI on 0e43f1f (not met) | 1 LSB, CI on 0e43f1f | intervals and the model |
 | Transfer sweep, worst error | 3 LSB | 1.56 LSB on the schematic core, CI; the extracted core does not convert (core-layout) | 4.26 LSB, CI (not met) | 2.26 LSB, CI | transfer |
 | Transfer sweep, backward steps | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 1, CI (not met) | 0, CI | transfer |
 | Transfer sweep, missing coarse codes | 0 | 0 on the schematic core, CI; the extracted core does not convert (core-layout) | 0 | 0, CI | transfer |
@@ -69,7 +72,7 @@ Rows not met stand in signoff/pending with their best figure and reason.
 | DNL, worst of 10 samples (model) | 1 LSB | 1.0 to 12.4 LSB over the samples, CI (not met) | 1.0 to 10.7 LSB over 8 samples; samples 5 and 10 do not convert, CI (not met) | 2.5 to 12.8 LSB, CI (not met) | model |
 | INL, worst of 10 samples (model) | 2 LSB | 1.6 to 6.4 LSB over the samples, CI (not met) | 2.6 to 6.4 LSB over 8 samples, CI (not met) | 1.9 to 11.7 LSB, CI (not met) | model |
 | DNL and INL without mismatch (model, not a row) | | 2.51, 1.87 LSB, CI | 5.24, 3.64 LSB, CI | 3.11, 2.26 LSB, CI | model |
-| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.89 LSB, CI | 1.38 LSB, CI | 0.86 LSB, CI | model |
+| Single-shot precision at 60 ns, quantization included (model) | 1.5 LSB rms | 0.32 LSB, CI on 0e43f1f | 1.65 LSB, CI on 0e43f1f (not met; the window now holds the widest code) | 0.36 LSB, CI on 0e43f1f | model |
 | Line cell: unstarved part t_u (own row) | 25 ps | 52.4 ps, CI | 52.8 ps, CI | 55.7 ps, CI | cell |
 | Line cell: fires at the follower's lowest VCTRL (own row) | yes | no | no | no | cell |
 | Line cell: Td at the follower's highest VCTRL (own row) | 200 ps | 110 ps, CI | 153 ps, CI | 97 ps, CI | cell |
@@ -86,12 +89,12 @@ The model's figures come from single runs of bench model on 962288f, without mis
 fixed-seed samples at each corner (33 runs); doc/mismatch.md gives the samples. In ff sample 10
 the model's Vernier run never fires the slow loop after START_F, so that sample does not convert
 and gives no figure. At ss the transistors read every interval 1.2 to 4.7 LSB low against a
-reference code of 101 (CI run on 364df59), and the model reads its own reference 5 codes low
-against the rest, which is most of its gap there. Both sit on the same fault. The model puts the
+reference code of 101 (CI run on 364df59). The model now adds the STOP gate's delay to every
+interval and reads those intervals within 2 LSB (CI run on 0e43f1f, doc/failures.md). The model puts the
 common offset u between the samplers' decision point and the Vernier's zero at +28, +58 and +24 ps
 at tt, ss and ff, so every f = 16 code at a slot boundary is that much wider, and at ss it is the
-60 ps that the transfer's fine sweep had shown. Bench select, at a 20 ps step, had read -2, 9 and
--7 ps.
+60 ps that the transfer's fine sweep had shown. Bench select reads the paths' mean offset at -0.66,
++6.99 and -3.14 ps (single runs on 56a99fc).
 
 ### What sets the widest code
 
@@ -154,6 +157,9 @@ transfer's 32 points take two runs a corner, bench ripple's eight phases and ben
 pairs one, and bench stops runs its two cases side by side. Runs wait for a machine-wide slot,
 settling runs first, then the longest.
 
+The CI run on a clean clone of 0e43f1f ran the same plan (and the model's STOP gate deck) in
+3,786 s and 453.1 CPU-minutes (banvern 399.0, dline 20.1, vcore 34.0, longest run 25.8), about 2.1
+times slower than the run below, over the budget (cpu-budget in signoff/pending).
 The CI run on a clean clone of e9d02f1 took 1,744 s, against the 60 minutes budgeted, and the
 sign-off of signoff/banvern.toml came to 187.3 CPU-minutes, with signoff/dline.toml at 9.5 and
 signoff/vcore.toml at 14.9 beside it: 211.7 in all, within the budget of 300 but over the goal

@@ -698,3 +698,11 @@ so (single runs on 56a99fc), the worst path error is 16, 24 and 19.5 ps at tt, s
 mean offset -0.66, +6.99 and -3.14 ps, and at tt the P2 and P3 paths read +4.65 and -3.61 ps. At tt
 one STOP, 11 ps after a P0 edge, launched a second STOP_F 1.24 ns after the first; the earlier cell
 gave none in the same sweep.
+
+The CI run on a clean clone of 0e43f1f, the first with the gate's delay (186 ps at ss, 108 ps at
+ff), read the model within 1, 2 and 1 LSB at tt, ss and ff, and moved the model's precision at
+60 ns to 0.32, 1.65 and 0.36 LSB rms, from 0.89, 1.38 and 0.86. With the same parameters and no
+gate delay the model reads the old figures again, so the change is where its window of 8 LSB around
+60 ns falls: at ss it now holds the widest code, 97 ps at a slot boundary, where the model had
+placed 60 ns about 12 LSB early. The precision row at ss is listed as unmet, with the planted
+fast-bias fault that is judged on it.
