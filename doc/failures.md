@@ -459,7 +459,9 @@ edge (bench cell at ss: 3.9 to 5.4 output edges in five periods from VCTRL = 1.1
 2 um pull-up, fought the input's pull-down, and the selector's paths spread from 31 to 44 ps at ss (bench select),
 so the keeper stays at L = 1 (20 ps at ss). At tt the selector's worst path error grew
 all the same, from 21 ps with the old cell to 47 ps, with the P2 and P3 paths 33 and 39 ps early;
-a reset of three gate delays from a gave 30 ps there. Its cause is not traced yet (select-paths).
+a reset of three gate delays from a gave 30 ps there. Those select figures came from a servo that
+could stop off 250 ps: the 47 ps run had stopped with 256 ps cells, and with the servo mended the
+present cell reads 16 ps at tt (the section on the model's agreement, below).
 
 ## The PFD missed the first P4 edge after EN
 
