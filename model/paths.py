@@ -63,6 +63,14 @@ def line_text(vctrl_v):
     return lines + [".ic " + latches]
 
 
+def stopg_wire_load():
+    """The logic's input buffer and the wire on the samplers' node, as tdc_top has them."""
+    return [
+        "xbstopg stopg 0 0 vdda vdda stopg_logic sky130_fd_sc_hd__buf_2",
+        "cw1 stopg 0 30f",
+    ]
+
+
 def stop_load():
     """The STOP gate's output devices, held off, the logic's input buffer and the wire on STOP.
 
@@ -72,9 +80,7 @@ def stop_load():
     return [
         "xgn stopg 0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xgp stopg vdda vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xbstopg stopg 0 0 vdda vdda stopg_logic sky130_fd_sc_hd__buf_2",
-        "cw1 stopg 0 30f",
-    ]
+    ] + stopg_wire_load()
 
 
 def pwl(points):
@@ -319,9 +325,7 @@ def gate_deck(env):
     # the four samplers, the selector, the replica flop's clock, the logic's buffer and the wire
     body += [f"xs{phase} vdda 0 0 stopg vdda s{phase} tdc_sampler" for phase in range(PHASES)]
     body += ["xsel vdda 0 stopg 0 0 0 0 s0 s1 s2 s3 vdda sel0 sel1 sel2 sel3 repq repin msel mrep tdc_select",
-             "xkr vdda 0 stopg tdc_load",
-             "xbstopg stopg 0 0 vdda vdda stopg_logic sky130_fd_sc_hd__buf_2",
-             "cw1 stopg 0 30f"]
+             "xkr vdda 0 stopg tdc_load"] + stopg_wire_load()
     control = ["save v(bsrc) v(stopg)", f"tran 5p {GATE_RUN_NS}n 0 {DECISION_STEP_PS}p"]
     control += preset_meas("tsrc", f"when v(bsrc)={half} rise=1 td={GATE_STOP_NS - 0.5}n")
     control += preset_meas("tgate", f"when v(stopg)={half} rise=1 td={GATE_STOP_NS - 0.5}n")

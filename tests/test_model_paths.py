@@ -107,8 +107,6 @@ def test_event_lines_read_and_garbled_ones_fail():
         paths.read_events("event 0 3 1e-9 1.625e-9 2.03e-9\n")
 
 
-# jitter from noise and slope
-
 def test_gate_deck_times_the_gate_from_the_stop_source():
     text = paths.gate_deck({"vdd": VDD, "header": "header.spice", "netlist": "cells.spice"})
     assert "xgate vdda 0 start stop vdda stopg tdc_gate" in text
@@ -117,6 +115,8 @@ def test_gate_deck_times_the_gate_from_the_stop_source():
     # a failed measure stops the run rather than printing a delay
     assert text.index("quit 1") < text.index('echo "gate_ps')
 
+
+# jitter from noise and slope
 
 def test_ramp_jitter_is_charge_error_over_current():
     # 100 nA rms over 200 ps is 2e-17 C; on 50 uA that is 0.4 ps
