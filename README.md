@@ -157,14 +157,14 @@ transfer's 32 points take two runs a corner, bench ripple's eight phases and ben
 pairs one, and bench stops runs its two cases side by side. Runs wait for a machine-wide slot,
 settling runs first, then the longest.
 
-The CI run on a clean clone of 0e43f1f ran the same plan (and the model's STOP gate deck) in
-3,786 s and 453.1 CPU-minutes (banvern 399.0, dline 20.1, vcore 34.0, longest run 25.8), about 2.1
-times slower than the run below, over the budget (cpu-budget in signoff/pending).
+The CI run on a clean clone of ea540c0 ran the same plan (and the model's STOP gate deck) in
+3,767 s and 460.7 CPU-minutes (banvern 401.2, dline 22.2, vcore 37.3, longest run 25.8), about 2.1
+times slower than the run below, over the budget (cpu-budget in signoff/pending); the table gives
+that run's figures (all runs of each bench and its longest single run, CPU-minutes).
 The CI run on a clean clone of e9d02f1 took 1,744 s, against the 60 minutes budgeted, and the
 sign-off of signoff/banvern.toml came to 187.3 CPU-minutes, with signoff/dline.toml at 9.5 and
 signoff/vcore.toml at 14.9 beside it: 211.7 in all, within the budget of 300 but over the goal
-of 200, and no run over 11.4 CPU-minutes (all runs of each bench and its longest single run,
-CPU-minutes, schematic, from that run). The machine of that run was about 3.3 times faster than
+of 200, and no run over 11.4 CPU-minutes. The machine of that run was about 3.3 times faster than
 the one of the CI run on 7e41727, which took 6,134 s and 643.7 CPU-minutes for signoff/banvern.toml
 with the same plan of runs (a model run took 0.6 CPU-minutes against 2.0 there). The CI run on a
 clean clone of 4897cca, with a settling in every bench, runs of up to 130 ns and a run for each
@@ -172,25 +172,25 @@ dead-time gap, took 7,693 s and 801.8 CPU-minutes on that slower machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| intervals, 2 runs and the model's block runs | 19.5, longest 10.1 | 16.1, longest 8.7 | 20.1, longest 10.6 |
-| transfer, 2 runs | 21.1, longest 10.6 | 19.4, longest 9.2 | 23.5, longest 11.4 |
-| ripple, 1 run | 6.0 | 5.6 | |
-| deadtime, 1 run | 4.5 | 3.8 | 5.1 |
-| power, 1 run | 5.9 | | |
-| stops, 2 runs side by side | 3.9, longest 2.5 | | |
-| model, 11 runs a corner with the samples | 6.5 | 5.7 | 6.6 |
-| cell | 1.7 | 1.6 | 1.6 |
-| vcell | 1.2 | 1.2 | 1.2 |
-| lock | 1.0 | 0.8 | 1.0 |
-| logic (no corner) | 0.4 | | |
+| intervals, 2 runs and the model's block runs | 43.6, longest 21.9 | 38.0, longest 19.0 | 48.5, longest 24.1 |
+| transfer, 2 runs | 47.1, longest 24.1 | 40.9, longest 20.7 | 50.0, longest 25.8 |
+| ripple, 1 run | 14.0 | 12.9 | |
+| deadtime, 1 run | 9.9 | 9.2 | 10.6 |
+| power, 1 run | 12.7 | | |
+| stops, 2 runs side by side | 8.1, longest 5.1 | | |
+| model, 11 runs a corner with the samples | 11.9 | 10.1 | 10.0 |
+| cell | 2.5 | 2.1 | 2.3 |
+| vcell | 1.7 | 1.6 | 1.7 |
+| lock | 2.3 | 1.9 | 2.2 |
+| logic (no corner) | 0.6 | | |
 | bias, follower | not logged (the table reads 0.0) | | |
-| planted faults (model at three corners, two logic runs) | 2.8 in all | | |
-| dline: lock, power (drawn line cell) | 1.0 and 6.7 | 0.8 | 1.1 |
-| vcore: vernier (drawn core) | 5.0 | 4.4 | 5.5 |
+| planted faults (model at three corners, two logic runs) | 4.4 in all | | |
+| dline: lock, power (drawn line cell) | 2.6 and 15.2 | 2.1 | 2.4 |
+| vcore: vernier (drawn core) | 12.5 | 11.3 | 13.5 |
 
 The settling counts in the bench that ran it. signoff runs its own rows after the specification's,
-so bench stops starts last, after the model's 33 runs; its longer run (65 ns) took 2.5
-CPU-minutes in that run. A converter run cost 10 to 12 CPU-seconds a simulated ns at 1,585 transistors on the slower machine,
+so bench stops starts last, after the model's 33 runs; its longer run (65 ns) took 5.1
+CPU-minutes in the run on ea540c0. A converter run cost 10 to 12 CPU-seconds a simulated ns at 1,585 transistors on the slower machine,
 so the rest of the cut has to come from leaner cells; cpu-budget in signoff/pending has the
 figures.
 
